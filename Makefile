@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps
+NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+
+.PHONY: all netlists test check table clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero on an open or undriven net, and its log says which
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --log build/netlists/$*.log -o build/netlists -N $*.spice $< || \
+	  { cat build/netlists/$*.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@echo "netlist $@"
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# signoff/pending is printed first, so that it shows whatever the verdict
+check: netlists test
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run signoff/bear.toml
+
+clean:
+	rm -rf build

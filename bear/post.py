@@ -1,0 +1,158 @@
+"""Figures from the files that the channel testbenches write, printed as name = value.
+
+Run as `python3 -m bear.post BENCH` from the project root, with SIGNOFF_DIR naming the
+folder of the run.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bear import measure
+
+MIDBAND_HZ = 1e3
+NOISE_BAND_HZ = (1.0, 10e3)
+
+
+def ac(folder):
+    data = measure.read_wrdata(folder / "ac.txt")
+    _, high = measure.corners(data["frequency"], data["gain"], MIDBAND_HZ)
+    if high is None:
+        raise measure.MeasureError("no low-pass corner inside the sweep")
+    return {"gain_db": measure.value_at(data["frequency"], data["gain"], MIDBAND_HZ),
+            "flp_khz": high / 1e3}
+
+
+def hpf(folder):
+    figures = {}
+    for setting in ("low", "high"):
+        data = measure.read_wrdata(folder / f"hpf_{setting}.txt")
+        low, _ = measure.corners(data["frequency"], data["gain"], MIDBAND_HZ)
+        if low is None:
+            raise measure.MeasureError(f"no high-pass corner inside the sweep at the {setting} setting")
+        figures[f"fhp_{setting}_hz"] = low
+    return figures
+
+
+def noise(folder):
+    figures = {}
+    for name, file in (("vin_uvrms", "noise.txt"), ("vin_leads_uvrms", "noise_leads.txt")):
+        data = measure.read_wrdata(folder / file)
+        figures[name] = 1e6 * measure.integrated_noise(
+            data["frequency"], data["inoise_spectrum"], *NOISE_BAND_HZ)
+    return figures
+
+
+def thd(folder):
+    data = measure.read_wrdata(folder / "thd.txt")
+    return {"thd_pct": measure.thd_percent(data["time"], data["vout"], 1e3, count=5, periods=10)}
+
+
+def power(folder):
+    data = measure.read_wrdata(folder / "power.txt")
+    return {"power_uw": 1e6 * measure.time_average(data["time"], data["supply_power"], 1e-3, 2e-3)}
+
+
+def _tone_gain(folder, file, frequency, periods):
+    data = measure.read_wrdata(folder / file)
+    vout = measure.tone_amplitude(data["time"], data["vout"], frequency, periods=periods)
+    vin = measure.tone_amplitude(data["time"], data["vin"], frequency, periods=periods)
+    return {"gain_db": float(measure.db(vout / vin))}
+
+
+def record(folder):
+    return _tone_gain(folder, "record.txt", 1e3, periods=20)
+
+
+def eeg(folder):
+    return _tone_gain(folder, "eeg.txt", 10.0, periods=2)
+
+
+def stability(folder):
+    figures = {}
+    for loop in ("dm", "cm"):
+        voltage_run = measure.read_wrdata(folder / f"stability_{loop}_v.txt")
+        current_run = measure.read_wrdata(folder / f"stability_{loop}_i.txt")
+        loop_gain = measure.tian_loop_gain(voltage_run["v_load"], voltage_run["i_load"],
+                                           current_run["v_load"], current_run["i_load"])
+        margin, _ = measure.phase_margin(voltage_run["frequency"], loop_gain)
+        figures[f"{loop}_pm_deg"] = margin
+        if loop == "dm":
+            open_loop = voltage_run["v_out"] / voltage_run["v_in"]
+            figures["dm_aol_db"] = measure.db(measure.value_at(
+                voltage_run["frequency"], np.abs(open_loop), 10.0))
+    return figures
+
+
+SETTLE_TOLERANCE_V = {"outp": 20e-3, "outn": 20e-3, "xp": 20e-3, "xn": 20e-3,
+                      "vres": 3e-3, "vsink": 20e-3}
+
+
+def _settling(folder, start):
+    operating_point = read_print(folder / "startup_op.txt")
+    names = {"outp": "v(outp)", "outn": "v(outn)", "xp": "v(xdut.xp)", "xn": "v(xdut.xn)",
+             "vres": "v(xdut.xcore.vres)", "vsink": "v(xdut.vsink)"}
+    finals = {signal: operating_point[printed] for signal, printed in names.items()}
+    data = measure.read_wrdata(folder / "startup.txt")
+    traces = {signal: data[signal] for signal in names}
+    settled, signal = measure.worst_settling(data["time"], traces, finals, SETTLE_TOLERANCE_V)
+    if settled is None:
+        raise measure.MeasureError(
+            f"{signal} has not settled within {data['time'][-1] * 1e3:.0f} ms")
+    return {"settle_ms": 1e3 * (settled - start), "settle_signal": signal}
+
+
+def startup(folder):
+    return _settling(folder, start=10e-6)
+
+
+def supplystep(folder):
+    return _settling(folder, start=1e-3)
+
+
+def read_print(path):
+    """Values of an ngspice `print ... > file` of scalars (name = value lines)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    values = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unparsed line {line!r}") from None
+        if not equals:
+            raise measure.MeasureError(f"{path}: unparsed line {line!r}")
+    if not values:
+        raise measure.MeasureError(f"{path}: no values")
+    return values
+
+
+BENCHES = {"ac": ac, "hpf": hpf, "noise": noise, "thd": thd, "power": power, "record": record,
+           "eeg": eeg, "stability": stability, "startup": startup, "supplystep": supplystep}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m bear.post {{{','.join(BENCHES)}}}")
+    if "SIGNOFF_DIR" not in os.environ:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    try:
+        figures = BENCHES[argv[1]](Path(os.environ["SIGNOFF_DIR"]))
+    except measure.MeasureError as error:
+        raise SystemExit(f"{argv[1]}: {error}")
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,66 @@
+* BEAR recording channel
+
+* CORE WITH LOOP-BREAK PORTS
+* The stability testbench opens the differential loop between the feedback network (xp, xn)
+* and the OTA gates (xp_gate, xn_gate), and the common-mode loop between the CMFB output
+* (vsink) and the OTA sinks (vsink_gate). bear_channel ties each pair.
+.subckt bear_channel_core vdd vss inp inn outp outn iref hp_sel settle
++ xp xn xp_gate xn_gate vsink vsink_gate
+
+* bias
+xmirror vdd vss iref vbp vbn bear_mirror
+
+* amplifier
+xota vdd vss xp_gate xn_gate outp outn vbp vbn vcm_ref vsink_gate bear_ota
+xcmfb vdd vss outp outn vbp vbn vcm_ref vsink bear_cmfb
+
+* input and feedback capacitors
+xcaps inp inn xp xn outp outn vss bear_caps
+
+* pseudo-resistors and their gate line
+xprp outn xp vgate bear_pseudores
+xprn outp xn vgate bear_pseudores
+xreplica vdd vss vcm_ref vbp vbn hp_sel settle vres vgate bear_replica
+
+* band-limiting capacitors, 15 units of 20 x 20 um a side (12.2 pF nominal)
+xbandp[1] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[2] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[3] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[4] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[5] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[6] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[7] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[8] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[9] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[10] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[11] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[12] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[13] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[14] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandp[15] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[1] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[2] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[3] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[4] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[5] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[6] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[7] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[8] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[9] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[10] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[11] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[12] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[13] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[14] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbandn[15] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* wire load estimates between blocks
+cwire_outp outp vss 50f
+cwire_outn outn vss 50f
+cwire_vgate vgate vss 20f
+.ends bear_channel_core
+
+* CHANNEL
+.subckt bear_channel vdd vss inp inn outp outn iref hp_sel settle
+xcore vdd vss inp inn outp outn iref hp_sel settle xp xn xp xn vsink vsink bear_channel_core
+.ends bear_channel
