@@ -4,6 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supplystep
 
 .PHONY: all netlists test check table clean
 
@@ -19,6 +20,11 @@ build/netlists/%.spice: xschem/%.sch
 	  { cat build/netlists/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@echo "netlist $@"
+
+# every channel bench at the typical corner, mismatch samples included
+table: netlists
+	signoff sim signoff/bear.toml $(CHANNEL_BENCHES) --corner tt --out build/table
+	@cat build/table/spec/table.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -26,4 +26,4 @@ up by the error amplifier, and in weak inversion a fractional error e costs abou
   MCASR, as in a low-voltage cascode mirror.
 
 Neither adds current. The error is now -0.94 mV at ss_cold and within 0.3 mV at the other
-corners (`bear_cmfb-design.md`).
+corners (the note "bear_cmfb: first cut").

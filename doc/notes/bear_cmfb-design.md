@@ -17,7 +17,7 @@ The sense and reference currents are 0.28 nA each. Two stacked unit sources on v
 copy it. Sense has two stacks, refarm one.
 
 MTAILQ and MCASA/MCASR set the Vds of the CMFB's own tail and mirror units to those of the OTA's
-tail and sinks, see `bear_cmfb-cm-error.md`.
+tail and sinks, see the note "bear_cmfb: systematic CM error near the 3 mV limit in the first cut".
 
 ## Ports
 
@@ -97,6 +97,6 @@ leaks about 0.7 fA at 30 C and about 45 fA at 70 C, under 0.02 % of the bias.
 ## For the channel
 
 - vcm_ref has 0.25 to 1.3 MOhm of output resistance, more than the 100 to 200 kOhm of the
-  plan, because the divider current falls to 32 nA at ss_cold. The replica's 0.4 nA then moves
+  first budget, because the divider current falls to 32 nA at ss_cold. The replica's 0.4 nA then moves
   vcm_ref by about 0.5 mV.
 - vsink is a low-impedance node (one diode unit) and must see only the OTA sink gates.

@@ -73,8 +73,8 @@ carries the (Cin + Cf + Cp)/Cin penalty. ota_100khz_nv is the OTA's own thermal 
 channel integral is about 21 times the 1 Hz density of the 1/f part, as the kit's exponents
 predict.
 
-Stack headroom is in `bear_ota-headroom.md`, the gain history in `bear_ota-gain.md` and the
-transconductance shortfall in `bear_ota-gm.md`.
+Stack headroom is in the note "bear_ota: stack headroom at ss_cold and ff_hot", the gain history in the note "bear_ota: open-loop gain below 60 dB in the first cut" and the
+transconductance shortfall in the note "bear_ota: transconductance below the first budget".
 
 ## Mismatch
 
@@ -96,4 +96,4 @@ differential gain, with the loop open. Nominal runs give zero by symmetry.
 - vcm_ref and vsink must come from bear_cmfb. The OTA has no DC path of its own at xp and xn,
   so the pseudo-resistors (or the settle switch) set the inputs.
 - The DM loop crossover with 13 pF a side is 8.4 kHz at ss_hot with the bench's fixed loads.
-  Cband at its high corner lowers it further, see `bear_ota-gm.md`.
+  Cband at its high corner lowers it further, see the note "bear_ota: transconductance below the first budget".

@@ -16,7 +16,7 @@ Three conductances of similar size loaded each output:
 - A sense device at 1.2 nA has 1/gm of about 36 MOhm.
 - The NMOS side was already about 300 MOhm.
 
-The headroom (`bear_ota-headroom.md`) rules out a larger Vsd for the PMOS input device.
+The headroom (the note "bear_ota: stack headroom at ss_cold and ff_hot") rules out a larger Vsd for the PMOS input device.
 
 ## Fix
 
@@ -26,4 +26,4 @@ The headroom (`bear_ota-headroom.md`) rules out a larger Vsd for the PMOS input 
   and stacks of ten units.
 
 blk_ota now gives 68.5 dB at tt and 63.2 dB at its worst corner, ff_hot with 1.4 V, where the
-PMOS cascode has 0.17 V. The figures of every corner are in `bear_ota-design.md`.
+PMOS cascode has 0.17 V. The figures of every corner are in the note "bear_ota: first cut".

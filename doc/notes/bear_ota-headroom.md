@@ -1,6 +1,6 @@
 # bear_ota: stack headroom at ss_cold and ff_hot
 
-The plan gave the PMOS pair a Vsg of 0.4 V and the NMOS pair a Vgs of 0.47 V at ss_cold, which
+The first budget gave the PMOS pair a Vsg of 0.4 V and the NMOS pair a Vgs of 0.47 V at ss_cold, which
 leaves 0.3 V for the tail and 0.23 V for the sinks. The kit does not reach those values at 1 uA.
 A sweep of single devices at 1 uA, gate at VDD/2, drain 0.15 V beyond it, PMOS well on vdd
 (ngspice on the kit's continuous models at the ss and ff corners) gave:
@@ -46,4 +46,4 @@ ff_hot with 1.4 V.
   ss_cold instead of 2.0 uA.
 - The PMOS cascode has 0.151 V at the worst mismatch sample at ff_hot with 1.4 V.
 - With 62 mV a side at DC, the CMFB lowers the output common mode by about 39 mV
-  (`bear_cmfb-swing.md`), which takes the same amount from the sinks at 1.4 V.
+  (the note "bear_cmfb: output common mode falls with a large differential swing"), which takes the same amount from the sinks at 1.4 V.

@@ -15,7 +15,7 @@ One side of the balanced pseudo-resistor is two pfet_01v8_lvt units in series, M
 | M1 | pfet_01v8_lvt | 0.42/2, nf=1 | PR unit, out to middle node, well on out |
 | M2 | pfet_01v8_lvt | 0.42/2, nf=1 | PR unit, in to middle node, well on out |
 
-The unit is the one copied 100 times in bear_replica. Minimum width gives the smallest diffusions and gate, and L=2 keeps the DIBL difference between the PR (Vds near zero) and the replica copies (in saturation) small (`bear_pseudores-dibl.md`).
+The unit is the one copied 100 times in bear_replica. Minimum width gives the smallest diffusions and gate, and L=2 keeps the DIBL difference between the PR (Vds near zero) and the replica copies (in saturation) small (the note "bear_pseudores: DIBL made the PR carry half the replica current").
 
 ## Results
 
@@ -29,4 +29,4 @@ From `signoff sim signoff/bear.toml blk_pr` with bear_replica on the gate line. 
 | R_on times 22 pF (ms) | 0.012 | 0.039 | 0.023 | 0.007 | 0.007 | 0.011 |
 | gate line minus out, low setting (V) | 0.111 | -0.092 | 0.121 | 0.142 | 0.362 | 0.355 |
 
-At the low setting the gate line sits above `out` at every corner except ss_cold. At 70 C the PR's in diffusion conducts against its well on `out` at zero bias, in parallel with the channel, which is why R at the low setting falls at the hot corners (`bear_replica-well-leakage.md`).
+At the low setting the gate line sits above `out` at every corner except ss_cold. At 70 C the PR's in diffusion conducts against its well on `out` at zero bias, in parallel with the channel, which is why R at the low setting falls at the hot corners (the note "bear_replica and bear_pseudores: well and junction leakage at 70 C").

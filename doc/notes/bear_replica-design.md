@@ -2,7 +2,7 @@
 
 ## Design
 
-The replica sets the PR gate line so that each PR unit carries the forward current of one of 100 copies of that unit. The copies MR[1:100] have their gates on vres and their sources and wells on vcm_ref. Their drains go to x, the diode MN1 of an NMOS mirror, and MN2, MP1 and MP2 fold the same current back into vres. An R-2R ladder of vbn sink units pulls the tap current out of vres, so vres settles where the 100 copies carry exactly the tap. The fold lets vres rise above vcm_ref, which the lvt unit needs at the low setting (`bear_replica-gate-above-source.md`).
+The replica sets the PR gate line so that each PR unit carries the forward current of one of 100 copies of that unit. The copies MR[1:100] have their gates on vres and their sources and wells on vcm_ref. Their drains go to x, the diode MN1 of an NMOS mirror, and MN2, MP1 and MP2 fold the same current back into vres. An R-2R ladder of vbn sink units pulls the tap current out of vres, so vres settles where the 100 copies carry exactly the tap. The fold lets vres rise above vcm_ref, which the lvt unit needs at the low setting (the note "bear_replica: the lvt unit needs its gate above its source at the low setting").
 
 Every ladder device is the mirror's unit sink (nfet_01v8 W=2 L=4) with its gate on vbn. R is one unit and 2R two in series, and the ladder's input node is vss, so it draws exactly one unit current and leg k carries 100 nA / 2^(k+1). Legs 6 and 13 are the taps (781 pA and 6.1 pA, ratio 128), and the other legs and the termination dump to vdd. hp_sel steers each tap leg to vres or to vdd through NMOS switches, with the complement from an inverter in the cell.
 
@@ -82,4 +82,4 @@ Mismatch, 20 samples with fixed seeds (`blk_pr --samples 20 -j 2`):
 - At the low setting vgate is above VDD/2 (by up to 0.36 V at ff_hot), so nothing on the gate line may assume that it sits below the PR sources.
 - The channel's gate line capacitance adds to the charge shared at release (the bench carries two PRs and a 10 fF estimate). The dip always leaves vres below its final value, where the fold recovers fastest.
 - f_HP moves 2.3 to 3.0 % per mV of output common mode against vcm_ref (1.6 % at 70 C and the low setting, where the junction conductance does not follow the gate).
-- At ff_hot with 1.4 V the low setting is 0.61 Hz nominal and 0.90 Hz in the worst of 20 samples, and the diode-data junction conductance at 70 C adds about 0.2 Hz (`bear_replica-well-leakage.md`), so this is the corner to watch.
+- At ff_hot with 1.4 V the low setting is 0.61 Hz nominal and 0.90 Hz in the worst of 20 samples, and the diode-data junction conductance at 70 C adds about 0.2 Hz (the note "bear_replica and bear_pseudores: well and junction leakage at 70 C"), so this is the corner to watch.

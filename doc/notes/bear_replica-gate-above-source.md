@@ -2,7 +2,7 @@
 
 ## Design
 
-The replica sets the PR gate line so that one PR unit (pfet_01v8_lvt, W=0.42 L=2) carries the forward current that the ladder tap gives each of its 100 copies. The plan made the copies diode-connected, with gate and drain on vres and sources on vcm_ref. A diode-connected PMOS can only put its gate below its source, and it only carries its forward current once Vsg exceeds about 4 Ut.
+The replica sets the PR gate line so that one PR unit (pfet_01v8_lvt, W=0.42 L=2) carries the forward current that the ladder tap gives each of its 100 copies. The first budget made the copies diode-connected, with gate and drain on vres and sources on vcm_ref. A diode-connected PMOS can only put its gate below its source, and it only carries its forward current once Vsg exceeds about 4 Ut.
 
 ## Failure
 
@@ -13,7 +13,7 @@ The lvt unit is too leaky for that. At 40 to 60 fA its gate must sit above its s
 | Vsg of the PR, low setting (V) | -0.111 | 0.092 | -0.121 | -0.142 | -0.362 | -0.355 |
 | Vsg of the PR, high setting (V) | 0.073 | 0.260 | 0.084 | 0.028 | -0.155 | -0.151 |
 
-We ran the same schematic with the replica drains moved onto vres, so that the copies are diode-connected as planned and the folding mirrors carry no current. vres then stops just below vcm_ref, the copies run at Vsd near zero, and the PR conducts its Vsg=0 current whatever the tap.
+We ran the same schematic with the replica drains moved onto vres, so that the copies are diode-connected and the folding mirrors carry no current. vres then stops just below vcm_ref, the copies run at Vsd near zero, and the PR conducts its Vsg=0 current whatever the tap.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
