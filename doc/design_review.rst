@@ -2,9 +2,11 @@ Design review
 =============
 
 The channel's plan was reviewed before design work began, by reviewers who had only the
-specification and the plan. Each finding below held for the plan. A second reading of the plan
-added two cases (R1 and R2), and the first-cut design, which departs from the plan in the
-replica, the mirror and the OTA's cascode bias, was reviewed again in the same way (C1 onward).
+specification and the plan. Each DR finding held for the plan, and a second reading of the plan
+added two cases that held as well (R1 and R2). The first-cut design departs from the plan in the replica (folded
+copies whose gate line can sit above VDD/2), the mirror (iref and vbn on one net) and the OTA's
+cascode bias (from vcm_ref), so it was reviewed again in the same way, with short simulations
+(C1 onward).
 Severity names the row of the specification that the case blocks, or what it costs.
 
 The runs named here are ``signoff run signoff/bear.toml`` (every row at every corner it names,
@@ -91,7 +93,8 @@ on the schematic) and the design runs recorded under ``doc/notes/``.
      - The low-pass load was undercounted (ADC, Cf in series, sense capacitors, slope factor and
        the MIM corner), which put ss_hot at 7.6 to 8.2 kHz.
      - Loses margin on lowpass at ss_hot.
-     - Cband of 15 units of 20 x 20 um (12.2 pF nominal) from the full load list.
+     - Cband from the full load list, first 15 units of 20 x 20 um (12.2 pF nominal), then
+       12 units (9.7 pF) after C3.
      - ``lowpass`` at ss_hot and ff_cold.
    * - R1
      - Inputs and outputs share one DC level, so each pair shares its Vgs with its cascode. At
@@ -111,3 +114,59 @@ on the schematic) and the design runs recorded under ``doc/notes/``.
      - settle is held until 1 ms after the supply reaches its final value, and is pulsed again
        after any later supply step. The port table of the README states the rule.
      - Project row ``supply_step`` (1.4 to 1.8 V step with settle pulsed again, every corner).
+   * - C1
+     - The CMFB's weak-inversion sensing rectifies the differential output. A 10 mV electrode
+       step at tt drops the gain below 32 dB for 16 ms and holds the output common mode more
+       than 100 mV low for 64 ms. With 0.3 V of differential output held at DC at ff_hot and
+       1.4 V the gain is 30.1 dB and the open-loop gain 44 dB. A 15 mVpp tone gives 4.5 % THD
+       there.
+     - High in use. No locked row covers it.
+     - The full scale is stated as 10 mVpp differential at the input (0.5 Vpp at the output),
+       and settle is held for 1 ms after an output saturates. A sense with a wider linear range
+       is open and listed in ``signoff/pending``.
+     - Project row ``thd_fullscale`` (10 mVpp at 1.4 V, every corner). Overload run in the note
+       "Channel: output common mode after a saturating artefact".
+   * - C2
+     - The OTA's input common-mode range is about -35 to +100 mV at ff_hot and 1.4 V, because
+       the cascode gates follow vcm_ref. 100 mVpp of mains on the body takes the open-loop gain
+       from 63 to about 58 dB on each negative peak, 300 mVpp pulls the gain to 31.5 dB, and a lasting
+       common-mode step is not recovered for minutes at the low setting.
+     - Medium. Blocks ota_gain under large mains and gain at 300 mVpp.
+     - The body electrode must be driven to VDD/2 and the mains at the inputs kept within
+       100 mVpp, as the README states, with settle after a common-mode step. An input
+       common-mode servo is open and listed.
+     - ``function`` row, whose record carries 100 mVpp of mains at every corner.
+   * - C3
+     - The low-pass corner at ss_hot is 7.52 kHz nominal with a mismatch sigma of 0.38 kHz, so
+       6 of 50 samples fall below 7 kHz. The shared vbp line moves all 20 tail units together.
+     - Medium, a yield loss on lowpass of about 12 % at ss_hot.
+     - Cband cut from 15 to 12 units of 20 x 20 um (9.7 pF nominal).
+     - Project row ``lowpass_yield`` (50 samples at ss_hot and ff_cold).
+   * - C4
+     - Nothing in the IP generates settle. Powered up without a settle pulse at tt, the OTA
+       inputs are still 0.36 V below VDD/2 after 200 ms.
+     - Medium, for integration.
+     - None in the IP, because settle comes from the chip's controller as a port of the channel.
+       The README gives the sequence (after power-up, after a supply step, after an artefact).
+     - ``startup`` and ``supply_step`` rows, each with the pulse the sequence asks for.
+   * - C5
+     - At 70 C the low tap of the ladder carries 8.6 to 9.1 pA instead of 6.1 pA, of which about
+       1.5 pA is junction leakage that does not scale with iref. The kit's diode data gives
+       twice the model card's drain leakage, which would lift the low setting by about 18 % (an
+       estimate, not simulated) and take the worst mismatch sample at ff_hot and 1.4 V near
+       0.97 Hz.
+     - Low to medium, a risk on highpass_low at 70 C.
+     - Open and listed: smaller diffusions in the deep ladder stages, or a separately scaled low
+       tap, and the ladder added to the leakage run.
+     - ``highpass_low`` at ss_hot and ff_hot, with the model card's junctions.
+
+The second review also worked these cases and found them sound: the replica's own loop (phase
+margin 63 to 78 degrees at every corner, both settings, settle high or low), hp_sel toggled
+while running (vres settles within 5 ms), a supply step down from 1.8 to 1.4 V, abstol of 1e-15
+against 1e-16 over a 0.5 s decay, ac, stability and noise at each corner crossed with 1.4 and
+1.8 V, the high-pass corners over 20 mismatch samples (at most 0.81 Hz and at least 18.4 Hz),
+the OTA tail at 0.15 V (open-loop gain of 65 dB or more even with 0.09 V), and the mirror's
+strap between iref and vbn, which is a short in simulation but needs its marker layer in layout.
+It did not check layout, gate-induced drain leakage in the replica copies, large-signal CMRR with
+mismatch under mains, ADC sampling kickback, the shared-bias array, noise under mismatch,
+temperatures between 0 and 70 C, the model, or ESD structures at the inputs.

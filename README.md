@@ -34,25 +34,27 @@ All figures come from the schematic. No layout is drawn yet, and the model is no
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
-| gain, midband at 1 kHz | 32 to 36 dB | 33.65 dB (ff_hot) | 33.72 dB | met |
-| lowpass, -3 dB | 7 to 20 kHz | 7.52 kHz (ss_hot) | 9.20 kHz | met |
+| gain, midband at 1 kHz | 32 to 36 dB | 33.66 dB (ff_hot) | 33.74 dB | met |
+| lowpass, -3 dB | 7 to 20 kHz | 9.02 kHz (ss_hot) | 11.02 kHz | met |
 | noise, 1 Hz to 10 kHz, input referred | at most 8 uVrms | 5.07 uVrms (ff_hot) | 4.73 uVrms | met |
-| highpass_low, hp_sel low | at most 1 Hz | 0.536 Hz (ff_hot) | 0.319 Hz | met |
-| highpass_high, hp_sel high | at least 10 Hz | 39.5 Hz (ss_hot) | 45.3 Hz | met |
+| highpass_low, hp_sel low | at most 1 Hz | 0.538 Hz (ff_hot) | 0.320 Hz | met |
+| highpass_high, hp_sel high | at least 10 Hz | 39.7 Hz (ss_hot) | 45.4 Hz | met |
 | cmrr_yield, CMRR of 50 dB at 50 Hz and CM within 100 mV, 1.4 V | at least 48 of 50 | 50 of 50 (ss and ff, 0 and 70 C) | not run at tt | met |
-| thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.188 % (ff_hot) | 0.100 % | met |
+| thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.194 % (ff_hot) | 0.106 % | met |
 | power, 1.6 V, 27 C | at most 10 uW | | 5.10 uW | met |
 | function_typical, 10 Hz record | 32 to 36 dB | | 33.76 dB | met |
-| function, 1 kHz record | 32 to 36 dB | 33.63 dB (ff_hot) | 33.71 dB | met |
-| stability_dm, phase margin | at least 60 deg | 92.4 deg (ss_cold) | 92.4 deg | met |
-| stability_cm, phase margin | at least 45 deg | 74.4 deg (ff_hot) | 76.7 deg | met |
-| startup, settle held 1 ms after the ramp | at most 50 ms | 3.98 ms (ff_hot) | 3.46 ms | met |
+| function, 1 kHz record | 32 to 36 dB | 33.64 dB (ff_hot) | 33.73 dB | met |
+| stability_dm, phase margin | at least 60 deg | 92.6 deg (ss_cold) | 92.6 deg | met |
+| stability_cm, phase margin | at least 45 deg | 72.1 deg (ff_hot) | 74.6 deg | met |
+| startup, settle held 1 ms after the ramp | at most 50 ms | 3.98 ms (ff_hot) | 3.45 ms | met |
 | model_noise, model against transistors | at most 15 % | | | not built |
 | noise_stretch (stretch) | at most 5 uVrms | | 4.73 uVrms | met |
 | model_cmrr_yield (stretch) | at least 99 % | | | not built |
-| ota_gain (project row) | at least 60 dB | 65.6 dB (ff_hot) | 68.5 dB | met |
-| thd_supply (project row) | at most 1 % | 0.137 % (ff_hot) | 0.097 % | met |
-| supply_step (project row) | at most 50 ms | 3.98 ms (ff_hot) | 3.57 ms | met |
+| ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 65.6 dB (ff_hot) | 68.5 dB | met |
+| thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.142 % (ff_hot) | 0.102 % | met |
+| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 3.98 ms (ff_hot) | 3.57 ms | met |
+| lowpass_yield, 50 mismatch samples (project row) | 7 to 20 kHz | 7.96 kHz (ss_hot) | not run at tt | met |
+| thd_fullscale, 10 mVpp at 1.4 V (project row) | at most 1 % | 0.553 % (ff_hot) | 0.074 % | met |
 
 The corners are tt (1.6 V, 27 C), ss_cold and ss_hot (1.4 V, 0 and 70 C, high R and C) and
 ff_cold and ff_hot (1.8 V, 0 and 70 C, low R and C). Rows that name a supply run at it at every
@@ -97,6 +99,12 @@ Without the pulse after a supply step, the inputs recover through the low-settin
 pseudo-resistors for minutes. Without it after an artefact, the output common mode stays 0.17
 to 0.3 V low for tens of ms.
 
+The full scale is 10 mVpp differential at the input (0.5 Vpp at the output). Beyond it the
+CMFB's weak-inversion sensing pulls the output common mode down and the gain falls. The body
+(reference) electrode must be driven to VDD/2, and mains common mode at the inputs must stay
+within 100 mVpp, because the OTA's input common-mode range is about -35 to +100 mV at its
+tightest corner.
+
 ## Blocks
 
 | Cell | Topology | Current at tt |
@@ -108,8 +116,8 @@ to 0.3 V low for tens of ms.
 | `bear_mirror` | cascoded NMOS input from iref, cascoded PMOS diode for vbp | 0.41 uA |
 | `bear_caps` | cap_mim_m3_1 units of 10 x 10 um: 100 for each Cin, 2 for each Cf, 84 dummies | none |
 
-The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 15
-cap_mim_m3_1 units of 20 x 20 um a side (12.2 pF nominal). The leaves are xschem schematics
+The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 12
+cap_mim_m3_1 units of 20 x 20 um a side (9.7 pF nominal). The leaves are xschem schematics
 under `xschem/`, and `make netlists` writes their SPICE into `build/netlists/`. The design notes
 under `doc/notes/` give each block's sizes, figures and the failures met while designing it.
 `doc/design_review.rst` holds the review of the plan and of the first cut.
