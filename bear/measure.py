@@ -1,6 +1,3 @@
-"""Measurements on simulated responses: -3 dB corners, integrated noise, tones, THD,
-loop phase margin and settling time."""
-
 import numpy as np
 
 
@@ -49,13 +46,11 @@ def db(value):
 
 def _crossing(freq, level, target):
     """Log-frequency interpolation of the first point where level falls to target,
-    walking away from index 0."""
+    walking away from index 0, which holds the reference itself."""
     below = np.nonzero(level <= target)[0]
     if len(below) == 0:
         return None
     k = below[0]
-    if k == 0:
-        raise MeasureError("response is already 3 dB down at the reference frequency")
     f0, f1 = np.log10(freq[k - 1]), np.log10(freq[k])
     g0, g1 = level[k - 1], level[k]
     return 10.0 ** (f0 + (target - g0) * (f1 - f0) / (g1 - g0))
@@ -131,6 +126,8 @@ def integrated_noise(freq, density, f_low, f_high):
             total += pa * fa / (slope + 1.0) * ((fb / fa) ** (slope + 1.0) - 1.0)
     return float(np.sqrt(total))
 
+
+# TIME AVERAGE
 
 def time_average(t, v, start, stop):
     """Mean of v over [start, stop] on any time grid (trapezoidal)."""
@@ -260,6 +257,23 @@ def settling_time(t, v, final, tolerance):
     return float(t[last + 1])
 
 
+def worst_settling(t, traces, finals, tolerances):
+    """Latest settling time over several traces, with the name of the trace that sets it.
+    A trace that never settles makes the result None for that name."""
+    if not traces:
+        raise MeasureError("no traces")
+    if set(traces) != set(finals) or set(traces) != set(tolerances):
+        raise MeasureError("traces, finals and tolerances must name the same signals")
+    worst_name, worst_time = None, -np.inf
+    for name in traces:
+        settled = settling_time(t, traces[name], finals[name], tolerances[name])
+        if settled is None:
+            return None, name
+        if settled > worst_time:
+            worst_name, worst_time = name, settled
+    return worst_time, worst_name
+
+
 # NGSPICE DATA
 
 def read_wrdata(path):
@@ -294,20 +308,3 @@ def read_wrdata(path):
             vectors[name] = table[:, column]
             column += 1
     return vectors
-
-
-def worst_settling(t, traces, finals, tolerances):
-    """Latest settling time over several traces, with the name of the trace that sets it.
-    A trace that never settles makes the result None for that name."""
-    if not traces:
-        raise MeasureError("no traces")
-    if set(traces) != set(finals) or set(traces) != set(tolerances):
-        raise MeasureError("traces, finals and tolerances must name the same signals")
-    worst_name, worst_time = None, -np.inf
-    for name in traces:
-        settled = settling_time(t, traces[name], finals[name], tolerances[name])
-        if settled is None:
-            return None, name
-        if settled > worst_time:
-            worst_name, worst_time = name, settled
-    return worst_time, worst_name

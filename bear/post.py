@@ -1,9 +1,3 @@
-"""Figures from the files that the channel testbenches write, printed as name = value.
-
-Run as `python3 -m bear.post BENCH` from the project root, with SIGNOFF_DIR naming the
-folder of the run.
-"""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-* Surroundings of the channel: electrodes, bias source, control-pin drivers and ADC loads.
-* A bench places the channel, supplies vdd and drives src_p, src_n, hp_drive and settle_drive.
 .include $ROOT/spice/bear_channel.spice
 
 * electrode leads with 10 % imbalance

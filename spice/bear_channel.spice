@@ -1,5 +1,3 @@
-* BEAR recording channel
-
 * CORE WITH LOOP-BREAK PORTS
 * The stability testbench opens the differential loop between the feedback network (xp, xn)
 * and the OTA gates (xp_gate, xn_gate), and the common-mode loop between the CMFB output
