@@ -5,13 +5,21 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps bear_settle
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supplystep
-CONFIGS := signoff/bear.toml signoff/bear_crossings.toml signoff/bear_core.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/channel.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bear_ota bear_cmfb bear_caps
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
+BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
 
-.PHONY: all netlists test check table drift clean
+.PHONY: all netlists layout test check table drift crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # xschem exits non-zero on an open or undriven net, and its log says which
 build/netlists/%.spice: xschem/%.sch
@@ -22,6 +30,15 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@echo "netlist $@"
 
+# Magic runs each script from build/layout and stops at its first Tcl error, before the save
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	  > $*.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
+	@echo "layout $@"
+
 # every channel bench at the typical corner, mismatch samples included
 table: netlists
 	signoff sim signoff/bear.toml $(CHANNEL_BENCHES) --corner tt --out build/table
@@ -31,11 +48,16 @@ table: netlists
 drift: netlists
 	signoff sim signoff/bear.toml drift --corner tt,ff_hot -j 2 --out build/drift
 
+# the channel and each block at the skewed and mixed corners, a design run outside CI
+crossings: netlists layout
+	signoff sim crossings/bear_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
+	signoff run crossings/bear_crossings.toml -j 4
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # signoff/pending is printed first, so that it shows whatever the verdict
-check: netlists test
+check: netlists layout test
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -39,23 +39,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CDUM[1:84] model=cap_mim_m3_1
 C {devices/lab_pin.sym} 0 -150 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 0 -90 0 1 {name=l10 lab=vss}
 T {ring and centre dummies, both plates on vss} 40 -130 0 0 0.15 0.15 {}
-T {wire load estimate} 0 20 0 0 0.2 0.2 {}
-T {inp and inn include the 100 bottom plates a side (m3 to substrate, about 3 fF a unit)} 0 45 0 0 0.15 0.15 {}
-C {devices/capa.sym} 20 120 0 0 {name=CW1 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 20 90 0 1 {name=l11 lab=xp}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l12 lab=vss}
-C {devices/capa.sym} 120 120 0 0 {name=CW2 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 120 90 0 1 {name=l13 lab=xn}
-C {devices/lab_pin.sym} 120 150 0 1 {name=l14 lab=vss}
-C {devices/capa.sym} 220 120 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 220 90 0 1 {name=l15 lab=outp}
-C {devices/lab_pin.sym} 220 150 0 1 {name=l16 lab=vss}
-C {devices/capa.sym} 320 120 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 90 0 1 {name=l17 lab=outn}
-C {devices/lab_pin.sym} 320 150 0 1 {name=l18 lab=vss}
-C {devices/capa.sym} 420 120 0 0 {name=CW5 m=1 value=350f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l19 lab=inp}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l20 lab=vss}
-C {devices/capa.sym} 520 120 0 0 {name=CW6 m=1 value=350f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 90 0 1 {name=l21 lab=inn}
-C {devices/lab_pin.sym} 520 150 0 1 {name=l22 lab=vss}

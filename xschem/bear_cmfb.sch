@@ -409,25 +409,3 @@ C {devices/lab_pin.sym} 1680 300 0 0 {name=l190 lab=vsink}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l192 lab=vss}
 T {vsink master, one unit against 20 in the OTA} 1750 330 0 0 0.3 0.3 {}
-T {wire load estimate} -340 560 0 0 0.3 0.3 {}
-C {devices/capa.sym} -300 650 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -300 620 0 1 {name=l193 lab=sense}
-C {devices/lab_pin.sym} -300 680 0 1 {name=l194 lab=vss}
-C {devices/capa.sym} -180 650 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -180 620 0 1 {name=l195 lab=refarm}
-C {devices/lab_pin.sym} -180 680 0 1 {name=l196 lab=vss}
-C {devices/capa.sym} -60 650 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -60 620 0 1 {name=l197 lab=vsink}
-C {devices/lab_pin.sym} -60 680 0 1 {name=l198 lab=vss}
-C {devices/capa.sym} 60 650 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 620 0 1 {name=l199 lab=tail}
-C {devices/lab_pin.sym} 60 680 0 1 {name=l200 lab=vss}
-C {devices/capa.sym} 180 650 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 180 620 0 1 {name=l201 lab=dummy}
-C {devices/lab_pin.sym} 180 680 0 1 {name=l202 lab=vss}
-C {devices/capa.sym} 300 650 0 0 {name=CW6 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 620 0 1 {name=l203 lab=vcm_ref}
-C {devices/lab_pin.sym} 300 680 0 1 {name=l204 lab=vss}
-C {devices/capa.sym} 420 650 0 0 {name=CW7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 620 0 1 {name=l205 lab=nbias}
-C {devices/lab_pin.sym} 420 680 0 1 {name=l206 lab=vss}

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 320 -180 0 1 {name=l11 lab=psource}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l12 lab=vdd}
 T {W/L 82 keeps Vsg near 0.33 V at ff_hot and} 360 -200 0 0 0.3 0.3 {}
 T {0.55 V at ss_cold, wells on vdd} 360 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPCP L=4 W=180 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPCP L=8 W=360 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l13 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 lab=pcasc}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=pdrain_p}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPCN L=4 W=180 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPCN L=8 W=360 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l18 lab=pcasc}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l19 lab=pdrain_n}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l20 lab=vdd}
-T {long L for output resistance at 0.17 V} 360 -20 0 0 0.3 0.3 {}
+T {L 8 for output resistance at 0.13 V (fs, 1.4 V, 70 C); W/L 45 keeps the density that sets pcasc} 360 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNCP L=1.2 W=340 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -270,40 +270,3 @@ C {devices/lab_pin.sym} 1520 420 0 1 {name=l117 lab=nshift}
 C {devices/lab_pin.sym} 1480 450 0 0 {name=l118 lab=vbn}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1520 450 0 1 {name=l120 lab=vss}
-T {wire load estimate} -340 560 0 0 0.3 0.3 {}
-C {devices/capa.sym} -300 650 0 0 {name=CW1 m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -300 620 0 1 {name=l121 lab=outp}
-C {devices/lab_pin.sym} -300 680 0 1 {name=l122 lab=vss}
-C {devices/capa.sym} -180 650 0 0 {name=CW2 m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -180 620 0 1 {name=l123 lab=outn}
-C {devices/lab_pin.sym} -180 680 0 1 {name=l124 lab=vss}
-C {devices/capa.sym} -60 650 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -60 620 0 1 {name=l125 lab=xp}
-C {devices/lab_pin.sym} -60 680 0 1 {name=l126 lab=vss}
-C {devices/capa.sym} 60 650 0 0 {name=CW4 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 620 0 1 {name=l127 lab=xn}
-C {devices/lab_pin.sym} 60 680 0 1 {name=l128 lab=vss}
-C {devices/capa.sym} 180 650 0 0 {name=CW5 m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 180 620 0 1 {name=l129 lab=psource}
-C {devices/lab_pin.sym} 180 680 0 1 {name=l130 lab=vss}
-C {devices/capa.sym} 300 650 0 0 {name=CW6 m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 620 0 1 {name=l131 lab=nsource}
-C {devices/lab_pin.sym} 300 680 0 1 {name=l132 lab=vss}
-C {devices/capa.sym} -300 800 0 0 {name=CW7 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -300 770 0 1 {name=l133 lab=pdrain_p}
-C {devices/lab_pin.sym} -300 830 0 1 {name=l134 lab=vss}
-C {devices/capa.sym} -180 800 0 0 {name=CW8 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -180 770 0 1 {name=l135 lab=pdrain_n}
-C {devices/lab_pin.sym} -180 830 0 1 {name=l136 lab=vss}
-C {devices/capa.sym} -60 800 0 0 {name=CW9 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -60 770 0 1 {name=l137 lab=ndrain_p}
-C {devices/lab_pin.sym} -60 830 0 1 {name=l138 lab=vss}
-C {devices/capa.sym} 60 800 0 0 {name=CW10 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 770 0 1 {name=l139 lab=ndrain_n}
-C {devices/lab_pin.sym} 60 830 0 1 {name=l140 lab=vss}
-C {devices/capa.sym} 180 800 0 0 {name=CW11 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 180 770 0 1 {name=l141 lab=pcasc}
-C {devices/lab_pin.sym} 180 830 0 1 {name=l142 lab=vss}
-C {devices/capa.sym} 300 800 0 0 {name=CW12 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 770 0 1 {name=l143 lab=ncasc}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l144 lab=vss}
