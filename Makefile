@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps bear_settle
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
@@ -13,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
 BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
 
-.PHONY: all netlists layout test check table drift crossings clean
+.PHONY: all netlists layout pictures test check table drift crossings clean
 
 all: netlists layout
 
@@ -38,6 +39,13 @@ build/layout/%.mag: layout/%.tcl
 	  > $*.log 2>&1 < /dev/null
 	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 	@echo "layout $@"
+
+# the PNGs of the drawn cells in doc/, from the GDS that signoff extract writes
+pictures: layout
+	signoff extract signoff/bear_core.toml $(DRAWN)
+	@for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) doc/layout_png.py build/extracted/$$cell.gds doc/$$cell.png 640 || exit 1; \
+	done
 
 # every channel bench at the typical corner, mismatch samples included
 table: netlists

@@ -11,9 +11,10 @@ corners and at crossings outside them, and each fault found was shown with a run
 Severity names the row of the specification that the case blocks, or what it costs.
 
 The runs named here are ``signoff run signoff/bear.toml`` (every row at every corner it names,
-on the schematic), ``signoff run signoff/bear_crossings.toml`` (the skewed processes sf and fs
-and slow or fast transistors against the other passive extreme, all at 1.4 V and at 0 or 70 C),
-``signoff run signoff/bear_core.toml`` (the core's own rows, on the schematic until it is drawn)
+on the schematic), ``make crossings`` (``crossings/bear_crossings.toml``, outside CI: the skewed
+processes sf and fs at 0 and 70 C, and slow or fast transistors against the other passive
+extreme, all at 1.4 V, with the table in the note "Channel and blocks at the crossing corners"),
+``signoff run signoff/bear_core.toml`` (the core's own rows, on the drawn and extracted cells)
 and the design runs recorded under ``doc/notes/``.
 
 .. list-table::
@@ -170,10 +171,13 @@ and the design runs recorded under ``doc/notes/``.
        the channel's loop probe. THD of the 5 mVpp row is 0.44 %. The rule of R1 was budgeted at
        ff_hot only.
      - Blocks ota_gain at a skewed process.
-     - @L1FIX@
-     - ``ota_gain`` and ``thd`` at the six crossing corners (sf and fs at 0 and 70 C among them),
-       and ``ota_open_loop_gain`` of the core at 1.4 and 1.8 V, on the schematic until the OTA is
-       drawn. The note "bear_ota: stack headroom at every process" budgets each pair's Vgs.
+     - The PMOS cascodes are 360/8 instead of 180/4. The W/L and so the cascode bias are
+       unchanged, and the longer device keeps twice the output resistance at 0.13 V, so the gain
+       at fs_hot is 61.3 dB (blk_ota) and 61.4 dB from the loop probe. A smaller PMOS pair was
+       not taken, because it would take its gain in Vsg from the tail at sf and 0 C.
+     - ``ota_gain`` and ``thd`` at the seven crossing corners (sf and fs at 0 and 70 C among them),
+       and ``ota_open_loop_gain`` of the drawn core at 1.4 and 1.8 V. The note "bear_ota: stack
+       headroom at every process" budgets each pair's Vgs at the five processes.
    * - L2
      - At sf, 0 C and 1.4 V the outputs settle more slowly than the 1 ms settle pulse, because
        the CMFB's sense and reference arms slew at their 0.28 nA bias after the ramp. xp and xn

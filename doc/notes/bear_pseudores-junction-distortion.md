@@ -6,7 +6,7 @@ Each pseudo-resistor side has its n-well on `out`, so that the well leakage is d
 
 ## Failure
 
-The `thd_eeg` bench drives a 10 Hz differential tone with hp_sel low and reads THD over the last 5 periods of a 2 s record. At the stated full scale (10 mVpp at the input) the first cut gave 2.2 % at ff_hot and 1.85 to 2.25 % at every 70 C corner, while every cold corner stayed under 0.2 %. Run: `signoff sim signoff/bear.toml thd_eeg --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vin_pp=0.005,0.01` and the same on `signoff/bear_crossings.toml` at its six corners, on the schematic.
+The `thd_eeg` bench drives a 10 Hz differential tone with hp_sel low and reads THD over the last 5 periods of a 2 s record. At the stated full scale (10 mVpp at the input) the first cut gave 2.2 % at ff_hot and 1.85 to 2.25 % at every 70 C corner, while every cold corner stayed under 0.2 %. Run: `signoff sim signoff/bear.toml thd_eeg --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vin_pp=0.005,0.01` and the same on `crossings/bear_crossings.toml` at its six corners, on the schematic.
 
 | Corner | 5 mVpp, first cut (%) | 10 mVpp, first cut (%) | 5 mVpp, with dummy (%) | 10 mVpp, with dummy (%) |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ At the five corners of the specification the remaining THD at 10 mVpp is 0.15 to
 
 ## Other rows
 
-Run: `signoff sim signoff/bear.toml hpf noise startup thd power ac stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, the same with `supplystep record eeg`, and `signoff sim signoff/bear_crossings.toml hpf noise startup thd ac stability --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high -j 2`, on the schematic. The first cut's `hpf` and `noise` were run with the same commands on the channel without the dummy. Each figure is the worst over the corners named.
+Run: `signoff sim signoff/bear.toml hpf noise startup thd power ac stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, the same with `supplystep record eeg`, and `signoff sim crossings/bear_crossings.toml hpf noise startup thd ac stability --corner sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high -j 2`, on the schematic. The first cut's `hpf` and `noise` were run with the same commands on the channel without the dummy. Each figure is the worst over the corners named.
 
 | Row | First cut | With dummy |
 |---|---|---|

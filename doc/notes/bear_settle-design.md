@@ -52,7 +52,7 @@ degrees.
 
 From the schematic, with
 `signoff sim signoff/bear.toml stability startup supplystep hpf noise overload -j 2 --out build/spec5`,
-the same command on `signoff/bear_crossings.toml`, and `signoff sim CONFIG ac thd -j 2` on both.
+the same command on `crossings/bear_crossings.toml`, and `signoff sim CONFIG ac thd -j 2` on both.
 "Before" is the parent revision (0ae5e7d) run with the same decks.
 
 Settle high, from the `stability` bench:

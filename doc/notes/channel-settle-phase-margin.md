@@ -10,7 +10,7 @@ The `stability` bench repeats its double injection with settle high, after the s
 (`dm_settle_pm_deg`, `dm_settle_peak_db`, `cm_settle_pm_deg`, `cm_settle_peak_db`). The figures
 below come from the schematic, with
 `signoff sim signoff/bear.toml stability -j 2 --out build/spec5` and the same command on
-`signoff/bear_crossings.toml`. The first column is the parent revision (0ae5e7d) run with the
+`crossings/bear_crossings.toml`. The first column is the parent revision (0ae5e7d) run with the
 present deck and post.
 
 | Corner | DM margin before (deg) | DM crossover before (kHz) | DM peak now (dB) | DM margin now (deg) | CM margin, both (deg) |

@@ -13,7 +13,7 @@ error on xp and xn for the rest of the record:
 
 The figures are against the operating point, from the schematic, with
 `signoff sim signoff/bear.toml startup --corner ss_cold -j 2` and
-`signoff sim signoff/bear_crossings.toml startup --corner sf_cold -j 2`. The parent revision
+`signoff sim crossings/bear_crossings.toml startup --corner sf_cold -j 2`. The parent revision
 (0ae5e7d) gives the same within 2.1 mV, so bear_settle neither causes nor cures it.
 
 At ss_cold xp follows outn through R_on (1.79 MOhm with about 22 pF, 39 us) during settle, so it
@@ -25,7 +25,7 @@ it recovers only through the low-setting pseudo-resistors, which takes minutes.
 The `settle` bench ramps the supply from 10 us to 110 us with settle held high throughout and
 reports when the outputs, xp and xn last enter 1 mV of the settle-high operating point, counted
 from the end of the ramp (`settled_ms`). Run on the schematic:
-`signoff sim signoff/bear.toml settle` and `signoff sim signoff/bear_crossings.toml settle`,
+`signoff sim signoff/bear.toml settle` and `signoff sim crossings/bear_crossings.toml settle`,
 at every corner.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot | ss_cold_low | ff_hot_high |
