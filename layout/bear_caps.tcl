@@ -20,81 +20,128 @@ set plan {
 }
 set rows [llength $plan]
 set cols [string length [lindex $plan 0]]
+set half [expr {$cols / 2}]
+set cols_last [expr {$cols - 1}]
 set pitch_x 13.1
 set pitch_y 11.6
+set centre_gap_x 12.4 ;# facing bottom contacts of the two centre columns
+set centre_gap_y 14.8 ;# room for both top-plate stripes
 
+# The right half is the mirror image of the left, so every unit keeps its
+# bottom contact strip on the side towards the centre.
+set axis [expr {(($half - 1) * $pitch_x * 2 + $centre_gap_x) / 2.0}]
+proc ux {col} {
+    global pitch_x half axis cols_last
+    if {$col < $half} { return [expr {$col * $pitch_x}] }
+    return [expr {2 * $axis - ($cols_last - $col) * $pitch_x}]
+}
+proc uy {row} {
+    global pitch_y centre_gap_y rows
+    set y [expr {$row * $pitch_y}]
+    if {$row >= $rows / 2} { set y [expr {$y + $centre_gap_y - $pitch_y}] }
+    return $y
+}
+proc flip {col} { global half; return [expr {$col < $half ? 1 : -1}] }
 proc kind {row col} {
     global plan rows
     return [string index [lindex $plan [expr {$rows - 1 - $row}]] $col]
 }
-proc ux {col} { global pitch_x; return [expr {$col * $pitch_x}] }
-proc uy {row} { global pitch_y; return [expr {$row * $pitch_y}] }
 proc nm {um} { return [expr {int(round($um * 200.0))}] }
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [nm $x1] [nm $y1] [nm $x2] [nm $y2]
     paint $layer
 }
+# a rectangle in the unit's own frame, mirrored with the unit
+proc urect {layer col row x1 y1 x2 y2} {
+    set s [flip $col]
+    rect $layer [expr {[ux $col] + $s * $x1}] [expr {[uy $row] + $y1}] \
+        [expr {[ux $col] + $s * $x2}] [expr {[uy $row] + $y2}]
+}
 
 # UNIT AND ARRAY
-# Unit geometry relative to the cell origin: capm x -5.73..4.27, y -5..5,
-# bottom contact strip x 5.43..5.91. Magic cannot stack via4 on the capm
-# contact, so the contact covers 80 % from the left (x -5.53..2.15) and the
-# via4 lands on a metal4 patch over the bare capm to its right.
+# Unit frame: capm x -5.73..4.27, y -5..5; top plate metal4 x -5.535..4.075,
+# y -4.805..4.805; bottom contact strip on metal4 at x 5.43..5.91.
 load bear_caps_work
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_0 w 10 l 10 ccov +80
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_0 w 10 l 10
 set unit [lindex [cellname list children bear_caps_work] 0]
 delete
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
         box values [nm [ux $col]] [nm [uy $row]] [nm [ux $col]] [nm [uy $row]]
-        getcell $unit child 0 0
+        if {[flip $col] > 0} {
+            getcell $unit child 0 0
+        } else {
+            getcell $unit h child 0 0
+        }
     }
 }
 
 set capm_left [expr {[ux 0] - 5.73}]
-set capm_right [expr {[ux [expr {$cols - 1}]] + 4.27}]
+set capm_right [expr {[ux $cols_last] + 5.73}]
 set capm_bottom [expr {[uy 0] - 5.0}]
 set capm_top [expr {[uy [expr {$rows - 1}]] + 5.0}]
 
 # TOP PLATES
-# Two metal5 stripes a row, xp reaching the bus on the left and xn the bus on
-# the right; the stripe order alternates so both nets see the same neighbours.
-set stripe_end [expr {[ux [expr {$cols - 2}]] + 4.0}]
-set stripe_start [expr {$capm_left + $capm_right - $stripe_end}]
+# One metal5 stripe in each row gap, xp and xn alternating, two in the wide
+# centre gap. Each unit reaches the stripe of its own net above or below
+# through a metal4 tab and via4; xp stripes end on the bus at the left and
+# xn stripes on the bus at the right.
 set xp_bus [list [expr {$capm_left - 8.0}] [expr {$capm_left - 6.0}]]
 set xn_bus [list [expr {$capm_right + 6.0}] [expr {$capm_right + 8.0}]]
+set stripe_end [expr {[ux [expr {$cols - 2}]] + 2.0}]
+set stripe_start [expr {2 * $axis - $stripe_end}]
+proc stripe_y {row dir} {
+    # centre of the stripe in the gap above (dir 1) or below (dir -1) a row
+    global pitch_y
+    return [expr {[uy $row] + $dir * $pitch_y / 2.0}]
+}
+set stripe_ys {}
 for {set row 1} {$row < $rows - 1} {incr row} {
-    set side [expr {$row % 2 ? 1.0 : -1.0}]
-    set y_xp [expr {[uy $row] + 2.0 * $side}]
-    set y_xn [expr {[uy $row] - 2.0 * $side}]
-    rect metal5 [lindex $xp_bus 0] [expr {$y_xp - 0.8}] $stripe_end [expr {$y_xp + 0.8}]
-    rect metal5 $stripe_start [expr {$y_xn - 0.8}] [lindex $xn_bus 1] [expr {$y_xn + 0.8}]
+    set inner [expr {$row - 1}]
+    # the xp stripe is below even rows in the lower half, below odd rows in the upper half
+    set xp_below [expr {($inner < ($rows - 2) / 2) == ($inner % 2 == 0)}]
+    set xp_dir [expr {$xp_below ? -1 : 1}]
+    foreach net {xp xn} dir [list $xp_dir [expr {-$xp_dir}]] {
+        set y [stripe_y $row $dir]
+        dict set stripe_ys [format %.3f $y] $net
+    }
     for {set col 1} {$col < $cols - 1} {incr col} {
         switch [kind $row $col] {
-            A - P { set y $y_xp }
-            B - N { set y $y_xn }
+            A - P { set dir $xp_dir }
+            B - N { set dir [expr {-$xp_dir}] }
             default { continue }
         }
-        set x [expr {[ux $col] + 3.19}]
-        rect metal4 [expr {$x - 1.19}] [expr {$y - 0.8}] [expr {$x + 0.81}] [expr {$y + 0.8}]
-        rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+        set via_y [expr {$pitch_y / 2.0 * $dir}]
+        urect metal4 $col $row -1.32 [expr {4.7 * $dir}] -0.14 [expr {$via_y + 0.59 * $dir}]
+        urect via4 $col $row -1.32 [expr {$via_y - 0.59}] -0.14 [expr {$via_y + 0.59}]
     }
 }
-set bus_bottom [expr {[uy 1] - 3.0}]
-set bus_top [expr {[uy [expr {$rows - 2}]] + 3.0}]
+dict for {y net} $stripe_ys {
+    if {$net eq "xp"} {
+        rect metal5 [lindex $xp_bus 0] [expr {$y - 0.8}] $stripe_end [expr {$y + 0.8}]
+    } else {
+        rect metal5 $stripe_start [expr {$y - 0.8}] [lindex $xn_bus 1] [expr {$y + 0.8}]
+    }
+}
+set bus_bottom [expr {[stripe_y 1 -1] - 0.8}]
+set bus_top [expr {[stripe_y [expr {$rows - 2}] 1] + 0.8}]
 rect metal5 [lindex $xp_bus 0] $bus_bottom [lindex $xp_bus 1] $bus_top
 rect metal5 [lindex $xn_bus 0] $bus_bottom [lindex $xn_bus 1] $bus_top
 
 # BOTTOM PLATES
-# Two metal2 lines a column under the bottom-plate contact, shielded from the
-# top plates by metal3; inp runs down to its bus and inn up to its bus.
-set line_a {4.45 4.73}
-set line_b {4.95 5.23}
+# Two metal2 lines a column under the bottom contact, shielded from the top
+# plates by metal3. inp runs down to its bus and inn up to its bus.
+set line_offsets {a {4.45 4.73} b {4.95 5.23}}
 proc line_x {col which} {
-    global line_a line_b
-    set offsets [expr {$which eq "a" ? $line_a : $line_b}]
-    return [list [expr {[ux $col] + [lindex $offsets 0]}] [expr {[ux $col] + [lindex $offsets 1]}]]
+    global line_offsets
+    lassign [dict get $line_offsets $which] x1 x2
+    set s [flip $col]
+    set x1 [expr {[ux $col] + $s * $x1}]
+    set x2 [expr {[ux $col] + $s * $x2}]
+    return [lsort -real [list $x1 $x2]]
 }
 proc tap_down {col row which} {
     lassign [line_x $col $which] x1 x2
@@ -121,16 +168,16 @@ for {set col 1} {$col < $cols - 1} {incr col} {
         }
     }
 }
-set bus_left [expr {[ux 1] - 1.0}]
-set bus_right [expr {[ux [expr {$cols - 2}]] + 6.0}]
+set bus_left [expr {[ux 1] + 3.45}]
+set bus_right [expr {2 * $axis - $bus_left}]
 rect metal3 $bus_left [lindex $inp_bus 0] $bus_right [lindex $inp_bus 1]
 rect metal3 $bus_left [lindex $inn_bus 0] $bus_right [lindex $inn_bus 1]
 
 # CF OUTPUTS
 # The cross-coupled Cf quad sits in the dummy column at the centre; outn
 # leaves downward and outp upward on metal2 under the dummies.
-set centre [expr {$cols / 2 - 1}]
-set right [expr {$centre + 1}]
+set centre [expr {$half - 1}]
+set right $half
 set quad [expr {$rows / 2 - 1}]
 set join_low [expr {[uy 0] - 6.3}]
 set join_high [expr {[uy [expr {$rows - 1}]] + 6.3}]
@@ -159,22 +206,23 @@ rect metal2 $out_x1 $join_high $out_x2 $edge_high
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
         if {[kind $row $col] ne "D"} { continue }
-        set x [ux $col]
-        set y [uy $row]
-        set reach 5.91
-        if {$col < $cols - 1 && [kind $row [expr {$col + 1}]] eq "D"} {
-            set reach [expr {$pitch_x - 5.3}]
+        urect metal4 $col $row -0.73 -1.0 5.91 1.0
+        set next [expr {$col + 1}]
+        if {$col < $cols - 1 && [kind $row $next] eq "D"} {
+            set x1 [expr {[ux $col] - 0.73 * [flip $col]}]
+            set x2 [expr {[ux $next] - 0.73 * [flip $next]}]
+            rect metal4 $x1 [expr {[uy $row] - 1.0}] $x2 [expr {[uy $row] + 1.0}]
         }
-        rect metal4 [expr {$x + 1.5}] [expr {$y - 1.0}] [expr {$x + $reach}] [expr {$y + 1.0}]
-        if {$row < $rows - 1 && [kind [expr {$row + 1}] $col] eq "D"} {
-            rect metal4 [expr {$x - 2.73}] [expr {$y + 4.7}] [expr {$x + 1.27}] [expr {$y + $pitch_y - 4.7}]
+        set next [expr {$row + 1}]
+        if {$row < $rows - 1 && [kind $next $col] eq "D"} {
+            urect metal4 $col $row -2.73 4.7 1.27 [expr {[uy $next] - [uy $row] - 4.7}]
         }
     }
 }
 
 # SUBSTRATE TAP AND VSS STRAPS
 set tap_left [list [expr {$capm_left - 3.5}] [expr {$capm_left - 2.3}]]
-set tap_right [list [expr {$capm_right + 2.8}] [expr {$capm_right + 4.0}]]
+set tap_right [list [expr {$capm_right + 2.3}] [expr {$capm_right + 3.5}]]
 set tap_bottom [list [expr {$capm_bottom - 3.5}] [expr {$capm_bottom - 2.3}]]
 set tap_top [list [expr {$capm_top + 2.3}] [expr {$capm_top + 3.5}]]
 set outer_x1 [lindex $tap_left 0]
@@ -193,14 +241,14 @@ foreach side [list \
     rect psc [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     rect mcon [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
 }
-foreach strap [list $tap_left $tap_right] bridge_x [list \
-        [list [lindex $tap_left 1] [expr {[ux 0] - 5.3}]] \
-        [list [expr {[ux [expr {$cols - 1}]] + 5.5}] [lindex $tap_right 0]]] {
+foreach strap [list $tap_left $tap_right] col [list 0 $cols_last] {
     lassign $strap x1 x2
+    set plate [expr {[ux $col] - 0.73 * [flip $col]}]
+    set inner [expr {$col == 0 ? $x2 : $x1}]
     rect metal4 $x1 [uy 0] $x2 [uy [expr {$rows - 1}]]
     for {set row 0} {$row < $rows} {incr row} {
         set y [uy $row]
-        rect metal4 [lindex $bridge_x 0] [expr {$y - 1.0}] [lindex $bridge_x 1] [expr {$y + 1.0}]
+        rect metal4 $inner [expr {$y - 1.0}] $plate [expr {$y + 1.0}]
         if {$row % 3 == 0} {
             set y [expr {$y - 1.2}]
             rect metal2 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 1.8}]
