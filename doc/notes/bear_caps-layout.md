@@ -38,11 +38,11 @@ The checkerboard puts the centroid of each Cin side on the array centre and spre
 | outn, outp | metal2 lines under the centre dummy columns, out at the bottom and top edges |
 | vss | dummy plates joined on metal4, straps left and right, p-tap ring (li and metal1) around the array |
 
-Each row gap carries one stripe, xp and xn alternating, and the centre gap carries one of each, so both nets have six stripes of the same length. A unit reaches the stripe of its own net through a metal4 tab and via4 on the edge of its top plate. No stripe runs over a top plate of the other side. The metal2 lines sit under the bottom-contact strip of the metal3 plate, where the top plates cannot see them. The top-plate buses are on the left and right and the bottom-plate buses at the bottom and top, so xp and xn never run beside inp or inn. Both stripes and lines cross only at right angles, two or more layers apart.
+Each row gap carries one stripe, xp and xn alternating, and the centre gap carries one of each, so both nets have six stripes of the same length. A unit reaches the stripe of its own net through a metal4 tab and via4 on the edge of its top plate. No stripe runs over a top plate of the other side. The metal2 lines run under the metal3 of the bottom plates, beside their contact strips, where the top plates cannot see them. The top-plate buses are on the left and right and the bottom-plate buses at the bottom and top, so xp and xn never run beside inp or inn. Both stripes and lines cross only at right angles, two or more layers apart.
 
 ## Results
 
-From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` on the drawn layout, bear_caps is clean in both DRC decks, its 288 devices and 7 ports match in LVS, and its area is 52096 um^2 (about 328 by 159 um) with 4269 fF of extracted wiring. The area is above the 0.038 to 0.041 mm^2 estimated for the schematic because of the pitch across.
+From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` on the drawn layout, bear_caps is clean in both DRC decks, its 288 devices and 7 ports match in LVS, and its area is 52096 um^2 (about 328 by 159 um) with 4269 fF of extracted wiring. The area is above the 0.038 to 0.041 mm^2 estimated for the schematic because of the wider pitch across and the buses around the array.
 
 Couplings from `signoff extract signoff/bear_core.toml bear_caps` (Magic, capacitance only, drawn layout):
 
