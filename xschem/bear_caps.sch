@@ -13,9 +13,9 @@ C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=outn}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
 T {Cin/Cf unit array, cap_mim_m3_1 W=10 L=10 (about 0.2 pF). Cin is 100 units and Cf 2 units a side, Cin/Cf = 50.} -400 -600 0 0 0.3 0.3 {}
 T {Top plate (c0) of every active unit on xp or xn, so each bottom-plate parasitic sits on inp, inn, outp or outn.} -400 -560 0 0 0.2 0.2 {}
-T {Layout plan, common centroid: 55 cross-coupled quads (A B / B A) on a grid of 5 rows by 11 columns. 50 quads hold Cin+ and Cin-,} -400 -530 0 0 0.2 0.2 {}
-T {the centre quad holds Cf+ and Cf-, and four dummy quads surround it. One ring of dummy units goes outside,} -400 -505 0 0 0.2 0.2 {}
-T {so the array is 12 by 24 unit cells: 204 active units and 84 dummies (16 inside, 68 in the ring).} -400 -480 0 0 0.2 0.2 {}
+T {Layout (layout/bear_caps.tcl), common centroid on 12 by 24 unit cells: Cin+ and Cin- in a checkerboard of 10 by 20,} -400 -530 0 0 0.2 0.2 {}
+T {the two centre columns hold the cross-coupled Cf quad and 16 dummies, and a ring of 68 dummies goes outside.} -400 -505 0 0 0.2 0.2 {}
+T {204 active units and 84 dummies in all.} -400 -480 0 0 0.2 0.2 {}
 T {CIN} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -340 0 0 {name=CINP[1:100] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l1 lab=xp}
