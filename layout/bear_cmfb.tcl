@@ -1,0 +1,379 @@
+snap internal
+load bear_cmfb_work
+
+# GRID AND DRAWING HELPERS
+set center_x 30.0
+set track_pitch 0.6
+
+proc um {value} {return [expr {int(round($value * 200.0))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# one device cell per parameter set, placed by its origin (the device centre)
+proc place {type x y w l nf args} {
+    global device_cells device_shift
+    set key "$type $w $l $nf $args"
+    if {![info exists device_cells($key)]} {
+        box 0 0 0 0
+        if {[string match cap* $type]} {
+            magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l {*}$args
+        } else {
+            magic::gencell sky130::sky130_fd_pr__$type scratch w $w l $l nf $nf guard 0 {*}$args
+        }
+        set device_cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+        set device_shift($key) 0
+        # one-sided gate contacts move the diffusion off the cell origin
+        if {![string match cap* $type]} {
+            load $device_cells($key)
+            select top cell
+            box values -1000000 -1000000 1000000 1000000
+            select area [expr {[string match p* $type] ? "pdiff" : "ndiff"}]
+            lassign [select bbox] x1 y1 x2 y2
+            set device_shift($key) [expr {($y1 + $y2) / 2}]
+            select clear
+            load bear_cmfb_work
+        }
+    }
+    getcell $device_cells($key) child 0 0 parent [um $x] [expr {[um $y] - $device_shift($key)}]
+}
+
+proc orient_args {orient} {
+    if {$orient eq "up"} {return {topc 1 botc 0}}
+    return {topc 0 botc 1}
+}
+
+# contact strip i of a device centred on x (pitch l + 0.29)
+proc contact_x {x l nf i} {return [expr {$x + ($i - $nf / 2.0) * ($l + 0.29)}]}
+proc finger_x {x l nf j} {return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}]}
+
+# y inside the gate pads on the contacted side
+proc pad_y {y w orient} {
+    if {$orient eq "up"} {return [expr {$y + $w / 2.0 + 0.3}]}
+    return [expr {$y - $w / 2.0 - 0.3}]
+}
+
+proc stub {x y1 y2} {rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# gate pads tied to the contact strips of the same device (dummies and diodes)
+proc tie {x y w l orient side} {
+    set reach [expr {$l / 2.0 + 0.26}]
+    switch $side {
+        both  {set x1 [expr {$x - $reach}]; set x2 [expr {$x + $reach}]}
+        left  {set x1 [expr {$x - $reach}]; set x2 $x}
+        right {set x1 $x; set x2 [expr {$x + $reach}]}
+    }
+    if {$orient eq "up"} {
+        rect metal1 $x1 [expr {$y + $w / 2.0 - 0.25}] $x2 [expr {$y + $w / 2.0 + 0.39}]
+    } else {
+        rect metal1 $x1 [expr {$y - $w / 2.0 - 0.39}] $x2 [expr {$y - $w / 2.0 + 0.25}]
+    }
+}
+
+# gate strap across the pads of several fingers
+proc strap {x1 x2 y w orient} {
+    if {$orient eq "up"} {
+        rect metal1 $x1 [expr {$y + $w / 2.0 + 0.21}] $x2 [expr {$y + $w / 2.0 + 0.39}]
+    } else {
+        rect metal1 $x1 [expr {$y - $w / 2.0 - 0.39}] $x2 [expr {$y - $w / 2.0 - 0.21}]
+    }
+}
+
+# TRACKS AND COLUMNS
+# Every net that leaves its row runs on a metal2 track of the channel beside the row,
+# and the tracks of one net meet on its metal3 column at the left edge.
+set column_order {vdd vss outp outn vbp vbn vcm_ref vsink sense refarm nbias tail tailrep dummy}
+set index 0
+foreach net $column_order {
+    set column_x($net) [expr {-1.0 - 0.9 * $index}]
+    incr index
+}
+
+proc channel {name y nets} {
+    global track_y track_pitch
+    foreach net $nets {
+        set track_y($name,$net) $y
+        set y [expr {$y - $track_pitch}]
+    }
+}
+
+proc link {chan net x} {
+    global track_y track_x
+    via1 $x $track_y($chan,$net)
+    lappend track_x($chan,$net) $x
+}
+
+# stub from a device terminal at y to the track, optionally on to the rail
+proc drop {chan net x y {rail ""}} {
+    global track_y
+    set end $track_y($chan,$net)
+    if {$rail ne ""} {set end $rail}
+    stub $x $y $end
+    link $chan $net $x
+}
+
+proc draw_tracks {} {
+    global track_x track_y column_x column_span
+    foreach key [array names track_x] {
+        lassign [split $key ,] chan net
+        set y $track_y($key)
+        set xs $track_x($key)
+        if {[info exists column_x($net)]} {lappend xs $column_x($net)}
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        if {[info exists column_x($net)]} {
+            set cx $column_x($net)
+            rect via2 [expr {$cx - 0.14}] [expr {$y - 0.14}] [expr {$cx + 0.14}] [expr {$y + 0.14}]
+            lappend column_span($net) $y
+        }
+    }
+    foreach net [array names column_span] {
+        set cx $column_x($net)
+        set y1 [expr {[tcl::mathfunc::min {*}$column_span($net)] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.3}]
+        rect metal3 [expr {$cx - 0.2}] $y1 [expr {$cx + 0.2}] $y2
+    }
+}
+
+# tap rail with its metal1 strap, tied to a net through a track of its own
+proc rail {kind x1 x2 y {net ""}} {
+    if {$kind eq "n"} {set diff nsubdiff; set cont nsubdiffcont} else {set diff psubdiff; set cont psubdiffcont}
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y - 0.16}] [expr {$x2 - 0.1}] [expr {$y + 0.16}]
+    if {$net ne ""} {
+        global track_y
+        set track_y(rail$y,$net) $y
+        link rail$y $net [expr {$x1 + 0.4}]
+    }
+}
+
+# shorted dummy: gate and both strips on the rail
+proc dummy {type x y w l orient rail_y} {
+    place $type $x $y $w $l 1 {*}[orient_args $orient]
+    tie $x $y $w $l $orient both
+    stub [contact_x $x $l 1 0] $y $rail_y
+}
+
+# ROW FRAME
+# A row is its gate channel, the devices, its source and drain channel and a tap rail,
+# going down from the cursor. Pads face the gate channel.
+proc frame {gate_nets w sd_nets} {
+    global cursor track_pitch row
+    incr row(count)
+    set row(gate) g$row(count)
+    set row(sd) s$row(count)
+    set y [expr {$cursor - 0.5}]
+    channel $row(gate) $y $gate_nets
+    if {[llength $gate_nets]} {set y [expr {$y - $track_pitch * ([llength $gate_nets] - 1) - 0.45}]}
+    set row(y) [expr {$y - 0.435 - $w / 2.0}]
+    set y [expr {$row(y) - $w / 2.0 - 0.6}]
+    channel $row(sd) $y $sd_nets
+    if {[llength $sd_nets]} {set y [expr {$y - $track_pitch * ([llength $sd_nets] - 1) - 0.7}]} else {set y [expr {$y - 0.3}]}
+    set row(rail) $y
+    set cursor [expr {$y - 0.3}]
+    return $row(y)
+}
+set row(count) 0
+
+# DIVIDER
+# MDIVT and MDIVB drawn alike, each in its own well, drain and gate tied on the right
+set cursor 0.0
+set y [frame {} 1.5 {vcm_ref vss}]
+set x_top [expr {$center_x - 11.7}]
+set x_bottom [expr {$center_x + 11.7}]
+foreach x [list $x_top $x_bottom] {
+    place pfet_01v8_lvt $x $y 1.5 20 1 topc 1 botc 0
+    tie $x $y 1.5 20 up right
+    rect nwell [expr {$x - 10.9}] [expr {$y + 1.6}] [expr {$x + 10.9}] [expr {$row(rail) - 0.6}]
+}
+stub [contact_x $x_top 20 1 0] $y $row(rail)
+drop $row(sd) vcm_ref [contact_x $x_top 20 1 1] $y
+drop $row(sd) vcm_ref [contact_x $x_bottom 20 1 0] $y $row(rail)
+drop $row(sd) vss [contact_x $x_bottom 20 1 1] $y
+rail n [expr {$x_top - 10.5}] [expr {$x_top + 10.5}] $row(rail) vdd
+rail n [expr {$x_bottom - 10.5}] [expr {$x_bottom + 10.5}] $row(rail)
+
+# the main well keeps 1.27 um from the divider wells and covers the device wells
+set nwell_top [expr {$row(rail) - 0.6 - 1.4}]
+set cursor [expr {$nwell_top + 0.1}]
+
+# TAIL SOURCES AND BIAS FEED ON VBP
+# one diffusion: vdd, tailrep, vdd, nbias_source1, nbias (MTAIL x2, MBIASS2, MBIASS1)
+set y [frame {vbp} 2 {tailrep nbias}]
+place pfet_01v8_lvt $center_x $y 2 4 4 topc 1 botc 0
+strap [expr {$center_x - 8.4}] [expr {$center_x + 8.4}] $y 2 up
+drop $row(gate) vbp [finger_x $center_x 4 4 1] [pad_y $y 2 up]
+stub [contact_x $center_x 4 4 0] $y $row(rail)
+stub [contact_x $center_x 4 4 2] $y $row(rail)
+drop $row(sd) tailrep [contact_x $center_x 4 4 1] $y
+drop $row(sd) nbias [contact_x $center_x 4 4 4] $y
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 11.615}] $y 2 4 up $row(rail)}
+rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+
+# TAIL CASCODE MTAILQ
+set y [frame {vcm_ref} 10.25 {tailrep tail}]
+place pfet_01v8_lvt $center_x $y 10.25 2 4 topc 1 botc 0
+strap [expr {$center_x - 4.4}] [expr {$center_x + 4.4}] $y 10.25 up
+drop $row(gate) vcm_ref [finger_x $center_x 2 4 1] [pad_y $y 10.25 up]
+for {set i 0} {$i <= 4} {incr i} {
+    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $center_x 2 4 $i] $y
+}
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 7.315}] $y 10.25 2 up $row(rail)}
+rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+
+# ERROR PAIR
+# D S R R S D in one diffusion: dummy, tail, vsink, tail, dummy
+set y [frame {sense refarm} 1 {dummy tail vsink}]
+place pfet_01v8_lvt $center_x $y 1 5 4 topc 1 botc 0
+foreach j {0 1 2 3} net {sense refarm refarm sense} {
+    drop $row(gate) $net [finger_x $center_x 5 4 $j] [pad_y $y 1 up]
+}
+foreach i {0 1 2 3 4} net {dummy tail vsink tail dummy} {
+    drop $row(sd) $net [contact_x $center_x 5 4 $i] $y
+}
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 14.115}] $y 1 5 up $row(rail)}
+rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+
+# SENSE AND REFERENCE DEVICES
+# D SP R SN D, each diode tied to its drain strip
+set y [frame {} 2 {outp sense vcm_ref refarm outn}]
+set sense_row {D {} {} {} SP outp sense right R vcm_ref refarm right SN sense outn left D {} {} {}}
+set x [expr {$center_x - 11.16}]
+foreach {unit left right side} $sense_row {
+    if {$unit eq "D"} {
+        dummy pfet_01v8_lvt $x $y 2 4 up $row(rail)
+    } else {
+        place pfet_01v8_lvt $x $y 2 4 1 topc 1 botc 0
+        tie $x $y 2 4 up $side
+        drop $row(sd) $left [contact_x $x 4 1 0] $y
+        drop $row(sd) $right [contact_x $x 4 1 1] $y
+    }
+    set x [expr {$x + 5.58}]
+}
+rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+rect nwell [expr {$center_x - 17.6}] $nwell_top [expr {$center_x + 17.6}] [expr {$row(rail) - 0.6}]
+
+# CASCODES AND LOADS
+# cascodes D A RR AA RR A D over loads D A R R A D, sharing one channel
+set cursor [expr {$row(rail) - 2.5}]
+set top_rail [expr {$cursor - 0.3}]
+rail p [expr {$center_x - 11.0}] [expr {$center_x + 11.0}] $top_rail vss
+set cursor [expr {$cursor - 0.6}]
+set y [frame {vcm_ref} 8.5 {dummy qdummy vsink qsink vss}]
+set shared $row(sd)
+set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
+set x [expr {$center_x - 10.265}]
+foreach {unit nf nets} $cascode_row {
+    set half [expr {$nf * 1.49 / 2.0 + 0.145}]
+    set x [expr {$x + $half}]
+    if {$unit eq "D"} {
+        dummy nfet_01v8 $x $y 8.5 1.2 up $top_rail
+    } else {
+        place nfet_01v8 $x $y 8.5 1.2 $nf topc 1 botc 0
+        foreach net $nets i {0 1 2} {
+            if {$net ne ""} {drop $shared $net [contact_x $x 1.2 $nf $i] $y}
+        }
+    }
+    set x [expr {$x + $half + 0.6}]
+}
+strap [expr {$center_x - 7.5}] [expr {$center_x + 7.5}] $y 8.5 up
+drop $row(gate) vcm_ref [expr {$center_x - 0.745}] [pad_y $y 8.5 up]
+
+# loads face down into the shared channel
+set y [expr {$track_y($shared,vss) - 0.7 - 0.5}]
+place nfet_01v8 $center_x $y 1 4 4 topc 0 botc 1
+foreach i {0 1 2 3 4} net {qdummy vss qsink vss qdummy} {
+    stub [contact_x $center_x 4 4 $i] $y $track_y($shared,$net)
+    link $shared $net [contact_x $center_x 4 4 $i]
+}
+channel loadgate [expr {$y - 0.5 - 0.435 - 0.5}] {dummy vsink}
+foreach j {0 1 2 3} net {dummy vsink vsink dummy} {
+    drop loadgate $net [finger_x $center_x 4 4 $j] [pad_y $y 1 down]
+}
+set load_rail [expr {$track_y(loadgate,vsink) - 0.7}]
+foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 11.615}] $y 1 4 down $load_rail}
+rail p [expr {$center_x - 14.0}] [expr {$center_x + 14.0}] $load_rail vss
+set cursor [expr {$load_rail - 0.3}]
+
+# BIAS DIODES MBIAS[1:20]
+# two rows of ten fingers, drains tied to the gate strap, sources on the rail
+for {set r 0} {$r < 2} {incr r} {
+    set y [frame {nbias} 2 {}]
+    place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
+    strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
+    for {set i 0} {$i <= 10} {incr i} {
+        set cx [contact_x $center_x 4 10 $i]
+        if {$i % 2} {
+            rect metal1 [expr {$cx - 0.4}] [expr {$y + 0.75}] [expr {$cx + 0.4}] [expr {$y + 1.39}]
+        } else {
+            stub $cx $y $row(rail)
+        }
+    }
+    drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
+    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
+    rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
+}
+
+# SINK STACKS
+# MSINKA, MSINKR, MSINKB: ten fingers in series, drain end on the left
+foreach top {sense refarm sense} {
+    set y [frame {nbias} 2 [list $top]]
+    place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
+    strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
+    drop $row(sd) $top [contact_x $center_x 4 10 0] $y
+    stub [contact_x $center_x 4 10 10] $y $row(rail)
+    drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
+    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
+    rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
+}
+
+# CAPACITORS
+# CSENP CREF1 CREF2 CSENN in a row, top plates (metal4) up to the sense and refarm tracks
+channel caps [expr {$cursor - 0.5}] {sense refarm outp vcm_ref outn}
+set cap_y [expr {$track_y(caps,outn) - 1.5 - 5.2}]
+foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref outn} {
+    set cx [expr {$center_x + ($k - 1.5) * 13.2}]
+    place cap_mim_m3_1 $cx $cap_y 10 10 1
+    set ty $track_y(caps,$top)
+    rect metal4 [expr {$cx - 0.4}] [expr {$cap_y + 4.0}] [expr {$cx + 0.4}] [expr {$ty + 0.35}]
+    rect metal3 [expr {$cx - 0.35}] [expr {$ty - 0.35}] [expr {$cx + 0.35}] [expr {$ty + 0.35}]
+    rect via3 [expr {$cx - 0.16}] [expr {$ty - 0.16}] [expr {$cx + 0.16}] [expr {$ty + 0.16}]
+    rect via2 [expr {$cx - 0.14}] [expr {$ty - 0.14}] [expr {$cx + 0.14}] [expr {$ty + 0.14}]
+    lappend track_x(caps,$top) $cx
+    set bx [expr {$cx - 4.5}]
+    set by $track_y(caps,$bottom)
+    rect metal3 [expr {$bx - 0.25}] [expr {$cap_y + 5.0}] [expr {$bx + 0.25}] [expr {$by + 0.3}]
+    rect via2 [expr {$bx - 0.14}] [expr {$by - 0.14}] [expr {$bx + 0.14}] [expr {$by + 0.14}]
+    lappend track_x(caps,$bottom) $bx
+}
+
+draw_tracks
+
+# FLATTEN AND LABEL
+flatten bear_cmfb
+load bear_cmfb
+set vbn_x $column_x(vbn)
+rect metal3 [expr {$vbn_x - 0.2}] -4.0 [expr {$vbn_x + 0.2}] -1.0
+foreach net {vdd vss outp outn vbp vbn vcm_ref vsink} {
+    set cx $column_x($net)
+    if {$net eq "vbn"} {set top -1.0} else {set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.3}]}
+    box [um [expr {$cx - 0.2}]] [um [expr {$top - 0.4}]] [um [expr {$cx + 0.2}]] [um $top]
+    label $net n metal3
+    port make
+}
+save bear_cmfb
+quit -noprompt
