@@ -2,7 +2,7 @@ snap internal
 load bear_cmfb_work
 
 # GRID AND DRAWING HELPERS
-set center_x 30.0
+set center_x 27.0
 set track_pitch 0.6
 
 proc um {value} {return [expr {int(round($value * 200.0))}]}
@@ -92,10 +92,10 @@ proc strap {x1 x2 y w orient} {
 # TRACKS AND COLUMNS
 # Every net that leaves its row runs on a metal2 track of the channel beside the row,
 # and the tracks of one net meet on its metal3 column at the left edge.
-set column_order {vdd vss outp outn vbp vbn vcm_ref vsink sense refarm nbias tail tailrep dummy}
+set column_order {sense refarm vcm_ref nbias outp outn vss vdd tail tailrep dummy vsink vbp vbn}
 set index 0
 foreach net $column_order {
-    set column_x($net) [expr {-1.0 - 0.9 * $index}]
+    set column_x($net) [expr {-1.0 - 0.8 * $index}]
     incr index
 }
 
@@ -225,14 +225,15 @@ foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 11.615}] $y 
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
 
 # TAIL CASCODE MTAILQ
-set y [frame {vcm_ref} 10.25 {tailrep tail}]
-place pfet_01v8_lvt $center_x $y 10.25 2 4 topc 1 botc 0
-strap [expr {$center_x - 4.4}] [expr {$center_x + 4.4}] $y 10.25 up
-drop $row(gate) vcm_ref [finger_x $center_x 2 4 1] [pad_y $y 10.25 up]
-for {set i 0} {$i <= 4} {incr i} {
-    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $center_x 2 4 $i] $y
+# ten fingers of 4.1 um, sources and drains alternating
+set y [frame {vcm_ref} 4.1 {tailrep tail}]
+place pfet_01v8_lvt $center_x $y 4.1 2 10 topc 1 botc 0
+strap [expr {$center_x - 11.2}] [expr {$center_x + 11.2}] $y 4.1 up
+drop $row(gate) vcm_ref [finger_x $center_x 2 10 4] [pad_y $y 4.1 up]
+for {set i 0} {$i <= 10} {incr i} {
+    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $center_x 2 10 $i] $y
 }
-foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 7.315}] $y 10.25 2 up $row(rail)}
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 13.485}] $y 4.1 2 up $row(rail)}
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
 
 # ERROR PAIR
@@ -266,13 +267,65 @@ foreach {unit left right side} $sense_row {
 }
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
 rect nwell [expr {$center_x - 17.6}] $nwell_top [expr {$center_x + 17.6}] [expr {$row(rail) - 0.6}]
+set cursor [expr {$row(rail) - 1.2}]
+
+# SINK STACKS
+# MSINKA, MSINKR, MSINKB right under the sense row: ten fingers in series, drain end on
+# the left. The last channel also carries the capacitor plates.
+foreach top {sense refarm sense} sd_nets {sense refarm {sense refarm outp vcm_ref outn}} {
+    set y [frame {nbias} 2 $sd_nets]
+    place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
+    strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
+    drop $row(sd) $top [contact_x $center_x 4 10 0] $y
+    stub [contact_x $center_x 4 10 10] $y $row(rail)
+    drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
+    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
+    rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
+}
+set plates $row(sd)
+
+# BIAS DIODES MBIAS[1:20]
+# two rows of ten fingers, drains tied to the gate strap, sources on the rail
+for {set r 0} {$r < 2} {incr r} {
+    set y [frame {nbias} 2 {}]
+    place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
+    strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
+    for {set i 0} {$i <= 10} {incr i} {
+        set cx [contact_x $center_x 4 10 $i]
+        if {$i % 2} {
+            rect metal1 [expr {$cx - 0.4}] [expr {$y + 0.75}] [expr {$cx + 0.4}] [expr {$y + 1.39}]
+        } else {
+            stub $cx $y $row(rail)
+        }
+    }
+    drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
+    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
+    rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
+}
+
+# CAPACITORS
+# CSENP CREF1 CREF2 CSENN side by side over the bias diodes, top plates (metal4) and
+# bottom plates (metal3) up to the plate tracks above
+set cap_y [expr {$track_y($plates,outn) - 0.6 - 5.2}]
+foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref outn} {
+    set cx [expr {$center_x + ($k - 1.5) * 13.2}]
+    place cap_mim_m3_1 $cx $cap_y 10 10 1
+    set ty $track_y($plates,$top)
+    rect metal4 [expr {$cx - 0.4}] [expr {$cap_y + 4.0}] [expr {$cx + 0.4}] [expr {$ty + 0.35}]
+    rect metal3 [expr {$cx - 0.35}] [expr {$ty - 0.35}] [expr {$cx + 0.35}] [expr {$ty + 0.35}]
+    rect via3 [expr {$cx - 0.16}] [expr {$ty - 0.16}] [expr {$cx + 0.16}] [expr {$ty + 0.16}]
+    rect via2 [expr {$cx - 0.14}] [expr {$ty - 0.14}] [expr {$cx + 0.14}] [expr {$ty + 0.14}]
+    lappend track_x($plates,$top) $cx
+    set bx [expr {$cx - 4.5}]
+    set by $track_y($plates,$bottom)
+    rect metal3 [expr {$bx - 0.25}] [expr {$cap_y + 5.0}] [expr {$bx + 0.25}] [expr {$by + 0.3}]
+    rect via2 [expr {$bx - 0.14}] [expr {$by - 0.14}] [expr {$bx + 0.14}] [expr {$by + 0.14}]
+    lappend track_x($plates,$bottom) $bx
+}
 
 # CASCODES AND LOADS
 # cascodes D A RR AA RR A D over loads D A R R A D, sharing one channel
-set cursor [expr {$row(rail) - 2.5}]
-set top_rail [expr {$cursor - 0.3}]
-rail p [expr {$center_x - 11.0}] [expr {$center_x + 11.0}] $top_rail vss
-set cursor [expr {$cursor - 0.6}]
+set top_rail $row(rail)
 set y [frame {vcm_ref} 8.5 {dummy qdummy vsink qsink vss}]
 set shared $row(sd)
 set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
@@ -307,59 +360,6 @@ foreach j {0 1 2 3} net {dummy vsink vsink dummy} {
 set load_rail [expr {$track_y(loadgate,vsink) - 0.7}]
 foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 11.615}] $y 1 4 down $load_rail}
 rail p [expr {$center_x - 14.0}] [expr {$center_x + 14.0}] $load_rail vss
-set cursor [expr {$load_rail - 0.3}]
-
-# BIAS DIODES MBIAS[1:20]
-# two rows of ten fingers, drains tied to the gate strap, sources on the rail
-for {set r 0} {$r < 2} {incr r} {
-    set y [frame {nbias} 2 {}]
-    place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
-    strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
-    for {set i 0} {$i <= 10} {incr i} {
-        set cx [contact_x $center_x 4 10 $i]
-        if {$i % 2} {
-            rect metal1 [expr {$cx - 0.4}] [expr {$y + 0.75}] [expr {$cx + 0.4}] [expr {$y + 1.39}]
-        } else {
-            stub $cx $y $row(rail)
-        }
-    }
-    drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
-    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
-    rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
-}
-
-# SINK STACKS
-# MSINKA, MSINKR, MSINKB: ten fingers in series, drain end on the left
-foreach top {sense refarm sense} {
-    set y [frame {nbias} 2 [list $top]]
-    place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
-    strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
-    drop $row(sd) $top [contact_x $center_x 4 10 0] $y
-    stub [contact_x $center_x 4 10 10] $y $row(rail)
-    drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
-    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
-    rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
-}
-
-# CAPACITORS
-# CSENP CREF1 CREF2 CSENN in a row, top plates (metal4) up to the sense and refarm tracks
-channel caps [expr {$cursor - 0.5}] {sense refarm outp vcm_ref outn}
-set cap_y [expr {$track_y(caps,outn) - 1.5 - 5.2}]
-foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref outn} {
-    set cx [expr {$center_x + ($k - 1.5) * 13.2}]
-    place cap_mim_m3_1 $cx $cap_y 10 10 1
-    set ty $track_y(caps,$top)
-    rect metal4 [expr {$cx - 0.4}] [expr {$cap_y + 4.0}] [expr {$cx + 0.4}] [expr {$ty + 0.35}]
-    rect metal3 [expr {$cx - 0.35}] [expr {$ty - 0.35}] [expr {$cx + 0.35}] [expr {$ty + 0.35}]
-    rect via3 [expr {$cx - 0.16}] [expr {$ty - 0.16}] [expr {$cx + 0.16}] [expr {$ty + 0.16}]
-    rect via2 [expr {$cx - 0.14}] [expr {$ty - 0.14}] [expr {$cx + 0.14}] [expr {$ty + 0.14}]
-    lappend track_x(caps,$top) $cx
-    set bx [expr {$cx - 4.5}]
-    set by $track_y(caps,$bottom)
-    rect metal3 [expr {$bx - 0.25}] [expr {$cap_y + 5.0}] [expr {$bx + 0.25}] [expr {$by + 0.3}]
-    rect via2 [expr {$bx - 0.14}] [expr {$by - 0.14}] [expr {$bx + 0.14}] [expr {$by + 0.14}]
-    lappend track_x(caps,$bottom) $bx
-}
 
 draw_tracks
 
