@@ -92,12 +92,14 @@ proc strap {x1 x2 y w orient} {
 # TRACKS AND COLUMNS
 # Every net that leaves its row runs on a metal2 track of the channel beside the row,
 # and the tracks of one net meet on its metal3 column at the left edge.
-set column_order {sense refarm vcm_ref nbias outp outn vss vdd tail tailrep dummy vsink vbp vbn}
+# Nets that stay within the PMOS rows get short columns beside them instead.
+set column_order {sense refarm vcm_ref nbias outp outn vss vdd dummy vsink}
 set index 0
 foreach net $column_order {
     set column_x($net) [expr {-1.0 - 0.8 * $index}]
     incr index
 }
+array set column_x {vbn 1.2 vbp 2.0 tailrep 2.8 tail 3.6}
 
 proc channel {name y nets} {
     global track_y track_pitch
@@ -140,8 +142,8 @@ proc draw_tracks {} {
     }
     foreach net [array names column_span] {
         set cx $column_x($net)
-        set y1 [expr {[tcl::mathfunc::min {*}$column_span($net)] - 0.3}]
-        set y2 [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.3}]
+        set y1 [expr {[tcl::mathfunc::min {*}$column_span($net)] - 0.5}]
+        set y2 [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]
         rect metal3 [expr {$cx - 0.2}] $y1 [expr {$cx + 0.2}] $y2
     }
 }
@@ -324,27 +326,32 @@ foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref
 }
 
 # CASCODES AND LOADS
-# cascodes D A RR AA RR A D over loads D A R R A D, sharing one channel
+# cascodes as eight 4.25 um fingers each, A RR AA RR AA RR AA RR A between dummies,
+# over loads D A R R A D, sharing one channel
 set top_rail $row(rail)
-set y [frame {vcm_ref} 8.5 {dummy qdummy vsink qsink vss}]
+set y [frame {vcm_ref} 4.25 {dummy qdummy vsink qsink vss}]
 set shared $row(sd)
-set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
-set x [expr {$center_x - 10.265}]
+set cascode_row {D 1 {} A 1 {dummy qdummy}}
+foreach pair {RR AA RR AA RR AA RR} {
+    if {$pair eq "RR"} {lappend cascode_row RR 2 {qsink vsink qsink}} else {lappend cascode_row AA 2 {qdummy dummy qdummy}}
+}
+lappend cascode_row A 1 {qdummy dummy} D 1 {}
+set x [expr {$center_x - 18.005}]
 foreach {unit nf nets} $cascode_row {
     set half [expr {$nf * 1.49 / 2.0 + 0.145}]
     set x [expr {$x + $half}]
     if {$unit eq "D"} {
-        dummy nfet_01v8 $x $y 8.5 1.2 up $top_rail
+        dummy nfet_01v8 $x $y 4.25 1.2 up $top_rail
     } else {
-        place nfet_01v8 $x $y 8.5 1.2 $nf topc 1 botc 0
+        place nfet_01v8 $x $y 4.25 1.2 $nf topc 1 botc 0
         foreach net $nets i {0 1 2} {
             if {$net ne ""} {drop $shared $net [contact_x $x 1.2 $nf $i] $y}
         }
     }
     set x [expr {$x + $half + 0.6}]
 }
-strap [expr {$center_x - 7.5}] [expr {$center_x + 7.5}] $y 8.5 up
-drop $row(gate) vcm_ref [expr {$center_x - 0.745}] [pad_y $y 8.5 up]
+strap [expr {$center_x - 15.2}] [expr {$center_x + 15.2}] $y 4.25 up
+drop $row(gate) vcm_ref [expr {$center_x - 0.745}] [pad_y $y 4.25 up]
 
 # loads face down into the shared channel
 set y [expr {$track_y($shared,vss) - 0.7 - 0.5}]
@@ -367,10 +374,11 @@ draw_tracks
 flatten bear_cmfb
 load bear_cmfb
 set vbn_x $column_x(vbn)
-rect metal3 [expr {$vbn_x - 0.2}] -4.0 [expr {$vbn_x + 0.2}] -1.0
+set vbn_top [expr {$nwell_top - 0.5}]
+rect metal3 [expr {$vbn_x - 0.2}] [expr {$vbn_top - 2.0}] [expr {$vbn_x + 0.2}] $vbn_top
 foreach net {vdd vss outp outn vbp vbn vcm_ref vsink} {
     set cx $column_x($net)
-    if {$net eq "vbn"} {set top -1.0} else {set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.3}]}
+    if {$net eq "vbn"} {set top $vbn_top} else {set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]}
     box [um [expr {$cx - 0.2}]] [um [expr {$top - 0.4}]] [um [expr {$cx + 0.2}]] [um $top]
     label $net n metal3
     port make
