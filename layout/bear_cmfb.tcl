@@ -227,15 +227,15 @@ foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 11.615}] $y 
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
 
 # TAIL CASCODE MTAILQ
-# ten fingers of 4.1 um, sources and drains alternating
-set y [frame {vcm_ref} 4.1 {tailrep tail}]
-place pfet_01v8_lvt $center_x $y 4.1 2 10 topc 1 botc 0
-strap [expr {$center_x - 11.2}] [expr {$center_x + 11.2}] $y 4.1 up
-drop $row(gate) vcm_ref [finger_x $center_x 2 10 4] [pad_y $y 4.1 up]
-for {set i 0} {$i <= 10} {incr i} {
-    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $center_x 2 10 $i] $y
+# four fingers of 10.25 um, in the same model bin as the OTA pair it copies
+set y [frame {vcm_ref} 10.25 {tailrep tail}]
+place pfet_01v8_lvt $center_x $y 10.25 2 4 topc 1 botc 0
+strap [expr {$center_x - 4.4}] [expr {$center_x + 4.4}] $y 10.25 up
+drop $row(gate) vcm_ref [finger_x $center_x 2 4 1] [pad_y $y 10.25 up]
+for {set i 0} {$i <= 4} {incr i} {
+    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $center_x 2 4 $i] $y
 }
-foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 13.485}] $y 4.1 2 up $row(rail)}
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 6.615}] $y 10.25 2 up $row(rail)}
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
 
 # ERROR PAIR
@@ -326,47 +326,43 @@ foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref
 }
 
 # CASCODES AND LOADS
-# cascodes as eight 4.25 um fingers each, A RR AA RR AA RR AA RR A between dummies,
-# over loads D A R R A D, sharing one channel
+# cascodes D A RR AA RR A D in 8.5 um fingers (the bin of the schematic's 34 um), over the
+# loads D A R D, sharing one channel. The loads stay single 2/4 units like the OTA's sinks.
 set top_rail $row(rail)
-set y [frame {vcm_ref} 4.25 {dummy qdummy vsink qsink vss}]
+set y [frame {vcm_ref} 8.5 {dummy qdummy vsink qsink vss}]
 set shared $row(sd)
-set cascode_row {D 1 {} A 1 {dummy qdummy}}
-foreach pair {RR AA RR AA RR AA RR} {
-    if {$pair eq "RR"} {lappend cascode_row RR 2 {qsink vsink qsink}} else {lappend cascode_row AA 2 {qdummy dummy qdummy}}
-}
-lappend cascode_row A 1 {qdummy dummy} D 1 {}
-set x [expr {$center_x - 18.005}]
+set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
+set x [expr {$center_x - 10.265}]
 foreach {unit nf nets} $cascode_row {
     set half [expr {$nf * 1.49 / 2.0 + 0.145}]
     set x [expr {$x + $half}]
     if {$unit eq "D"} {
-        dummy nfet_01v8 $x $y 4.25 1.2 up $top_rail
+        dummy nfet_01v8 $x $y 8.5 1.2 up $top_rail
     } else {
-        place nfet_01v8 $x $y 4.25 1.2 $nf topc 1 botc 0
+        place nfet_01v8 $x $y 8.5 1.2 $nf topc 1 botc 0
         foreach net $nets i {0 1 2} {
             if {$net ne ""} {drop $shared $net [contact_x $x 1.2 $nf $i] $y}
         }
     }
     set x [expr {$x + $half + 0.6}]
 }
-strap [expr {$center_x - 15.2}] [expr {$center_x + 15.2}] $y 4.25 up
-drop $row(gate) vcm_ref [expr {$center_x - 0.745}] [pad_y $y 4.25 up]
+strap [expr {$center_x - 7.5}] [expr {$center_x + 7.5}] $y 8.5 up
+drop $row(gate) vcm_ref [expr {$center_x - 0.745}] [pad_y $y 8.5 up]
 
-# loads face down into the shared channel
-set y [expr {$track_y($shared,vss) - 0.7 - 0.5}]
-place nfet_01v8 $center_x $y 1 4 4 topc 0 botc 1
-foreach i {0 1 2 3 4} net {qdummy vss qsink vss qdummy} {
-    stub [contact_x $center_x 4 4 $i] $y $track_y($shared,$net)
-    link $shared $net [contact_x $center_x 4 4 $i]
+# loads face down into the shared channel: qdummy, vss, qsink
+set y [expr {$track_y($shared,vss) - 0.7 - 1.0}]
+place nfet_01v8 $center_x $y 2 4 2 topc 0 botc 1
+foreach i {0 1 2} net {qdummy vss qsink} {
+    stub [contact_x $center_x 4 2 $i] $y $track_y($shared,$net)
+    link $shared $net [contact_x $center_x 4 2 $i]
 }
-channel loadgate [expr {$y - 0.5 - 0.435 - 0.5}] {dummy vsink}
-foreach j {0 1 2 3} net {dummy vsink vsink dummy} {
-    drop loadgate $net [finger_x $center_x 4 4 $j] [pad_y $y 1 down]
+channel loadgate [expr {$y - 1.0 - 0.435 - 0.5}] {dummy vsink}
+foreach j {0 1} net {dummy vsink} {
+    drop loadgate $net [finger_x $center_x 4 2 $j] [pad_y $y 2 down]
 }
 set load_rail [expr {$track_y(loadgate,vsink) - 0.7}]
-foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 11.615}] $y 1 4 down $load_rail}
-rail p [expr {$center_x - 14.0}] [expr {$center_x + 14.0}] $load_rail vss
+foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 7.325}] $y 2 4 down $load_rail}
+rail p [expr {$center_x - 10.0}] [expr {$center_x + 10.0}] $load_rail vss
 
 draw_tracks
 
