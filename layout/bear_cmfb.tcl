@@ -99,7 +99,7 @@ foreach net $column_order {
     set column_x($net) [expr {-1.0 - 0.8 * $index}]
     incr index
 }
-array set column_x {vbn 1.2 vbp 2.0 tailrep 2.8 tail 3.6}
+array set column_x {vbn 1.2 vbp 2.0 tail 2.8}
 
 proc channel {name y nets} {
     global track_y track_pitch
@@ -213,30 +213,31 @@ rail n [expr {$x_bottom - 10.5}] [expr {$x_bottom + 10.5}] $row(rail)
 set nwell_top [expr {$row(rail) - 0.6 - 1.4}]
 set cursor [expr {$nwell_top + 0.1}]
 
-# TAIL SOURCES AND BIAS FEED ON VBP
-# one diffusion: vdd, tailrep, vdd, nbias_source1, nbias (MTAIL x2, MBIASS2, MBIASS1)
-set y [frame {vbp} 2 {tailrep nbias}]
-place pfet_01v8_lvt $center_x $y 2 4 4 topc 1 botc 0
-strap [expr {$center_x - 8.4}] [expr {$center_x + 8.4}] $y 2 up
-drop $row(gate) vbp [finger_x $center_x 4 4 1] [pad_y $y 2 up]
-stub [contact_x $center_x 4 4 0] $y $row(rail)
-stub [contact_x $center_x 4 4 2] $y $row(rail)
-drop $row(sd) tailrep [contact_x $center_x 4 4 1] $y
-drop $row(sd) nbias [contact_x $center_x 4 4 4] $y
-foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 11.615}] $y 2 4 up $row(rail)}
-rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+# TAIL SOURCES, BIAS FEED AND TAIL CASCODE
+# One band: on the left one diffusion holds vdd, tailrep, vdd, nbias_source1, nbias
+# (MTAIL x2, MBIASS2, MBIASS1). On the right MTAILQ in four 10.25 um fingers, in the same
+# model bin as the OTA pair that it copies. Both bottoms line up on the shared channel.
+set y [frame {vbp vcm_ref} 10.25 {tailrep nbias tail}]
+set x_feed [expr {$center_x - 8.405}]
+set y_feed [expr {$y - 10.25 / 2.0 + 1.0}]
+place pfet_01v8_lvt $x_feed $y_feed 2 4 4 topc 1 botc 0
+strap [expr {$x_feed - 8.4}] [expr {$x_feed + 8.4}] $y_feed 2 up
+drop $row(gate) vbp [finger_x $x_feed 4 4 1] [pad_y $y_feed 2 up]
+stub [contact_x $x_feed 4 4 0] $y_feed $row(rail)
+stub [contact_x $x_feed 4 4 2] $y_feed $row(rail)
+drop $row(sd) tailrep [contact_x $x_feed 4 4 1] $y_feed
+drop $row(sd) nbias [contact_x $x_feed 4 4 4] $y_feed
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$x_feed + $side * 11.615}] $y_feed 2 4 up $row(rail)}
 
-# TAIL CASCODE MTAILQ
-# four fingers of 10.25 um, in the same model bin as the OTA pair it copies
-set y [frame {vcm_ref} 10.25 {tailrep tail}]
-place pfet_01v8_lvt $center_x $y 10.25 2 4 topc 1 botc 0
-strap [expr {$center_x - 4.4}] [expr {$center_x + 4.4}] $y 10.25 up
-drop $row(gate) vcm_ref [finger_x $center_x 2 4 1] [pad_y $y 10.25 up]
+set x_tail [expr {$center_x + 14.405}]
+place pfet_01v8_lvt $x_tail $y 10.25 2 4 topc 1 botc 0
+strap [expr {$x_tail - 4.4}] [expr {$x_tail + 4.4}] $y 10.25 up
+drop $row(gate) vcm_ref [finger_x $x_tail 2 4 1] [pad_y $y 10.25 up]
 for {set i 0} {$i <= 4} {incr i} {
-    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $center_x 2 4 $i] $y
+    drop $row(sd) [expr {$i % 2 ? "tail" : "tailrep"}] [contact_x $x_tail 2 4 $i] $y
 }
-foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 6.615}] $y 10.25 2 up $row(rail)}
-rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$x_tail + $side * 6.615}] $y 10.25 2 up $row(rail)}
+rail n [expr {$center_x - 22.8}] [expr {$center_x + 22.8}] $row(rail) vdd
 
 # ERROR PAIR
 # D S R R S D in one diffusion: dummy, tail, vsink, tail, dummy
@@ -268,7 +269,7 @@ foreach {unit left right side} $sense_row {
     set x [expr {$x + 5.58}]
 }
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
-rect nwell [expr {$center_x - 17.6}] $nwell_top [expr {$center_x + 17.6}] [expr {$row(rail) - 0.6}]
+rect nwell [expr {$center_x - 23.4}] $nwell_top [expr {$center_x + 23.4}] [expr {$row(rail) - 0.6}]
 set cursor [expr {$row(rail) - 1.2}]
 
 # SINK STACKS
@@ -326,43 +327,39 @@ foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref
 }
 
 # CASCODES AND LOADS
-# cascodes D A RR AA RR A D in 8.5 um fingers (the bin of the schematic's 34 um), over the
-# loads D A R D, sharing one channel. The loads stay single 2/4 units like the OTA's sinks.
-set top_rail $row(rail)
-set y [frame {vcm_ref} 8.5 {dummy qdummy vsink qsink vss}]
-set shared $row(sd)
+# Cascodes D A RR AA RR A D in 8.5 um fingers (the bin of the schematic's 34 um) and beside
+# them the loads D A R D, single 2/4 units like the OTA's sinks, on one shared channel.
+set y [frame {vcm_ref dummy vsink} 8.5 {dummy qdummy vsink qsink}]
 set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
-set x [expr {$center_x - 10.265}]
+set x_cascode [expr {$center_x - 10.115}]
+set x [expr {$x_cascode - 10.265}]
 foreach {unit nf nets} $cascode_row {
     set half [expr {$nf * 1.49 / 2.0 + 0.145}]
     set x [expr {$x + $half}]
     if {$unit eq "D"} {
-        dummy nfet_01v8 $x $y 8.5 1.2 up $top_rail
+        dummy nfet_01v8 $x $y 8.5 1.2 up $row(rail)
     } else {
         place nfet_01v8 $x $y 8.5 1.2 $nf topc 1 botc 0
         foreach net $nets i {0 1 2} {
-            if {$net ne ""} {drop $shared $net [contact_x $x 1.2 $nf $i] $y}
+            if {$net ne ""} {drop $row(sd) $net [contact_x $x 1.2 $nf $i] $y}
         }
     }
     set x [expr {$x + $half + 0.6}]
 }
-strap [expr {$center_x - 7.5}] [expr {$center_x + 7.5}] $y 8.5 up
-drop $row(gate) vcm_ref [expr {$center_x - 0.745}] [pad_y $y 8.5 up]
+strap [expr {$x_cascode - 7.5}] [expr {$x_cascode + 7.5}] $y 8.5 up
+drop $row(gate) vcm_ref [expr {$x_cascode - 0.745}] [pad_y $y 8.5 up]
 
-# loads face down into the shared channel: qdummy, vss, qsink
-set y [expr {$track_y($shared,vss) - 0.7 - 1.0}]
-place nfet_01v8 $center_x $y 2 4 2 topc 0 botc 1
-foreach i {0 1 2} net {qdummy vss qsink} {
-    stub [contact_x $center_x 4 2 $i] $y $track_y($shared,$net)
-    link $shared $net [contact_x $center_x 4 2 $i]
-}
-channel loadgate [expr {$y - 1.0 - 0.435 - 0.5}] {dummy vsink}
+set x_load [expr {$center_x + 10.765}]
+set y_load [expr {$y - 8.5 / 2.0 + 1.0}]
+place nfet_01v8 $x_load $y_load 2 4 2 topc 1 botc 0
+drop $row(sd) qdummy [contact_x $x_load 4 2 0] $y_load
+stub [contact_x $x_load 4 2 1] $y_load $row(rail)
+drop $row(sd) qsink [contact_x $x_load 4 2 2] $y_load
 foreach j {0 1} net {dummy vsink} {
-    drop loadgate $net [finger_x $center_x 4 2 $j] [pad_y $y 2 down]
+    drop $row(gate) $net [finger_x $x_load 4 2 $j] [pad_y $y_load 2 up]
 }
-set load_rail [expr {$track_y(loadgate,vsink) - 0.7}]
-foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 7.325}] $y 2 4 down $load_rail}
-rail p [expr {$center_x - 10.0}] [expr {$center_x + 10.0}] $load_rail vss
+foreach side {-1 1} {dummy nfet_01v8 [expr {$x_load + $side * 7.325}] $y_load 2 4 up $row(rail)}
+rail p [expr {$center_x - 20.6}] [expr {$center_x + 20.6}] $row(rail) vss
 
 draw_tracks
 
