@@ -213,16 +213,34 @@ rail n [expr {$x_bottom - 10.5}] [expr {$x_bottom + 10.5}] $row(rail)
 set nwell_top [expr {$row(rail) - 0.6 - 1.4}]
 set cursor [expr {$nwell_top + 0.1}]
 
-# TAIL SOURCES, BIAS FEED AND TAIL CASCODE
-# One band: on the left one diffusion holds vdd, tailrep, vdd, nbias_source1, nbias
+# SENSE ROW, BIAS FEED AND TAIL CASCODE
+# One band. On the left the sense row D SP R SN D (each diode tied to its drain strip) over
+# its channel and the bias feed: one diffusion holding vdd, tailrep, vdd, nbias_source1, nbias
 # (MTAIL x2, MBIASS2, MBIASS1). On the right MTAILQ in four 10.25 um fingers, in the same
-# model bin as the OTA pair that it copies. Both bottoms line up on the shared channel.
-set y [frame {vbp vcm_ref} 10.25 {tailrep nbias tail}]
+# model bin as the OTA pair that it copies. The feed and MTAILQ share the band's channel.
+set y [frame {vcm_ref} 10.25 {tailrep nbias tail}]
 set x_feed [expr {$center_x - 8.405}]
-set y_feed [expr {$y - 10.25 / 2.0 + 1.0}]
+set y_sense [expr {$y + 10.25 / 2.0 - 1.0}]
+channel sense [expr {$y_sense - 1.6}] {outp sense vcm_ref refarm outn vdd vbp}
+set sense_row {D {} {} {} SP outp sense right R vcm_ref refarm right SN sense outn left D {} {} {}}
+set x [expr {$x_feed - 11.16}]
+foreach {unit left right side} $sense_row {
+    if {$unit eq "D"} {
+        dummy pfet_01v8_lvt $x $y_sense 2 4 up $track_y(sense,vdd)
+        link sense vdd [contact_x $x 4 1 0]
+    } else {
+        place pfet_01v8_lvt $x $y_sense 2 4 1 topc 1 botc 0
+        tie $x $y_sense 2 4 up $side
+        drop sense $left [contact_x $x 4 1 0] $y_sense
+        drop sense $right [contact_x $x 4 1 1] $y_sense
+    }
+    set x [expr {$x + 5.58}]
+}
+
+set y_feed [expr {$track_y(sense,vbp) - 0.45 - 0.435 - 1.0}]
 place pfet_01v8_lvt $x_feed $y_feed 2 4 4 topc 1 botc 0
 strap [expr {$x_feed - 8.4}] [expr {$x_feed + 8.4}] $y_feed 2 up
-drop $row(gate) vbp [finger_x $x_feed 4 4 1] [pad_y $y_feed 2 up]
+drop sense vbp [finger_x $x_feed 4 4 1] [pad_y $y_feed 2 up]
 stub [contact_x $x_feed 4 4 0] $y_feed $row(rail)
 stub [contact_x $x_feed 4 4 2] $y_feed $row(rail)
 drop $row(sd) tailrep [contact_x $x_feed 4 4 1] $y_feed
@@ -250,24 +268,6 @@ foreach i {0 1 2 3 4} net {dummy tail vsink tail dummy} {
     drop $row(sd) $net [contact_x $center_x 5 4 $i] $y
 }
 foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 14.115}] $y 1 5 up $row(rail)}
-rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
-
-# SENSE AND REFERENCE DEVICES
-# D SP R SN D, each diode tied to its drain strip
-set y [frame {} 2 {outp sense vcm_ref refarm outn}]
-set sense_row {D {} {} {} SP outp sense right R vcm_ref refarm right SN sense outn left D {} {} {}}
-set x [expr {$center_x - 11.16}]
-foreach {unit left right side} $sense_row {
-    if {$unit eq "D"} {
-        dummy pfet_01v8_lvt $x $y 2 4 up $row(rail)
-    } else {
-        place pfet_01v8_lvt $x $y 2 4 1 topc 1 botc 0
-        tie $x $y 2 4 up $side
-        drop $row(sd) $left [contact_x $x 4 1 0] $y
-        drop $row(sd) $right [contact_x $x 4 1 1] $y
-    }
-    set x [expr {$x + 5.58}]
-}
 rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
 rect nwell [expr {$center_x - 23.4}] $nwell_top [expr {$center_x + 23.4}] [expr {$row(rail) - 0.6}]
 set cursor [expr {$row(rail) - 1.2}]
