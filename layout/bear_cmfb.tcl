@@ -93,13 +93,13 @@ proc strap {x1 x2 y w orient} {
 # Every net that leaves its row runs on a metal2 track of the channel beside the row,
 # and the tracks of one net meet on its metal3 column at the left edge.
 # Nets that stay within the PMOS rows get short columns beside them instead.
-set column_order {sense refarm vcm_ref nbias outp outn vss vdd dummy vsink}
+set column_order {sense refarm vcm_ref nbias outp outn vss dummy vsink}
 set index 0
 foreach net $column_order {
     set column_x($net) [expr {-1.0 - 0.8 * $index}]
     incr index
 }
-array set column_x {vbn 1.2 vbp 2.0 tail 2.8}
+array set column_x {vdd 0.4 vbn 1.2 vbp 2.0 tail 2.8}
 
 proc channel {name y nets} {
     global track_y track_pitch
