@@ -13,7 +13,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one device cell per parameter set, placed by its origin (the device centre)
+# one device cell per parameter set, placed by the centre of its diffusion
 proc place {type x y w l nf args} {
     global device_cells device_shift
     set key "$type $w $l $nf $args"
@@ -273,7 +273,7 @@ rect nwell [expr {$center_x - 23.4}] $nwell_top [expr {$center_x + 23.4}] [expr 
 set cursor [expr {$row(rail) - 1.2}]
 
 # SINK STACKS
-# MSINKA, MSINKR, MSINKB right under the sense row: ten fingers in series, drain end on
+# MSINKA, MSINKR, MSINKB right under the error pair: ten fingers in series, drain end on
 # the left. The last channel also carries the capacitor plates.
 foreach top {sense refarm sense} sd_nets {sense refarm {sense refarm outp vcm_ref outn}} {
     set y [frame {nbias} 2 $sd_nets]

@@ -7,28 +7,28 @@ ports on metal3. The schematic was not changed.
 
 ## Floorplan
 
-The cell is 62.7 um wide and 76.0 um tall. From top to bottom:
+The cell is 61.9 um wide and 68.5 um tall. From top to bottom:
 
 | Band | Contents | Well |
 |---|---|---|
-| Divider | MDIVT and MDIVB side by side, drain and gate tied | one well each, vdd and vcm_ref |
-| Bias feed and tail cascode | MTAIL x2, MBIASS2, MBIASS1 in one diffusion, MTAILQ beside it | main well, vdd |
+| Divider | MDIVT and MDIVB side by side, drain and gate tied | one well each, on vdd and on vcm_ref |
+| Sense and tail | on the left the sense row (MSENP, MREF, MSENN) over the vbp feed, one diffusion holding MTAIL x2, MBIASS2 and MBIASS1; on the right MTAILQ | main well, vdd |
 | Error pair | MERRS and MERRR | main well |
-| Sense row | MSENP, MREF, MSENN | main well |
 | Sink stacks | MSINKA, MSINKR, MSINKB, one row each | substrate |
 | Bias diodes | MBIAS[1:20] in two rows of ten, with CSENP, CREF1, CREF2, CSENN on top | substrate |
-| Cascodes and loads | MCASA, MCASR and beside them MLOADA, MLOADR | substrate |
+| Cascodes and loads | MCASA and MCASR, and beside them MLOADA and MLOADR | substrate |
 
-The sink stacks sit right under the sense row and the capacitors right under the sink stacks,
-so that sense and refarm, the two high-impedance nodes at 0.28 nA, stay inside the middle of the
-cell. The capacitors are metal3 and metal4 only, so they cover the bias diodes, whose own wiring
-is metal1 and metal2 and whose nodes (nbias and vss) are low impedance.
+The error pair, the sink stacks and the capacitors follow each other down the cell, one band
+below the sense row, so that sense and refarm, the two high-impedance nodes at 0.28 nA, stay in
+the upper middle of the cell on the two columns closest to the devices. The capacitors are
+metal3 and metal4 only, so they cover the bias diodes, whose own wiring is metal1 and metal2 and
+whose nodes (nbias and vss) are low impedance.
 
 Each row has a channel of metal2 tracks beside it and a tap rail below it (ntap on vdd in the
 wells, ptap on vss outside). Terminals drop to their track on metal1, and the tracks of a net meet
-on its metal3 column at the left edge. vbp and tail stay within the PMOS rows and have short
+on its metal3 column at the left edge. vdd, vbp and tail stay within the PMOS rows and have short
 columns beside them. tailrep, qdummy and qsink never leave their shared channel. The substrate is
-tapped only to vss.
+tapped only to vss, and the eight ports are labelled on the metal3 columns.
 
 ## Matching
 
@@ -73,11 +73,11 @@ From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` on the drawn cel
 |---|---|
 | drc (KLayout deck and Magic full rules) | no violation |
 | lvs | 70 devices and 8 ports match |
-| bear_cmfb.area_um2 | 4768 (the first clean cut was 6821) |
-| bear_cmfb.wiring_fF | 560.9 |
+| bear_cmfb.area_um2 | 4240.6 (the first clean cut was 6821.3) |
+| bear_cmfb.wiring_fF | 511.9 |
 
-In the extracted netlist sense carries 54.3 fF of wiring and refarm 52.2 fF. outp carries 30.6 fF
-and outn 36.5 fF, because the outn plate of CSENN is the farthest from the columns. Against the
+In the extracted netlist sense carries 53.7 fF of wiring and refarm 51.3 fF. outp carries 31.7 fF
+and outn 38.3 fF, because the outn plate of CSENN is the farthest from the columns. Against the
 0.2 pF of each sense capacitor and the band-limiting capacitors on the outputs this is
 negligible.
 
