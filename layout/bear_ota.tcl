@@ -1,0 +1,459 @@
+# HELPERS
+
+proc um {value} {
+    return "[format %.3f [expr {round($value * 200.0) / 200.0}]]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {kind x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${kind}_draw
+}
+
+# m2 to m4
+proc stack24 {x y} {
+    via 2 $x $y
+    via 3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# one device centred at (x, y), mirrored left to right when flip is set
+proc place {name type x y flip args} {
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 0
+    select cell $name
+    if {$flip} {sideways}
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - [magic::i2u [expr {($x1 + $x2) / 2}]]}]
+    set dy [expr {$y - [magic::i2u [expr {($y1 + $y2) / 2}]]}]
+    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
+    if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
+    select clear
+}
+
+# x of source/drain contact k of a device centred at x
+proc contact {x nf l k flip} {
+    set offset [expr {($k - $nf / 2.0) * ($l + 0.29)}]
+    if {$flip} {set offset [expr {-$offset}]}
+    return [expr {$x + $offset}]
+}
+
+# m1 joining the gate contacts of fingers on one side (side 1 top, -1 bottom)
+proc gatestrap {x1 x2 y w side {reach 0.6}} {
+    set inner [expr {$y + $side * ($w / 2.0 + 0.25)}]
+    set outer [expr {$y + $side * ($w / 2.0 + $reach)}]
+    rect m1 $x1 $inner $x2 $outer
+    return [expr {($inner + $outer) / 2.0}]
+}
+
+# m1 over a whole one-finger dummy, shorting gate, source and drain
+proc dummy {x y w l} {
+    set half [expr {($l + 0.29) / 2.0 + 0.115}]
+    rect m1 [expr {$x - $half}] [expr {$y - $w / 2.0 - 0.44}] \
+        [expr {$x + $half}] [expr {$y + $w / 2.0 + 0.44}]
+}
+
+# tap strip, n for ntap and p for ptap
+proc tap {kind x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    rect ${kind}sc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# PLACEMENT CONSTANTS
+set tapx 44.2       ;# inner edge of the tap columns
+set outx 46.1       ;# m3 output verticals
+set vssx -47.7      ;# m4 edge verticals
+set pcascx -49.3
+set vcmx -50.9
+set vddx 47.7
+set ncascx 49.3
+set vbpx 50.9
+set top 3.5
+set bottom -215.5
+
+load bear_ota_build
+
+# CASCODE-GATE BIAS, PMOS SIDE (top row)
+set ybp 0.0
+set chain {}
+foreach {name x} {MPBD4 -42.2 MPBD3 -40.12 MPBD2 -38.04 MPBD1 -35.96} {
+    place $name pfet_01v8_lvt $x $ybp 0 w 4 l 1 nf 1
+    lappend chain [contact $x 1 1 0 0] [contact $x 1 1 1 0]
+}
+set xbf -31.945
+place MPBF pfet_01v8_lvt $xbf $ybp 0 w 4 l 1 nf 4
+# series links and the join to MPBF
+foreach {a b} [lrange $chain 1 end-1] {
+    rect m1 [expr {$a - 0.115}] [expr {$ybp - 2.0}] [expr {$b + 0.115}] [expr {$ybp + 2.0}]
+}
+set bf0 [contact $xbf 4 1 0 0]
+rect m1 [expr {[lindex $chain end] - 0.115}] [expr {$ybp - 2.0}] [expr {$bf0 + 0.115}] [expr {$ybp + 2.0}]
+# diode gates and the drain of MPBD4 on pcasc
+set ys [gatestrap -42.78 -35.38 $ybp 4 1]
+rect m1 [expr {[lindex $chain 0] - 0.115}] [expr {$ybp + 1.8}] [expr {[lindex $chain 0] + 0.115}] $ys
+rect m1 [expr {[lindex $chain 0] - 0.115}] [expr {$ybp + 2.2}] [expr {[lindex $chain 0] + 0.6}] $ys
+via 1 -42.5 $ys
+rect m2 $pcascx [expr {$ys - 0.2}] -42.5 [expr {$ys + 0.2}]
+stack24 $pcascx $ys
+# follower gates on vcm_ref from below
+set ys [gatestrap [expr {$xbf - 2.56}] [expr {$xbf + 2.56}] $ybp 4 -1]
+via 1 [expr {$xbf - 2.3}] $ys
+rect m2 $vcmx [expr {$ys - 0.2}] [expr {$xbf - 2.3}] [expr {$ys + 0.2}]
+stack24 $vcmx $ys
+# follower drains to vss, sources on pshift
+set yvss [expr {$ybp - 0.9}]
+set ypsh [expr {$ybp + 0.9}]
+foreach k {1 3} {via 1 [contact $xbf 4 1 $k 0] $yvss}
+foreach k {0 2 4} {via 1 [contact $xbf 4 1 $k 0] $ypsh}
+rect m2 $vssx [expr {$yvss - 0.2}] [contact $xbf 4 1 3 0] [expr {$yvss + 0.2}]
+stack24 $vssx $yvss
+# well of its own on pshift
+set xtap [expr {$xbf + 2.725 + 0.4}]
+tap n $xtap [expr {$ybp - 2.0}] [expr {$xtap + 0.6}] [expr {$ybp + 2.0}]
+rect m1 [contact $xbf 4 1 4 0] [expr {$ybp - 2.0}] $xtap [expr {$ybp + 2.0}]
+rect nwell -43.4 [expr {$ybp - 2.7}] [expr {$xtap + 0.8}] [expr {$ybp + 2.7}]
+
+# shift source and the pull-up of the NMOS string, all on vbp
+set xs {30.0 35.08 40.16}
+foreach name {MPBS MNBK2 MNBK1} x $xs {
+    place $name pfet_01v8_lvt $x $ybp 0 w 2 l 4 nf 1
+}
+foreach i {0 1} {
+    set a [contact [lindex $xs $i] 1 4 1 0]
+    set b [contact [lindex $xs [expr {$i + 1}]] 1 4 0 0]
+    rect m1 [expr {$a - 0.115}] [expr {$ybp - 1.0}] [expr {$b + 0.115}] [expr {$ybp + 1.0}]
+}
+set ys [gatestrap [expr {[lindex $xs 0] - 1.98}] [expr {[lindex $xs 2] + 1.98}] $ybp 2 1]
+via 1 [expr {[lindex $xs 2] + 1.7}] $ys
+rect m2 [expr {[lindex $xs 2] + 1.7}] [expr {$ys - 0.2}] $vbpx [expr {$ys + 0.2}]
+stack24 $vbpx $ys
+# pshift from the island to the MPBS drain
+set xd [contact [lindex $xs 0] 1 4 0 0]
+via 1 $xd $ypsh
+rect m2 [contact $xbf 4 1 0 0] [expr {$ypsh - 0.2}] $xd [expr {$ypsh + 0.2}]
+# vdd at the MPBS and MNBK2 join, ncasc at MNBK1
+set xv [expr {([contact [lindex $xs 0] 1 4 1 0] + [contact [lindex $xs 1] 1 4 0 0]) / 2.0}]
+via 1 $xv [expr {$ybp - 0.45}]
+rect m2 $xv [expr {$ybp - 0.65}] $vddx [expr {$ybp - 0.25}]
+stack24 $vddx [expr {$ybp - 0.45}]
+set xk [contact [lindex $xs 2] 1 4 1 0]
+via 1 $xk [expr {$ybp + 0.45}]
+rect m2 $xk [expr {$ybp + 0.25}] $ncascx [expr {$ybp + 0.65}]
+stack24 $ncascx [expr {$ybp + 0.45}]
+
+# PMOS CASCODES, four rows of four two-finger units, ABBA over BAAB
+# A is MPCP (outn, pdrain_p) and B is MPCN (outp, pdrain_n)
+set wc 22.5
+set lc 8
+set pitch 17.37
+set rows {-17.2 ABBA -42.2 BAAB -67.2 ABBA -92.2 BAAB}
+set pdrainy {}
+foreach {y pattern} $rows {
+    set track [dict create outn [expr {$y + 7.5}] outp [expr {$y + 2.5}] \
+        pdrain_p [expr {$y - 2.5}] pdrain_n [expr {$y - 7.5}]]
+    dict for {net ty} $track {rect m2 -40.0 [expr {$ty - 0.8}] 40.0 [expr {$ty + 0.8}]}
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {($i - 1.5) * $pitch}]
+        set side [string index $pattern $i]
+        place MPC$side[incr ::count] pfet_01v8_lvt $x $y 0 w $wc l $lc nf 2
+        set out [expr {$side eq "A" ? "outn" : "outp"}]
+        set src [expr {$side eq "A" ? "pdrain_p" : "pdrain_n"}]
+        foreach k {0 2} {via 1 [contact $x 2 $lc $k 0] [dict get $track $out]}
+        via 1 [contact $x 2 $lc 1 0] [dict get $track $src]
+    }
+    foreach x {-39.28 39.28} {
+        place MPCD[incr ::count] pfet_01v8_lvt $x $y 0 w $wc l $lc nf 1
+        dummy $x $y $wc $lc
+        set edge [expr {$x < 0 ? -$tapx : $tapx}]
+        rect m1 $x [expr {$y - 2.0}] $edge [expr {$y + 2.0}]
+    }
+    # pcasc gate strap to the left edge
+    set ys [gatestrap -34.18 34.18 $y $wc 1]
+    via 1 -33.9 $ys
+    rect m2 $pcascx [expr {$ys - 0.2}] -33.9 [expr {$ys + 0.2}]
+    stack24 $pcascx $ys
+    # outputs out to the edge verticals
+    set ty [dict get $track outn]
+    rect m2 -$outx [expr {$ty - 0.8}] -40.0 [expr {$ty + 0.8}]
+    via 2 -$outx $ty
+    set ty [dict get $track outp]
+    rect m2 40.0 [expr {$ty - 0.8}] $outx [expr {$ty + 0.8}]
+    via 2 $outx $ty
+    via 2 -6.0 [dict get $track pdrain_p]
+    via 2 6.0 [dict get $track pdrain_n]
+}
+
+# PMOS TAIL, two rows of ten fingers with a dummy at each end
+proc unitrow {kind y gate source supply} {
+    global count
+    set type [expr {$kind eq "p" ? "pfet_01v8_lvt" : "nfet_01v8"}]
+    place TAIL$kind[incr count] $type 0 $y 0 w 2 l 4 nf 10
+    foreach k {0 1 2 3 4 5 6 7 8 9 10} {
+        set ty [expr {$k % 2 ? $y + 0.45 : $y - 0.45}]
+        via 1 [contact 0 10 4 $k 0] $ty
+    }
+    rect m2 -17.36 [expr {$y + 0.25}] 17.36 [expr {$y + 0.65}]
+    rect m2 -21.65 [expr {$y - 0.65}] 21.65 [expr {$y - 0.25}]
+    foreach x {-24.385 24.385} {
+        place TAILD$kind[incr count] $type $x $y 0 w 2 l 4 nf 1
+        dummy $x $y 2 4
+        # outer supply contact of the array joins the dummy
+        set c [expr {$x < 0 ? -21.45 : 21.45}]
+        rect m1 $c [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+        set edge [expr {$x < 0 ? -$::tapx : $::tapx}]
+        rect m1 $x [expr {$y - 0.6}] $edge [expr {$y + 0.6}]
+    }
+    set ys [gatestrap -21.285 21.285 $y 2 1]
+    via 2 0.0 [expr {$y + 0.45}]
+    return $ys
+}
+set tailgate {}
+foreach y {-107.0 -111.0} {
+    lappend tailgate [unitrow p $y vbp psource vdd]
+}
+foreach ys $tailgate {
+    via 1 21.0 $ys
+    rect m2 21.0 [expr {$ys - 0.2}] 22.8 [expr {$ys + 0.2}]
+}
+rect m2 22.4 [lindex $tailgate 1] 22.8 [lindex $tailgate 0]
+rect m2 22.8 [expr {[lindex $tailgate 0] - 0.2}] $vbpx [expr {[lindex $tailgate 0] + 0.2}]
+stack24 $vbpx [lindex $tailgate 0]
+
+# INPUT PAIRS, D A B B A A B B A D in both rows with shared gate stubs
+# A is MPP and MNP on xp, B is MPN and MNN on xn
+set pattern DABBAABBAD
+set pitch 5.37
+set ymp -124.8
+set ymn -155.5
+set wp 20.5
+set wn 28.33
+set ptrack [dict create psource [expr {$ymp + 6.0}] pdrain_p $ymp pdrain_n [expr {$ymp - 6.0}]]
+set ntrack [dict create nsource [expr {$ymn + 8.0}] ndrain_p $ymn ndrain_n [expr {$ymn - 8.0}]]
+dict for {net ty} $ptrack {rect m2 -21.5 [expr {$ty - 0.8}] 21.5 [expr {$ty + 0.8}]}
+dict for {net ty} $ntrack {rect m2 -21.5 [expr {$ty - 0.8}] 21.5 [expr {$ty + 0.8}]}
+set yxp -137.6
+set yxn -139.0
+set ytop [expr {$ymp - $wp / 2.0 - 0.25}]
+set ybot [expr {$ymn + $wn / 2.0 + 0.24}]
+for {set s 0} {$s < 10} {incr s} {
+    set x [expr {($s - 4.5) * $pitch}]
+    set side [string index $pattern $s]
+    set flip [expr {$s >= 5}]
+    if {$side eq "D"} {
+        place MPD$s pfet_01v8_lvt $x $ymp 0 w $wp l 2 nf 1
+        dummy $x $ymp $wp 2
+        place MND$s nfet_01v8 $x [expr {$ymn + 0.155}] 0 w $wn l 1.2 nf 1 botc 0
+        dummy $x $ymn $wn 1.2
+        set edge [expr {$x < 0 ? -$tapx : $tapx}]
+        rect m1 $x [expr {$ymp - 2.0}] $edge [expr {$ymp + 2.0}]
+        rect m1 $x [expr {$ymn - 2.0}] $edge [expr {$ymn + 2.0}]
+        continue
+    }
+    set p [expr {$side eq "A" ? "p" : "n"}]
+    place MP$side$s pfet_01v8_lvt $x $ymp 0 w $wp l 2 nf 2
+    foreach k {0 2} {via 1 [contact $x 2 2 $k 0] [dict get $ptrack pdrain_$p]}
+    via 1 $x [dict get $ptrack psource]
+    place MN$side$s nfet_01v8 $x [expr {$ymn + 0.155}] $flip w $wn l 1.2 nf 3 botc 0
+    foreach k {0 2} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ntrack ndrain_$p]}
+    foreach k {1 3} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ntrack nsource]}
+    # gate bridges and the stub between the rows
+    rect m1 [expr {$x - 2.125}] [expr {$ytop - 0.15}] [expr {$x + 2.125}] $ytop
+    rect m1 [expr {$x - 2.07}] $ybot [expr {$x + 2.07}] [expr {$ybot + 0.15}]
+    rect m1 [expr {$x - 0.25}] $ybot [expr {$x + 0.25}] $ytop
+    via 1 $x [expr {$side eq "A" ? $yxp : $yxn}]
+}
+# xp and xn between a vdd shield and a vss shield, equal in length
+set xend [expr {3.5 * $pitch + 0.5}]
+foreach {net ty} [list vdd -136.3 xp $yxp xn $yxn vss -140.3] {
+    rect m2 -$xend [expr {$ty - 0.4}] $xend [expr {$ty + 0.4}]
+}
+rect m2 $xend -136.7 $vddx -135.9
+stack24 $vddx -136.3
+rect m2 $vssx -140.7 -$xend -139.9
+stack24 $vssx -140.3
+via 2 0.0 [dict get $ptrack psource]
+via 2 -6.0 [dict get $ptrack pdrain_p]
+via 2 6.0 [dict get $ptrack pdrain_n]
+via 2 0.0 [dict get $ntrack nsource]
+via 2 -6.0 [dict get $ntrack ndrain_p]
+via 2 6.0 [dict get $ntrack ndrain_n]
+
+# NMOS SINK, two rows of ten fingers on vsink
+set sinkgate {}
+foreach y {-173.4 -177.4} {
+    lappend sinkgate [unitrow n $y vsink nsource vss]
+}
+foreach ys $sinkgate {
+    via 1 -21.0 $ys
+    rect m2 -22.8 [expr {$ys - 0.2}] -21.0 [expr {$ys + 0.2}]
+}
+rect m2 -22.8 [lindex $sinkgate 1] -22.4 [lindex $sinkgate 0]
+
+# NMOS CASCODES, D A B B A A B B A D on ncasc
+set ymc -194.6
+set ctrack [dict create outn [expr {$ymc + 9.0}] outp [expr {$ymc + 3.0}] \
+    ndrain_p [expr {$ymc - 3.0}] ndrain_n [expr {$ymc - 9.0}]]
+dict for {net ty} $ctrack {rect m2 -21.5 [expr {$ty - 0.8}] 21.5 [expr {$ty + 0.8}]}
+for {set s 0} {$s < 10} {incr s} {
+    set x [expr {($s - 4.5) * $pitch}]
+    set side [string index $pattern $s]
+    set flip [expr {$s >= 5}]
+    if {$side eq "D"} {
+        place MNCD$s nfet_01v8 $x [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 1 topc 0
+        dummy $x $ymc $wn 1.2
+        set edge [expr {$x < 0 ? -$tapx : $tapx}]
+        rect m1 $x [expr {$ymc - 2.0}] $edge [expr {$ymc + 2.0}]
+        continue
+    }
+    set out [expr {$side eq "A" ? "outn" : "outp"}]
+    set p [expr {$side eq "A" ? "p" : "n"}]
+    place MNC$side$s nfet_01v8 $x [expr {$ymc - 0.155}] $flip w $wn l 1.2 nf 3 topc 0
+    foreach k {0 2} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ctrack $out]}
+    foreach k {1 3} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ctrack ndrain_$p]}
+}
+set ys [gatestrap [expr {-3.5 * $pitch - 2.07}] [expr {3.5 * $pitch + 2.07}] $ymc $wn -1]
+set yncasc $ys
+via 1 [expr {3.5 * $pitch + 1.8}] $ys
+rect m2 [expr {3.5 * $pitch + 1.8}] [expr {$ys - 0.2}] $ncascx [expr {$ys + 0.2}]
+stack24 $ncascx $ys
+set ty [dict get $ctrack outn]
+rect m2 -$outx [expr {$ty - 0.8}] -21.5 [expr {$ty + 0.8}]
+via 2 -$outx $ty
+set ty [dict get $ctrack outp]
+rect m2 21.5 [expr {$ty - 0.8}] $outx [expr {$ty + 0.8}]
+via 2 $outx $ty
+via 2 -6.0 [dict get $ctrack ndrain_p]
+via 2 6.0 [dict get $ctrack ndrain_n]
+
+# VERTICALS
+rect m3 -6.5 [dict get $ctrack ndrain_p] -5.5 [dict get $ntrack ndrain_p]
+rect m3 5.5 [dict get $ctrack ndrain_n] 6.5 [dict get $ntrack ndrain_n]
+rect m3 -0.5 -177.25 0.5 [dict get $ntrack nsource]
+rect m3 -0.5 [dict get $ptrack psource] 0.5 -106.25
+rect m3 -6.5 [dict get $ptrack pdrain_p] -5.5 [expr {-17.2 - 2.5}]
+rect m3 5.5 [dict get $ptrack pdrain_n] 6.5 [expr {-17.2 - 7.5}]
+rect m3 [expr {-$outx - 0.5}] [dict get $ctrack outn] [expr {-$outx + 0.5}] [expr {-17.2 + 7.5}]
+rect m3 [expr {$outx - 0.5}] [dict get $ctrack outp] [expr {$outx + 0.5}] [expr {-17.2 + 2.5}]
+foreach x [list $vssx $pcascx $vcmx $vddx $ncascx $vbpx] {
+    rect m4 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+}
+
+# CASCODE-GATE BIAS, NMOS SIDE (bottom row)
+set ybn -212.7
+set xs {-40.71 -35.63 -30.55}
+foreach name {MPBK1 MPBK2 MNBS} x $xs flip {0 0 1} {
+    place $name nfet_01v8 $x $ybn $flip w 2 l 4 nf 1
+}
+set xbf -22.455
+place MNBF nfet_01v8 $xbf $ybn 0 w 2 l 1 nf 8
+set xd {}
+for {set i 8} {$i >= 1} {incr i -1} {
+    set x [expr {-15.86 + (8 - $i) * 2.08}]
+    place MNBD$i nfet_01v8 $x $ybn 1 w 2 l 1 nf 1
+    lappend xd $x
+}
+# chain of adjacent contacts, left to right
+set links [list [contact -40.71 1 4 1 0] [contact -35.63 1 4 0 0] \
+    [contact -35.63 1 4 1 0] [contact -30.55 1 4 1 1] \
+    [contact -30.55 1 4 0 1] [contact $xbf 8 1 0 0] \
+    [contact $xbf 8 1 8 0] [contact [lindex $xd 0] 1 1 1 1]]
+foreach x [lrange $xd 0 end-1] x2 [lrange $xd 1 end] {
+    lappend links [contact $x 1 1 0 1] [contact $x2 1 1 1 1]
+}
+foreach {a b} $links {
+    rect m1 [expr {$a - 0.115}] [expr {$ybn - 1.0}] [expr {$b + 0.115}] [expr {$ybn + 1.0}]
+}
+# vbn on the top strap of the sinks
+set yvbn [gatestrap -42.69 -28.57 $ybn 2 1]
+# diode gates on ncasc, joined to the NMOS cascode strap above
+set xlast [lindex $xd end]
+set ys [gatestrap [expr {[lindex $xd 0] - 0.48}] [expr {$xlast + 0.48}] $ybn 2 1]
+set c [contact $xlast 1 1 0 1]
+rect m1 [expr {$xlast + 0.3}] [expr {$ybn + 0.8}] [expr {$c + 0.115}] $ys
+rect m1 -8.0 $ys -7.5 $yncasc
+# follower gates on vcm_ref from below, out to the left edge
+set ys [gatestrap [expr {$xbf - 4.995}] [expr {$xbf + 4.995}] $ybn 2 -1]
+via 1 [expr {$xbf - 4.7}] $ys
+rect m2 $vcmx [expr {$ys - 0.2}] [expr {$xbf - 4.7}] [expr {$ys + 0.2}]
+stack24 $vcmx $ys
+# follower: even contacts on nshift, odd ones on vdd
+foreach k {0 2 4 6 8} {via 1 [contact $xbf 8 1 $k 0] [expr {$ybn + 0.45}]}
+foreach k {1 3 5 7} {via 1 [contact $xbf 8 1 $k 0] [expr {$ybn - 0.45}]}
+rect m2 [contact $xbf 8 1 0 0] [expr {$ybn + 0.25}] [contact $xbf 8 1 8 0] [expr {$ybn + 0.65}]
+rect m2 [contact $xbf 8 1 1 0] [expr {$ybn - 0.65}] $vddx [expr {$ybn - 0.25}]
+stack24 $vddx [expr {$ybn - 0.45}]
+# pcasc from MPBK1, vss from the MPBK2 and MNBS join
+set c [contact -40.71 1 4 0 0]
+via 1 $c [expr {$ybn + 0.45}]
+rect m2 $pcascx [expr {$ybn + 0.25}] $c [expr {$ybn + 0.65}]
+stack24 $pcascx [expr {$ybn + 0.45}]
+set c [contact -35.63 1 4 1 0]
+via 1 $c [expr {$ybn - 0.45}]
+rect m2 $vssx [expr {$ybn - 0.65}] $c [expr {$ybn - 0.25}]
+stack24 $vssx [expr {$ybn - 0.45}]
+
+# WELLS AND TAPS
+# Tap strips run between the rows to keep every device within the latch-up distance of a tap.
+# The inner strips are left on li, so the gate stubs and straps cross them in m1.
+rect nwell -45.0 -136.8 45.0 -4.2
+rect nwell 27.3 -4.2 45.0 1.8
+foreach x [list -$tapx $tapx] {
+    set x2 [expr {$x < 0 ? $x - 0.6 : $x + 0.6}]
+    tap n $x -136.6 $x2 [expr {$x < 0 ? -4.4 : 1.3}]
+    tap p $x -215.3 $x2 -140.0
+}
+proc strip {kind y} {
+    rect ${kind}sd -44.8 [expr {$y - 0.3}] 44.8 [expr {$y + 0.3}]
+    rect ${kind}sc -44.68 [expr {$y - 0.18}] 44.68 [expr {$y + 0.18}]
+    rect li -44.8 [expr {$y - 0.3}] 44.8 [expr {$y + 0.3}]
+}
+foreach y {-4.7 -29.7 -54.7 -79.7 -104.7 -113.3 -136.3} {strip n $y}
+foreach y {-140.3 -170.25 -179.7 -209.7} {strip p $y}
+tap p -44.8 -215.3 44.8 -214.7
+foreach y {-29.7 -54.7 -79.7 -104.7 -113.3} {
+    via 1 44.5 $y
+    rect m2 44.5 [expr {$y - 0.2}] $vddx [expr {$y + 0.2}]
+    stack24 $vddx $y
+}
+foreach y {-170.25 -179.7 -209.7} {
+    via 1 -44.5 $y
+    rect m2 $vssx [expr {$y - 0.2}] -44.5 [expr {$y + 0.2}]
+    stack24 $vssx $y
+}
+
+# FLATTEN AND LABEL
+# The generated device cells are flattened into bear_ota, so no subcell name can clash with the other cells.
+flatten bear_ota
+load bear_ota
+proc pin {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+set index 0
+foreach {name layer x y} [list \
+    vdd metal4 $vddx 1.0 \
+    vss metal4 $vssx 1.0 \
+    xp metal2 0.0 $yxp \
+    xn metal2 0.0 $yxn \
+    outp metal3 $outx -120.0 \
+    outn metal3 -$outx -120.0 \
+    vbp metal4 $vbpx 1.0 \
+    vbn metal1 -35.63 $yvbn \
+    vcm_ref metal4 $vcmx 1.0 \
+    vsink metal2 -22.6 [expr {([lindex $sinkgate 0] + [lindex $sinkgate 1]) / 2.0}]] {
+    pin $name $layer $x $y
+}
+save bear_ota
+quit -noprompt
