@@ -72,14 +72,15 @@ proc tap {kind x1 y1 x2 y2} {
 
 # PLACEMENT CONSTANTS
 set tapx 44.2       ;# inner edge of the tap columns
-set outx 46.1       ;# m3 output verticals
-set vssx -47.7      ;# m4 edge verticals
-set pcascx -49.3
-set vcmx -50.9
-set vddx 47.7
-set ncascx 49.3
-set vbpx 50.9
-set top 3.5
+set outx 43.0       ;# m3 output verticals
+set vssx -37.6      ;# m4 verticals, run over the row ends
+set pcascx -39.2
+set vcmx -40.8
+set vddx 37.6
+set ncascx 39.2
+set vbpx 40.8
+set half 0.4        ;# half width of the m2 tracks over the rows
+set top 2.7
 set bottom -215.5
 
 load bear_ota_build
@@ -162,7 +163,7 @@ set pdrainy {}
 foreach {y pattern} $rows {
     set track [dict create outn [expr {$y + 7.5}] outp [expr {$y + 2.5}] \
         pdrain_p [expr {$y - 2.5}] pdrain_n [expr {$y - 7.5}]]
-    dict for {net ty} $track {rect m2 -40.0 [expr {$ty - 0.8}] 40.0 [expr {$ty + 0.8}]}
+    dict for {net ty} $track {rect m2 -34.6 [expr {$ty - $half}] 34.6 [expr {$ty + $half}]}
     for {set i 0} {$i < 4} {incr i} {
         set x [expr {($i - 1.5) * $pitch}]
         set side [string index $pattern $i]
@@ -185,10 +186,10 @@ foreach {y pattern} $rows {
     stack24 $pcascx $ys
     # outputs out to the edge verticals
     set ty [dict get $track outn]
-    rect m2 -$outx [expr {$ty - 0.8}] -40.0 [expr {$ty + 0.8}]
+    rect m2 -$outx [expr {$ty - $half}] -34.6 [expr {$ty + $half}]
     via 2 -$outx $ty
     set ty [dict get $track outp]
-    rect m2 40.0 [expr {$ty - 0.8}] $outx [expr {$ty + 0.8}]
+    rect m2 34.6 [expr {$ty - $half}] $outx [expr {$ty + $half}]
     via 2 $outx $ty
     via 2 -6.0 [dict get $track pdrain_p]
     via 2 6.0 [dict get $track pdrain_n]
@@ -240,8 +241,8 @@ set wp 20.5
 set wn 28.33
 set ptrack [dict create psource [expr {$ymp + 6.0}] pdrain_p $ymp pdrain_n [expr {$ymp - 6.0}]]
 set ntrack [dict create nsource [expr {$ymn + 8.0}] ndrain_p $ymn ndrain_n [expr {$ymn - 8.0}]]
-dict for {net ty} $ptrack {rect m2 -21.5 [expr {$ty - 0.8}] 21.5 [expr {$ty + 0.8}]}
-dict for {net ty} $ntrack {rect m2 -21.5 [expr {$ty - 0.8}] 21.5 [expr {$ty + 0.8}]}
+dict for {net ty} $ptrack {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
+dict for {net ty} $ntrack {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
 set yxp -137.6
 set yxn -139.0
 set ytop [expr {$ymp - $wp / 2.0 - 0.25}]
@@ -304,7 +305,7 @@ rect m2 -22.8 [lindex $sinkgate 1] -22.4 [lindex $sinkgate 0]
 set ymc -194.6
 set ctrack [dict create outn [expr {$ymc + 9.0}] outp [expr {$ymc + 3.0}] \
     ndrain_p [expr {$ymc - 3.0}] ndrain_n [expr {$ymc - 9.0}]]
-dict for {net ty} $ctrack {rect m2 -21.5 [expr {$ty - 0.8}] 21.5 [expr {$ty + 0.8}]}
+dict for {net ty} $ctrack {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
 for {set s 0} {$s < 10} {incr s} {
     set x [expr {($s - 4.5) * $pitch}]
     set side [string index $pattern $s]
@@ -328,10 +329,10 @@ via 1 [expr {3.5 * $pitch + 1.8}] $ys
 rect m2 [expr {3.5 * $pitch + 1.8}] [expr {$ys - 0.2}] $ncascx [expr {$ys + 0.2}]
 stack24 $ncascx $ys
 set ty [dict get $ctrack outn]
-rect m2 -$outx [expr {$ty - 0.8}] -21.5 [expr {$ty + 0.8}]
+rect m2 -$outx [expr {$ty - $half}] -21.5 [expr {$ty + $half}]
 via 2 -$outx $ty
 set ty [dict get $ctrack outp]
-rect m2 21.5 [expr {$ty - 0.8}] $outx [expr {$ty + 0.8}]
+rect m2 21.5 [expr {$ty - $half}] $outx [expr {$ty + $half}]
 via 2 $outx $ty
 via 2 -6.0 [dict get $ctrack ndrain_p]
 via 2 6.0 [dict get $ctrack ndrain_n]
