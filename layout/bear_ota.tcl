@@ -73,85 +73,14 @@ proc tap {kind x1 y1 x2 y2} {
 # PLACEMENT CONSTANTS
 set tapx 44.2       ;# inner edge of the tap columns
 set outx 43.0       ;# m3 output verticals
-set vssx -37.6      ;# m4 verticals, run over the row ends
-set pcascx -39.2
-set vcmx -40.8
+set vssx -36.0      ;# m4 verticals, run over the row ends
+set pcascx -37.6
+set vcmx -39.2
+set ncascx -40.8
 set vddx 37.6
-set ncascx 39.2
-set vbpx 40.8
 set half 0.4        ;# half width of the m2 tracks over the rows
-set top 2.7
-set bottom -215.5
 
 load bear_ota_build
-
-# CASCODE-GATE BIAS, PMOS SIDE (top row)
-set ybp 0.0
-set chain {}
-foreach {name x} {MPBD4 -42.2 MPBD3 -40.12 MPBD2 -38.04 MPBD1 -35.96} {
-    place $name pfet_01v8_lvt $x $ybp 0 w 4 l 1 nf 1
-    lappend chain [contact $x 1 1 0 0] [contact $x 1 1 1 0]
-}
-set xbf -31.945
-place MPBF pfet_01v8_lvt $xbf $ybp 0 w 4 l 1 nf 4
-# series links and the join to MPBF
-foreach {a b} [lrange $chain 1 end-1] {
-    rect m1 [expr {$a - 0.115}] [expr {$ybp - 2.0}] [expr {$b + 0.115}] [expr {$ybp + 2.0}]
-}
-set bf0 [contact $xbf 4 1 0 0]
-rect m1 [expr {[lindex $chain end] - 0.115}] [expr {$ybp - 2.0}] [expr {$bf0 + 0.115}] [expr {$ybp + 2.0}]
-# diode gates and the drain of MPBD4 on pcasc
-set ys [gatestrap -42.78 -35.38 $ybp 4 1]
-rect m1 [expr {[lindex $chain 0] - 0.115}] [expr {$ybp + 1.8}] [expr {[lindex $chain 0] + 0.115}] $ys
-rect m1 [expr {[lindex $chain 0] - 0.115}] [expr {$ybp + 2.2}] [expr {[lindex $chain 0] + 0.6}] $ys
-via 1 -42.5 $ys
-rect m2 $pcascx [expr {$ys - 0.2}] -42.5 [expr {$ys + 0.2}]
-stack24 $pcascx $ys
-# follower gates on vcm_ref from below
-set ys [gatestrap [expr {$xbf - 2.56}] [expr {$xbf + 2.56}] $ybp 4 -1]
-via 1 [expr {$xbf - 2.3}] $ys
-rect m2 $vcmx [expr {$ys - 0.2}] [expr {$xbf - 2.3}] [expr {$ys + 0.2}]
-stack24 $vcmx $ys
-# follower drains to vss, sources on pshift
-set yvss [expr {$ybp - 0.9}]
-set ypsh [expr {$ybp + 0.9}]
-foreach k {1 3} {via 1 [contact $xbf 4 1 $k 0] $yvss}
-foreach k {0 2 4} {via 1 [contact $xbf 4 1 $k 0] $ypsh}
-rect m2 $vssx [expr {$yvss - 0.2}] [contact $xbf 4 1 3 0] [expr {$yvss + 0.2}]
-stack24 $vssx $yvss
-# well of its own on pshift
-set xtap [expr {$xbf + 2.725 + 0.4}]
-tap n $xtap [expr {$ybp - 2.0}] [expr {$xtap + 0.6}] [expr {$ybp + 2.0}]
-rect m1 [contact $xbf 4 1 4 0] [expr {$ybp - 2.0}] $xtap [expr {$ybp + 2.0}]
-rect nwell -43.4 [expr {$ybp - 2.7}] [expr {$xtap + 0.8}] [expr {$ybp + 2.7}]
-
-# shift source and the pull-up of the NMOS string, all on vbp
-set xs {30.0 35.08 40.16}
-foreach name {MPBS MNBK2 MNBK1} x $xs {
-    place $name pfet_01v8_lvt $x $ybp 0 w 2 l 4 nf 1
-}
-foreach i {0 1} {
-    set a [contact [lindex $xs $i] 1 4 1 0]
-    set b [contact [lindex $xs [expr {$i + 1}]] 1 4 0 0]
-    rect m1 [expr {$a - 0.115}] [expr {$ybp - 1.0}] [expr {$b + 0.115}] [expr {$ybp + 1.0}]
-}
-set ys [gatestrap [expr {[lindex $xs 0] - 1.98}] [expr {[lindex $xs 2] + 1.98}] $ybp 2 1]
-via 1 [expr {[lindex $xs 2] + 1.7}] $ys
-rect m2 [expr {[lindex $xs 2] + 1.7}] [expr {$ys - 0.2}] $vbpx [expr {$ys + 0.2}]
-stack24 $vbpx $ys
-# pshift from the island to the MPBS drain
-set xd [contact [lindex $xs 0] 1 4 0 0]
-via 1 $xd $ypsh
-rect m2 [contact $xbf 4 1 0 0] [expr {$ypsh - 0.2}] $xd [expr {$ypsh + 0.2}]
-# vdd at the MPBS and MNBK2 join, ncasc at MNBK1
-set xv [expr {([contact [lindex $xs 0] 1 4 1 0] + [contact [lindex $xs 1] 1 4 0 0]) / 2.0}]
-via 1 $xv [expr {$ybp - 0.45}]
-rect m2 $xv [expr {$ybp - 0.65}] $vddx [expr {$ybp - 0.25}]
-stack24 $vddx [expr {$ybp - 0.45}]
-set xk [contact [lindex $xs 2] 1 4 1 0]
-via 1 $xk [expr {$ybp + 0.45}]
-rect m2 $xk [expr {$ybp + 0.25}] $ncascx [expr {$ybp + 0.65}]
-stack24 $ncascx [expr {$ybp + 0.45}]
 
 # PMOS CASCODES, four rows of four two-finger units, ABBA over BAAB
 # A is MPCP (outn, pdrain_p) and B is MPCN (outp, pdrain_n)
@@ -223,13 +152,6 @@ set tailgate {}
 foreach y {-107.0 -111.0} {
     lappend tailgate [unitrow p $y vbp psource vdd]
 }
-foreach ys $tailgate {
-    via 1 21.0 $ys
-    rect m2 21.0 [expr {$ys - 0.2}] 22.8 [expr {$ys + 0.2}]
-}
-rect m2 22.4 [lindex $tailgate 1] 22.8 [lindex $tailgate 0]
-rect m2 22.8 [expr {[lindex $tailgate 0] - 0.2}] $vbpx [expr {[lindex $tailgate 0] + 0.2}]
-stack24 $vbpx [lindex $tailgate 0]
 
 # INPUT PAIRS, D A B B A A B B A D in both rows with shared gate stubs
 # A is MPP and MNP on xp, B is MPN and MNN on xn
@@ -258,7 +180,9 @@ for {set s 0} {$s < 10} {incr s} {
         dummy $x $ymn $wn 1.2
         set edge [expr {$x < 0 ? -$tapx : $tapx}]
         rect m1 $x [expr {$ymp - 2.0}] $edge [expr {$ymp + 2.0}]
-        rect m1 $x [expr {$ymn - 2.0}] $edge [expr {$ymn + 2.0}]
+        # tied down to the vss strip below the row
+        rect m1 [expr {$x - 0.5}] [expr {$ymn - 14.0}] [expr {$x + 0.5}] -170.45
+        rect mcon [expr {$x - 0.1}] -170.35 [expr {$x + 0.1}] -170.15
         continue
     }
     set p [expr {$side eq "A" ? "p" : "n"}]
@@ -276,13 +200,18 @@ for {set s 0} {$s < 10} {incr s} {
 }
 # xp and xn between a vdd shield and a vss shield, equal in length
 set xend [expr {3.5 * $pitch + 0.5}]
-foreach {net ty} [list vdd -136.3 xp $yxp xn $yxn vss -140.3] {
+foreach {net ty} [list xp $yxp xn $yxn] {
     rect m2 -$xend [expr {$ty - 0.4}] $xend [expr {$ty + 0.4}]
 }
-rect m2 $xend -136.7 $vddx -135.9
-stack24 $vddx -136.3
-rect m2 $vssx -140.7 -$xend -139.9
-stack24 $vssx -140.3
+# the shields lie over the tap strips and are tied to them at both ends
+foreach ty {-136.3 -140.3} {
+    rect m2 -20.9 [expr {$ty - 0.4}] 20.9 [expr {$ty + 0.4}]
+    foreach x {-20.6 20.6} {
+        rect mcon [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        via 1 $x $ty
+        rect m1 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+    }
+}
 via 2 0.0 [dict get $ptrack psource]
 via 2 -6.0 [dict get $ptrack pdrain_p]
 via 2 6.0 [dict get $ptrack pdrain_n]
@@ -325,8 +254,8 @@ for {set s 0} {$s < 10} {incr s} {
 }
 set ys [gatestrap [expr {-3.5 * $pitch - 2.07}] [expr {3.5 * $pitch + 2.07}] $ymc $wn -1]
 set yncasc $ys
-via 1 [expr {3.5 * $pitch + 1.8}] $ys
-rect m2 [expr {3.5 * $pitch + 1.8}] [expr {$ys - 0.2}] $ncascx [expr {$ys + 0.2}]
+via 1 [expr {-3.5 * $pitch - 1.8}] $ys
+rect m2 $ncascx [expr {$ys - 0.2}] [expr {-3.5 * $pitch - 1.8}] [expr {$ys + 0.2}]
 stack24 $ncascx $ys
 set ty [dict get $ctrack outn]
 rect m2 -$outx [expr {$ty - $half}] -21.5 [expr {$ty + $half}]
@@ -346,73 +275,153 @@ rect m3 -6.5 [dict get $ptrack pdrain_p] -5.5 [expr {-17.2 - 2.5}]
 rect m3 5.5 [dict get $ptrack pdrain_n] 6.5 [expr {-17.2 - 7.5}]
 rect m3 [expr {-$outx - 0.5}] [dict get $ctrack outn] [expr {-$outx + 0.5}] [expr {-17.2 + 7.5}]
 rect m3 [expr {$outx - 0.5}] [dict get $ctrack outp] [expr {$outx + 0.5}] [expr {-17.2 + 2.5}]
-foreach x [list $vssx $pcascx $vcmx $vddx $ncascx $vbpx] {
-    rect m4 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+foreach {x y1 y2} [list $vddx -136.6 -4.4 $pcascx -150.4 -5.2 $vcmx -153.4 -147.1 \
+        $ncascx -209.5 -116.2 $vssx -210.0 -145.5] {
+    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
 }
 
-# CASCODE-GATE BIAS, NMOS SIDE (bottom row)
-set ybn -212.7
-set xs {-40.71 -35.63 -30.55}
-foreach name {MPBK1 MPBK2 MNBS} x $xs flip {0 0 1} {
-    place $name nfet_01v8 $x $ybn $flip w 2 l 4 nf 1
+# CASCODE-GATE BIAS, beside the input pairs on the left
+# PMOS pull-up of the NMOS string, in the main well beside MP
+set ypb -117.0
+set xs {-41.0 -35.92 -30.84}
+foreach name {MNBK1 MNBK2 MPBS} x $xs {
+    place $name pfet_01v8_lvt $x $ypb 1 w 2 l 4 nf 1
 }
-set xbf -22.455
-place MNBF nfet_01v8 $xbf $ybn 0 w 2 l 1 nf 8
-set xd {}
-for {set i 8} {$i >= 1} {incr i -1} {
-    set x [expr {-15.86 + (8 - $i) * 2.08}]
-    place MNBD$i nfet_01v8 $x $ybn 1 w 2 l 1 nf 1
-    lappend xd $x
+foreach i {0 1} {
+    set a [contact [lindex $xs $i] 1 4 0 1]
+    set b [contact [lindex $xs [expr {$i + 1}]] 1 4 1 1]
+    rect m1 [expr {$a - 0.115}] [expr {$ypb - 1.0}] [expr {$b + 0.115}] [expr {$ypb + 1.0}]
 }
-# chain of adjacent contacts, left to right
-set links [list [contact -40.71 1 4 1 0] [contact -35.63 1 4 0 0] \
-    [contact -35.63 1 4 1 0] [contact -30.55 1 4 1 1] \
-    [contact -30.55 1 4 0 1] [contact $xbf 8 1 0 0] \
-    [contact $xbf 8 1 8 0] [contact [lindex $xd 0] 1 1 1 1]]
-foreach x [lrange $xd 0 end-1] x2 [lrange $xd 1 end] {
-    lappend links [contact $x 1 1 0 1] [contact $x2 1 1 1 1]
+set ys [gatestrap -42.98 -28.86 $ypb 2 1]
+via 1 -29.2 $ys
+rect m2 -29.2 [expr {$ys - 0.2}] -22.4 [expr {$ys + 0.2}]
+rect m2 -22.8 $ys -22.4 [lindex $tailgate 0]
+foreach ys $tailgate {
+    via 1 -21.0 $ys
+    rect m2 -22.8 [expr {$ys - 0.2}] -21.0 [expr {$ys + 0.2}]
 }
-foreach {a b} $links {
-    rect m1 [expr {$a - 0.115}] [expr {$ybn - 1.0}] [expr {$b + 0.115}] [expr {$ybn + 1.0}]
+set xv [expr {([contact -35.92 1 4 0 1] + [contact -30.84 1 4 1 1]) / 2.0}]
+via 1 $xv [expr {$ypb - 0.45}]
+via 1 -44.5 [expr {$ypb - 0.45}]
+rect m2 -44.5 [expr {$ypb - 0.65}] $xv [expr {$ypb - 0.25}]
+set c [contact -41.0 1 4 1 1]
+via 1 $c [expr {$ypb + 0.45}]
+rect m2 $c [expr {$ypb + 0.25}] $ncascx [expr {$ypb + 0.65}]
+stack24 $ncascx [expr {$ypb + 0.45}]
+set xpshift [contact -30.84 1 4 0 1]
+via 1 $xpshift [expr {$ypb + 0.45}]
+
+# pshift island: four diodes in series down to pcasc and the vcm_ref follower
+set yis -145.0
+set chain {}
+foreach {name x} {MPBD4 -42.2 MPBD3 -40.12 MPBD2 -38.04 MPBD1 -35.96} {
+    place $name pfet_01v8_lvt $x $yis 0 w 4 l 1 nf 1
+    lappend chain [contact $x 1 1 0 0] [contact $x 1 1 1 0]
 }
-# vbn on the top strap of the sinks
-set yvbn [gatestrap -42.69 -28.57 $ybn 2 1]
-# diode gates on ncasc, joined to the NMOS cascode strap above
-set xlast [lindex $xd end]
-set ys [gatestrap [expr {[lindex $xd 0] - 0.48}] [expr {$xlast + 0.48}] $ybn 2 1]
-set c [contact $xlast 1 1 0 1]
-rect m1 [expr {$xlast + 0.3}] [expr {$ybn + 0.8}] [expr {$c + 0.115}] $ys
-rect m1 -8.0 $ys -7.5 $yncasc
-# follower gates on vcm_ref from below, out to the left edge
-set ys [gatestrap [expr {$xbf - 4.995}] [expr {$xbf + 4.995}] $ybn 2 -1]
-via 1 [expr {$xbf - 4.7}] $ys
-rect m2 $vcmx [expr {$ys - 0.2}] [expr {$xbf - 4.7}] [expr {$ys + 0.2}]
+set xbf -31.945
+place MPBF pfet_01v8_lvt $xbf $yis 0 w 4 l 1 nf 4
+lappend chain [contact $xbf 4 1 0 0]
+foreach {a b} [lrange $chain 1 end] {
+    rect m1 [expr {$a - 0.115}] [expr {$yis - 2.0}] [expr {$b + 0.115}] [expr {$yis + 2.0}]
+}
+set ys [gatestrap -42.78 -35.38 $yis 4 1]
+set c [lindex $chain 0]
+rect m1 [expr {$c - 0.115}] [expr {$yis + 1.8}] [expr {$c + 0.115}] $ys
+rect m1 [expr {$c - 0.115}] [expr {$yis + 2.2}] [expr {$c + 0.6}] $ys
+via 1 -36.3 $ys
+rect m2 -36.3 [expr {$ys - 0.2}] $pcascx [expr {$ys + 0.2}]
+stack24 $pcascx $ys
+set ys [gatestrap [expr {$xbf - 2.56}] [expr {$xbf + 2.56}] $yis 4 -1]
+via 1 [expr {$xbf - 2.3}] $ys
+rect m2 $vcmx [expr {$ys - 0.2}] [expr {$xbf - 2.3}] [expr {$ys + 0.2}]
 stack24 $vcmx $ys
-# follower: even contacts on nshift, odd ones on vdd
-foreach k {0 2 4 6 8} {via 1 [contact $xbf 8 1 $k 0] [expr {$ybn + 0.45}]}
-foreach k {1 3 5 7} {via 1 [contact $xbf 8 1 $k 0] [expr {$ybn - 0.45}]}
-rect m2 [contact $xbf 8 1 0 0] [expr {$ybn + 0.25}] [contact $xbf 8 1 8 0] [expr {$ybn + 0.65}]
-rect m2 [contact $xbf 8 1 1 0] [expr {$ybn - 0.65}] $vddx [expr {$ybn - 0.25}]
-stack24 $vddx [expr {$ybn - 0.45}]
-# pcasc from MPBK1, vss from the MPBK2 and MNBS join
-set c [contact -40.71 1 4 0 0]
-via 1 $c [expr {$ybn + 0.45}]
-rect m2 $pcascx [expr {$ybn + 0.25}] $c [expr {$ybn + 0.65}]
-stack24 $pcascx [expr {$ybn + 0.45}]
-set c [contact -35.63 1 4 1 0]
-via 1 $c [expr {$ybn - 0.45}]
-rect m2 $vssx [expr {$ybn - 0.65}] $c [expr {$ybn - 0.25}]
-stack24 $vssx [expr {$ybn - 0.45}]
+foreach k {1 3} {via 1 [contact $xbf 4 1 $k 0] [expr {$yis - 0.9}]}
+rect m2 $vssx [expr {$yis - 1.1}] [contact $xbf 4 1 3 0] [expr {$yis - 0.7}]
+stack24 $vssx [expr {$yis - 0.9}]
+foreach k {0 2} {via 1 [contact $xbf 4 1 $k 0] [expr {$yis + 0.9}]}
+rect m2 [contact $xbf 4 1 0 0] [expr {$yis + 0.7}] [expr {$xpshift + 0.2}] [expr {$yis + 1.1}]
+set xtap [expr {$xbf + 2.725 + 0.4}]
+tap n $xtap [expr {$yis - 2.0}] [expr {$xtap + 0.6}] [expr {$yis + 2.0}]
+rect m1 [contact $xbf 4 1 4 0] [expr {$yis - 2.0}] $xtap [expr {$yis + 2.0}]
+rect nwell -43.4 [expr {$yis - 2.7}] [expr {$xtap + 0.8}] [expr {$yis + 2.7}]
+via 1 $xpshift $yis
+rect m2 [expr {$xpshift - 0.2}] $yis [expr {$xpshift + 0.2}] [expr {$ypb + 0.45}]
+
+# pcasc pull-down and the nshift source, all on vbn
+set yk -150.5
+set xs {-41.0 -35.92 -30.84}
+foreach name {MPBK1 MPBK2 MNBS} x $xs flip {0 0 1} {
+    place $name nfet_01v8 $x $yk $flip w 2 l 4 nf 1
+}
+foreach {a b} [list [contact -41.0 1 4 1 0] [contact -35.92 1 4 0 0] \
+        [contact -35.92 1 4 1 0] [contact -30.84 1 4 1 1]] {
+    rect m1 [expr {$a - 0.115}] [expr {$yk - 1.0}] [expr {$b + 0.115}] [expr {$yk + 1.0}]
+}
+set yvbn [gatestrap -42.98 -28.86 $yk 2 1]
+set c [contact -41.0 1 4 0 0]
+via 1 $c [expr {$yk + 0.45}]
+rect m2 $c [expr {$yk + 0.25}] $pcascx [expr {$yk + 0.65}]
+stack24 $pcascx [expr {$yk + 0.45}]
+set c [contact -35.92 1 4 1 0]
+via 1 $c [expr {$yk - 0.45}]
+rect m2 $vssx [expr {$yk - 0.65}] $c [expr {$yk - 0.25}]
+stack24 $vssx [expr {$yk - 0.45}]
+set xnshift [contact -30.84 1 4 0 1]
+via 1 $xnshift [expr {$yk + 0.45}]
+
+# vcm_ref follower of the NMOS string, odd contacts on vdd and even ones on nshift
+set yf -154.5
+set xbf -37.9
+place MNBF nfet_01v8 $xbf $yf 0 w 2 l 1 nf 8
+set ys [gatestrap [expr {$xbf - 4.995}] [expr {$xbf + 4.995}] $yf 2 1]
+stack24 $vcmx $ys
+via 1 $vcmx $ys
+foreach k {1 3 5 7} {via 1 [contact $xbf 8 1 $k 0] [expr {$yf + 0.45}]}
+foreach k {0 2 4 6 8} {via 1 [contact $xbf 8 1 $k 0] [expr {$yf - 0.45}]}
+rect m2 -44.7 [expr {$yf + 0.25}] [contact $xbf 8 1 7 0] [expr {$yf + 0.65}]
+rect m2 -44.7 [expr {$yf + 0.25}] -44.3 [expr {$ypb - 0.25}]
+rect m2 -43.65 [expr {$yf - 0.65}] $xnshift [expr {$yf - 0.25}]
+rect m2 [expr {$xnshift - 0.2}] [expr {$yf - 0.65}] [expr {$xnshift + 0.2}] [expr {$yk + 0.45}]
+
+# diode string in two rows, MNBD1 to MNBD4 left to right, MNBD5 to MNBD8 back
+set yd1 -158.5
+set yd2 -162.5
+set xs {-42.8 -40.72 -38.64 -36.56}
+foreach i {1 2 3 4} x $xs {
+    place MNBD$i nfet_01v8 $x $yd1 0 w 2 l 1 nf 1
+    place MNBD[expr {$i + 4}] nfet_01v8 [lindex $xs [expr {4 - $i}]] $yd2 1 w 2 l 1 nf 1
+}
+foreach x [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+    foreach y [list $yd1 $yd2] {
+        set a [expr {$x + 0.645}]
+        set b [expr {$x2 - 0.645}]
+        rect m1 [expr {$a - 0.115}] [expr {$y - 1.0}] [expr {$b + 0.115}] [expr {$y + 1.0}]
+    }
+}
+set c [expr {[lindex $xs end] + 0.645}]
+rect m1 [expr {$c - 0.115}] [expr {$yd2 - 1.0}] [expr {$c + 0.6}] [expr {$yd2 + 1.0}]
+rect m1 [expr {$c - 0.115}] [expr {$yd1 - 1.0}] [expr {$c + 0.6}] [expr {$yd1 + 1.0}]
+rect m1 [expr {$c + 0.3}] [expr {$yd2 - 1.0}] [expr {$c + 0.6}] [expr {$yd1 + 1.0}]
+foreach y [list $yd1 $yd2] {
+    set ys [gatestrap -43.28 -36.08 $y 2 1]
+    via 1 $ncascx $ys
+    stack24 $ncascx $ys
+}
+set c [expr {[lindex $xs 0] - 0.645}]
+set ys [expr {$yd1 + 1.425}]
+rect m1 [expr {$c - 0.115}] [expr {$yd1 + 0.8}] [expr {$c + 0.115}] $ys
+rect m1 [expr {$c - 0.115}] [expr {$yd1 + 1.1}] [expr {$c + 0.6}] $ys
+via 1 $c $yd2
+rect m2 [expr {$c - 0.2}] $yd2 [expr {$c + 0.2}] [expr {$yf - 0.25}]
 
 # WELLS AND TAPS
 # Tap strips run between the rows to keep every device within the latch-up distance of a tap.
 # The inner strips are left on li, so the gate stubs and straps cross them in m1.
 rect nwell -45.0 -136.8 45.0 -4.2
-rect nwell 27.3 -4.2 45.0 1.8
 foreach x [list -$tapx $tapx] {
     set x2 [expr {$x < 0 ? $x - 0.6 : $x + 0.6}]
-    tap n $x -136.6 $x2 [expr {$x < 0 ? -4.4 : 1.3}]
-    tap p $x -215.3 $x2 -140.0
+    tap n $x -136.6 $x2 -4.4
+    tap p $x -210.0 $x2 -140.0
 }
 proc strip {kind y} {
     rect ${kind}sd -44.8 [expr {$y - 0.3}] 44.8 [expr {$y + 0.3}]
@@ -421,13 +430,12 @@ proc strip {kind y} {
 }
 foreach y {-4.7 -29.7 -54.7 -79.7 -104.7 -113.3 -136.3} {strip n $y}
 foreach y {-140.3 -170.25 -179.7 -209.7} {strip p $y}
-tap p -44.8 -215.3 44.8 -214.7
 foreach y {-29.7 -54.7 -79.7 -104.7 -113.3} {
     via 1 44.5 $y
     rect m2 44.5 [expr {$y - 0.2}] $vddx [expr {$y + 0.2}]
     stack24 $vddx $y
 }
-foreach y {-170.25 -179.7 -209.7} {
+foreach y {-170.25 -179.7 -207.0} {
     via 1 -44.5 $y
     rect m2 $vssx [expr {$y - 0.2}] -44.5 [expr {$y + 0.2}]
     stack24 $vssx $y
@@ -442,17 +450,16 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-set index 0
 foreach {name layer x y} [list \
-    vdd metal4 $vddx 1.0 \
-    vss metal4 $vssx 1.0 \
+    vdd metal4 $vddx -10.0 \
+    vss metal4 $vssx -180.0 \
     xp metal2 0.0 $yxp \
     xn metal2 0.0 $yxn \
     outp metal3 $outx -120.0 \
     outn metal3 -$outx -120.0 \
-    vbp metal4 $vbpx 1.0 \
-    vbn metal1 -35.63 $yvbn \
-    vcm_ref metal4 $vcmx 1.0 \
+    vbp metal2 -22.6 -113.0 \
+    vbn metal1 -35.92 $yvbn \
+    vcm_ref metal4 $vcmx -150.0 \
     vsink metal2 -22.6 [expr {([lindex $sinkgate 0] + [lindex $sinkgate 1]) / 2.0}]] {
     pin $name $layer $x $y
 }
