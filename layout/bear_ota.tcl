@@ -90,8 +90,11 @@ set pitch 17.37
 set rows {-17.2 ABBA -42.2 BAAB -67.2 ABBA -92.2 BAAB}
 set pdrainy {}
 foreach {y pattern} $rows {
-    set track [dict create outn [expr {$y + 7.5}] outp [expr {$y + 2.5}] \
-        pdrain_p [expr {$y - 2.5}] pdrain_n [expr {$y - 7.5}]]
+    # the track order swaps with the pattern, so each net meets the same neighbours over the four rows
+    set order {outn outp pdrain_p pdrain_n}
+    if {[string index $pattern 0] eq "B"} {set order {outp outn pdrain_n pdrain_p}}
+    set track [dict create]
+    foreach net $order dy {7.5 2.5 -2.5 -7.5} {dict set track $net [expr {$y + $dy}]}
     dict for {net ty} $track {rect m2 -34.6 [expr {$ty - $half}] 34.6 [expr {$ty + $half}]}
     for {set i 0} {$i < 4} {incr i} {
         set x [expr {($i - 1.5) * $pitch}]
@@ -267,14 +270,16 @@ via 2 -6.0 [dict get $ctrack ndrain_p]
 via 2 6.0 [dict get $ctrack ndrain_n]
 
 # VERTICALS
-rect m3 -6.5 [dict get $ctrack ndrain_p] -5.5 [dict get $ntrack ndrain_p]
-rect m3 5.5 [dict get $ctrack ndrain_n] 6.5 [dict get $ntrack ndrain_n]
+# Each p and n pair spans the same length, so both sides carry the same wire load.
+proc pair {x y1 y2} {
+    rect m3 [expr {-$x - 0.5}] [expr {$y1 - 0.3}] [expr {-$x + 0.5}] [expr {$y2 + 0.3}]
+    rect m3 [expr {$x - 0.5}] [expr {$y1 - 0.3}] [expr {$x + 0.5}] [expr {$y2 + 0.3}]
+}
+pair 6.0 [dict get $ctrack ndrain_n] [dict get $ntrack ndrain_p]
+pair 6.0 [dict get $ptrack pdrain_n] [expr {-17.2 - 2.5}]
+pair $outx [dict get $ctrack outp] [expr {-17.2 + 7.5}]
 rect m3 -0.5 -177.25 0.5 [dict get $ntrack nsource]
 rect m3 -0.5 [dict get $ptrack psource] 0.5 -106.25
-rect m3 -6.5 [dict get $ptrack pdrain_p] -5.5 [expr {-17.2 - 2.5}]
-rect m3 5.5 [dict get $ptrack pdrain_n] 6.5 [expr {-17.2 - 7.5}]
-rect m3 [expr {-$outx - 0.5}] [dict get $ctrack outn] [expr {-$outx + 0.5}] [expr {-17.2 + 7.5}]
-rect m3 [expr {$outx - 0.5}] [dict get $ctrack outp] [expr {$outx + 0.5}] [expr {-17.2 + 2.5}]
 foreach {x y1 y2} [list $vddx -136.6 -4.4 $pcascx -150.4 -5.2 $vcmx -153.4 -147.1 \
         $ncascx -209.5 -116.2 $vssx -210.0 -145.5] {
     rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
