@@ -1,0 +1,103 @@
+# bear_ota: layout
+
+The cell is drawn by layout/bear_ota.tcl, which places the kit's Magic generators and wires them
+with explicit paths, then flattens the devices into bear_ota. It is 90 um wide and 206 um tall.
+The width is set by the PMOS cascodes (W 360, L 8 a side), which take almost half the area, so
+the rows below them are narrower and the cascode-gate bias strings sit beside the input pairs.
+
+## Floorplan
+
+From top to bottom, every row is centred on the cell's vertical centre line:
+
+| Rows | Devices | Unit drawn | Pattern |
+|---|---|---|---|
+| 4 | MPCP, MPCN | 2 fingers, 22.5/8 | D A B B A D over D B A A B D, alternating |
+| 2 | 20 tail units | 10 fingers, 2/4 | D T D in each row |
+| 1 | MPP, MPN | 2 fingers, 20.5/2 | D A B B A A B B A D |
+| 1 | MNP, MNN | 3 fingers, 28.33/1.2 | D A B B A A B B A D |
+| 2 | 20 sink units | 10 fingers, 2/4 | D S D in each row |
+| 1 | MNCP, MNCN | 3 fingers, 28.33/1.2 | D A B B A A B B A D |
+
+A is side p (xp, outn) and B is side n (xn, outp). D is a one-finger dummy of the row's size
+with its gate, source and drain on its own supply, which LVS drops. The two input rows sit next
+to each other, apart from the stack order, so xp and xn never leave the space between them.
+The NMOS units to the right of the centre line are drawn mirrored, so each device has two units
+in each orientation and the rows are mirror images about the centre line.
+
+The bias strings sit left of the tail, the input pairs and the sinks: MNBK1, MNBK2 and MPBS in
+the main well, then the pshift island (MPBD1 to MPBD4 in series and MPBF with its own n-well and
+tap on pshift), then MPBK1, MPBK2 and MNBS on vbn, MNBF and the eight MNBD diodes in two rows.
+The space on the right of the same rows is empty.
+
+## Matching
+
+- Every pattern is a common centroid in the row, and the four PMOS cascode rows alternate, so
+  that pattern is also a centroid over the rows.
+- Each row has a dummy at both ends, so every active finger sees a neighbour of the same size.
+- The tail and sink units are drawn as two rows of ten fingers. The schematic's units share all
+  four nets, so LVS merges them into the 20 units.
+- MNP, MNN, MNCP and MNCN are drawn as four units of three fingers (nf 12 in all) at 28.33 um a
+  finger, 339.96 um in total against 340 um in the schematic.
+
+## Routing
+
+Each row carries its own m2 tracks over the diffusion, one per net, with a via1 on every contact
+of that net. Rows join on m3 verticals: psource and nsource on the centre line, the drain pairs
+at plus and minus 6 um, and outn and outp over the row ends at minus and plus 43 um. Each p and
+n pair of verticals spans the same length. The PMOS cascode rows swap their track order along
+with their pattern, so each net meets the same neighbours over the four rows.
+
+The input gates are joined by one m1 stub per unit between the PMOS and NMOS input rows, which
+line up slot for slot. xp and xn each run on one m2 track of the same length across the stubs,
+with a vdd shield above and a vss shield below, both over the tap strips. The outputs never come
+near this space.
+
+The pcasc, vcm_ref, ncasc and vss lines run on m4 over the left row ends, and vdd over the right
+ones.
+
+## Wells and taps
+
+The PMOS rows share one n-well, tied by tap columns at both cell edges and by li tap strips
+between the rows. The NMOS rows have the matching p-tap columns and strips on vss, which is the
+only substrate tap of the cell. The strips keep every device within the latch-up distance (the
+note "bear_ota: latch-up distance in the first cut"). MPBF and MPBD1 to MPBD4 have their bodies on
+pshift, so they sit in an n-well island of their own, tied to pshift and 5.5 um from the main
+well.
+
+## Ports
+
+| Pin | Layer | Place |
+|---|---|---|
+| vdd | m4 | vertical over the right row ends |
+| vss | m4 | vertical over the left row ends, NMOS part |
+| xp, xn | m2 | tracks between the input rows |
+| outp, outn | m3 | verticals at plus and minus 43 um |
+| vbp | m2 | link from the tail gates to MNBK and MPBS |
+| vbn | m1 | gate strap of MPBK1, MPBK2 and MNBS |
+| vcm_ref | m4 | short vertical between MPBF and MNBF |
+| vsink | m2 | link between the two sink rows |
+
+## Results
+
+From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` in this worktree (bear_caps and
+bear_cmfb are not drawn here, so only the bear_ota items apply): DRC has no violation in the
+kit's KLayout deck or in Magic's full rules, LVS matches 78 devices and 10 ports, and the
+capacitance-only extraction gives 2710 fF of wiring. bear_ota.area_um2 is 18533.
+
+Wire capacitance of the signal nets, from the same extraction (the gate and junction
+capacitance of the devices is not included):
+
+| Net | Side p | Side n |
+|---|---|---|
+| xp, xn | 102.3 fF | 101.4 fF |
+| outn, outp | 216.0 fF | 214.4 fF |
+| pdrain | 144.5 fF | 142.1 fF |
+| ndrain | 117.8 fF | 123.9 fF |
+
+xp couples 4.0 fF to xn and nothing to either output. outn and outp couple 26.7 fF to each
+other. The 102 fF at each input is about 5 % of the pair's own gate capacitance (1.9 pF). The
+ndrain pair differs by 6 fF because both drain tracks share one NMOS row each, where the track
+order cannot be mirrored.
+
+The first cut, with the bias strings in rows above and below the cell and the long verticals
+outside the rows, was 22513 um2.
