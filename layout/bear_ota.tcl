@@ -78,7 +78,7 @@ set pcascx -37.6
 set vcmx -39.2
 set ncascx -40.8
 set vddx 37.6
-set half 0.4        ;# half width of the m2 tracks over the rows
+set half 0.25       ;# half width of the m2 tracks over the rows
 
 load bear_ota_build
 
