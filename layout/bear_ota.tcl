@@ -102,8 +102,9 @@ foreach {y pattern} $rows {
         place MPC$side[incr ::count] pfet_01v8_lvt $x $y 0 w $wc l $lc nf 2
         set out [expr {$side eq "A" ? "outn" : "outp"}]
         set src [expr {$side eq "A" ? "pdrain_p" : "pdrain_n"}]
-        foreach k {0 2} {via 1 [contact $x 2 $lc $k 0] [dict get $track $out]}
-        via 1 [contact $x 2 $lc 1 0] [dict get $track $src]
+        # output on the middle contact, which halves its junction
+        via 1 $x [dict get $track $out]
+        foreach k {0 2} {via 1 [contact $x 2 $lc $k 0] [dict get $track $src]}
     }
     foreach x {-39.28 39.28} {
         place MPCD[incr ::count] pfet_01v8_lvt $x $y 0 w $wc l $lc nf 1
@@ -233,15 +234,17 @@ foreach ys $sinkgate {
 }
 rect m2 -22.8 [lindex $sinkgate 1] -22.4 [lindex $sinkgate 0]
 
-# NMOS CASCODES, D A B B A A B B A D on ncasc
+# NMOS CASCODES, two-finger units with the output on the middle contact
 set ymc -194.6
+set cpattern DABBAABBAABBAD
+set cpitch 3.77
+set cend [expr {6.5 * $cpitch}]
 set ctrack [dict create outn [expr {$ymc + 9.0}] outp [expr {$ymc + 3.0}] \
     ndrain_p [expr {$ymc - 3.0}] ndrain_n [expr {$ymc - 9.0}]]
-dict for {net ty} $ctrack {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
-for {set s 0} {$s < 10} {incr s} {
-    set x [expr {($s - 4.5) * $pitch}]
-    set side [string index $pattern $s]
-    set flip [expr {$s >= 5}]
+dict for {net ty} $ctrack {rect m2 -$cend [expr {$ty - $half}] $cend [expr {$ty + $half}]}
+for {set s 0} {$s < 14} {incr s} {
+    set x [expr {($s - 6.5) * $cpitch}]
+    set side [string index $cpattern $s]
     if {$side eq "D"} {
         place MNCD$s nfet_01v8 $x [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 1 topc 0
         dummy $x $ymc $wn 1.2
@@ -251,20 +254,20 @@ for {set s 0} {$s < 10} {incr s} {
     }
     set out [expr {$side eq "A" ? "outn" : "outp"}]
     set p [expr {$side eq "A" ? "p" : "n"}]
-    place MNC$side$s nfet_01v8 $x [expr {$ymc - 0.155}] $flip w $wn l 1.2 nf 3 topc 0
-    foreach k {0 2} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ctrack $out]}
-    foreach k {1 3} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ctrack ndrain_$p]}
+    place MNC$side$s nfet_01v8 $x [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 2 topc 0
+    via 1 $x [dict get $ctrack $out]
+    foreach k {0 2} {via 1 [contact $x 2 1.2 $k 0] [dict get $ctrack ndrain_$p]}
 }
-set ys [gatestrap [expr {-3.5 * $pitch - 2.07}] [expr {3.5 * $pitch + 2.07}] $ymc $wn -1]
-set yncasc $ys
-via 1 [expr {-3.5 * $pitch - 1.8}] $ys
-rect m2 $ncascx [expr {$ys - 0.2}] [expr {-3.5 * $pitch - 1.8}] [expr {$ys + 0.2}]
+set xs [expr {5.5 * $cpitch + 1.325}]
+set ys [gatestrap -$xs $xs $ymc $wn -1]
+via 1 [expr {0.3 - $xs}] $ys
+rect m2 $ncascx [expr {$ys - 0.2}] [expr {0.3 - $xs}] [expr {$ys + 0.2}]
 stack24 $ncascx $ys
 set ty [dict get $ctrack outn]
-rect m2 -$outx [expr {$ty - $half}] -21.5 [expr {$ty + $half}]
+rect m2 -$outx [expr {$ty - $half}] -$cend [expr {$ty + $half}]
 via 2 -$outx $ty
 set ty [dict get $ctrack outp]
-rect m2 21.5 [expr {$ty - $half}] $outx [expr {$ty + $half}]
+rect m2 $cend [expr {$ty - $half}] $outx [expr {$ty + $half}]
 via 2 $outx $ty
 via 2 -6.0 [dict get $ctrack ndrain_p]
 via 2 6.0 [dict get $ctrack ndrain_n]
