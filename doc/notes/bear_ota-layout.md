@@ -16,13 +16,16 @@ From top to bottom, every row is centred on the cell's vertical centre line:
 | 1 | MPP, MPN | 2 fingers, 20.5/2 | D A B B A A B B A D |
 | 1 | MNP, MNN | 3 fingers, 28.33/1.2 | D A B B A A B B A D |
 | 2 | 20 sink units | 10 fingers, 2/4 | D S D in each row |
-| 1 | MNCP, MNCN | 3 fingers, 28.33/1.2 | D A B B A A B B A D |
+| 1 | MNCP, MNCN | 2 fingers, 28.33/1.2 | D A B B A A B B A A B B A D |
 
 A is side p (xp, outn) and B is side n (xn, outp). D is a one-finger dummy of the row's size
 with its gate, source and drain on its own supply, which LVS drops. The two input rows sit next
 to each other, apart from the stack order, so xp and xn never leave the space between them.
-The NMOS units to the right of the centre line are drawn mirrored, so each device has two units
-in each orientation and the rows are mirror images about the centre line.
+The three-finger NMOS input units to the right of the centre line are drawn mirrored, so each
+device has two units in each orientation and the rows are mirror images about the centre line.
+In both cascode rows the output takes the middle contact of each two-finger unit and the
+cascode source the two outer ones, so the output junction is no larger than in a single
+multi-finger device.
 
 The bias strings sit left of the tail, the input pairs and the sinks: MNBK1, MNBK2 and MPBS in
 the main well, then the pshift island (MPBD1 to MPBD4 in series and MPBF with its own n-well and
@@ -36,8 +39,9 @@ The space on the right of the same rows is empty.
 - Each row has a dummy at both ends, so every active finger sees a neighbour of the same size.
 - The tail and sink units are drawn as two rows of ten fingers. The schematic's units share all
   four nets, so LVS merges them into the 20 units.
-- MNP, MNN, MNCP and MNCN are drawn as four units of three fingers (nf 12 in all) at 28.33 um a
-  finger, 339.96 um in total against 340 um in the schematic.
+- MNP and MNN are drawn as four units of three fingers, and MNCP and MNCN as six units of two
+  fingers (nf 12 in all), at 28.33 um a finger: 339.96 um in total against 340 um in the
+  schematic. The schematic is unchanged.
 
 ## Routing
 
@@ -82,22 +86,26 @@ well.
 From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` in this worktree (bear_caps and
 bear_cmfb are not drawn here, so only the bear_ota items apply): DRC has no violation in the
 kit's KLayout deck or in Magic's full rules, LVS matches 78 devices and 10 ports, and the
-capacitance-only extraction gives 2710 fF of wiring. bear_ota.area_um2 is 18533.
+capacitance-only extraction gives 2689 fF of wiring. bear_ota.area_um2 is 18533.
 
 Wire capacitance of the signal nets, from the same extraction (the gate and junction
 capacitance of the devices is not included):
 
 | Net | Side p | Side n |
 |---|---|---|
-| xp, xn | 102.3 fF | 101.4 fF |
-| outn, outp | 216.0 fF | 214.4 fF |
-| pdrain | 144.5 fF | 142.1 fF |
-| ndrain | 117.8 fF | 123.9 fF |
+| xp, xn | 101.9 fF | 100.9 fF |
+| outn, outp | 165.5 fF | 161.2 fF |
+| pdrain | 169.7 fF | 167.2 fF |
+| ndrain | 133.1 fF | 131.1 fF |
 
-xp couples 4.0 fF to xn and nothing to either output. outn and outp couple 26.7 fF to each
+xp couples 4.0 fF to xn and nothing to either output. outn and outp couple 6.3 fF to each
 other. The 102 fF at each input is about 5 % of the pair's own gate capacitance (1.9 pF). The
-ndrain pair differs by 6 fF because both drain tracks share one NMOS row each, where the track
-order cannot be mirrored.
+small differences between the sides come from the track order in the single NMOS rows, which
+cannot be mirrored about the centre line.
 
-The first cut, with the bias strings in rows above and below the cell and the long verticals
-outside the rows, was 22513 um2.
+The open-loop bench of bear_core (benches/core/ota.sp) also needs the drawn bear_cmfb and
+bear_caps, so it was not run on this layout.
+
+The first cut, with the bias strings in rows above and below the cell, the long verticals
+outside the rows and the outputs on the outer contacts, was 22513 um2 with 2955 fF of wiring,
+of which 250 fF on each output.
