@@ -70,6 +70,30 @@ proc tap {kind x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
+# ten-finger row of 2/4 units with a dummy at each end, returning the height of its gate strap
+# The even contacts are on the supply, so the two outer ones join the dummies.
+proc unitrow {kind y} {
+    set type [expr {$kind eq "p" ? "pfet_01v8_lvt" : "nfet_01v8"}]
+    place UNIT$kind[incr ::count] $type 0 $y 0 w 2 l 4 nf 10
+    foreach k {0 1 2 3 4 5 6 7 8 9 10} {
+        set ty [expr {$k % 2 ? $y + 0.45 : $y - 0.45}]
+        via 1 [contact 0 10 4 $k 0] $ty
+    }
+    rect m2 -17.36 [expr {$y + 0.25}] 17.36 [expr {$y + 0.65}]
+    rect m2 -21.65 [expr {$y - 0.65}] 21.65 [expr {$y - 0.25}]
+    foreach x {-24.385 24.385} {
+        place UNITD$kind[incr ::count] $type $x $y 0 w 2 l 4 nf 1
+        dummy $x $y 2 4
+        set c [expr {$x < 0 ? -21.45 : 21.45}]
+        rect m1 $c [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+        set edge [expr {$x < 0 ? -$::tapx : $::tapx}]
+        rect m1 $x [expr {$y - 0.6}] $edge [expr {$y + 0.6}]
+    }
+    set ys [gatestrap -21.285 21.285 $y 2 1]
+    via 2 0.0 [expr {$y + 0.45}]
+    return $ys
+}
+
 # PLACEMENT CONSTANTS
 set tapx 44.2       ;# inner edge of the tap columns
 set outx 43.0       ;# m3 output verticals
@@ -88,7 +112,6 @@ set wc 22.5
 set lc 8
 set pitch 17.37
 set rows {-17.2 ABBA -42.2 BAAB -67.2 ABBA -92.2 BAAB}
-set pdrainy {}
 foreach {y pattern} $rows {
     # the track order swaps with the pattern, so each net meets the same neighbours over the four rows
     set order {outn outp pdrain_p pdrain_n}
@@ -112,12 +135,12 @@ foreach {y pattern} $rows {
         set edge [expr {$x < 0 ? -$tapx : $tapx}]
         rect m1 $x [expr {$y - 2.0}] $edge [expr {$y + 2.0}]
     }
-    # pcasc gate strap to the left edge
+    # pcasc strap out to its m4 line
     set ys [gatestrap -34.18 34.18 $y $wc 1]
     via 1 -33.9 $ys
     rect m2 $pcascx [expr {$ys - 0.2}] -33.9 [expr {$ys + 0.2}]
     stack24 $pcascx $ys
-    # outputs out to the edge verticals
+    # outputs to their m3 verticals
     set ty [dict get $track outn]
     rect m2 -$outx [expr {$ty - $half}] -34.6 [expr {$ty + $half}]
     via 2 -$outx $ty
@@ -128,33 +151,10 @@ foreach {y pattern} $rows {
     via 2 6.0 [dict get $track pdrain_n]
 }
 
-# PMOS TAIL, two rows of ten fingers with a dummy at each end
-proc unitrow {kind y gate source supply} {
-    global count
-    set type [expr {$kind eq "p" ? "pfet_01v8_lvt" : "nfet_01v8"}]
-    place TAIL$kind[incr count] $type 0 $y 0 w 2 l 4 nf 10
-    foreach k {0 1 2 3 4 5 6 7 8 9 10} {
-        set ty [expr {$k % 2 ? $y + 0.45 : $y - 0.45}]
-        via 1 [contact 0 10 4 $k 0] $ty
-    }
-    rect m2 -17.36 [expr {$y + 0.25}] 17.36 [expr {$y + 0.65}]
-    rect m2 -21.65 [expr {$y - 0.65}] 21.65 [expr {$y - 0.25}]
-    foreach x {-24.385 24.385} {
-        place TAILD$kind[incr count] $type $x $y 0 w 2 l 4 nf 1
-        dummy $x $y 2 4
-        # outer supply contact of the array joins the dummy
-        set c [expr {$x < 0 ? -21.45 : 21.45}]
-        rect m1 $c [expr {$y - 1.0}] $x [expr {$y + 1.0}]
-        set edge [expr {$x < 0 ? -$::tapx : $::tapx}]
-        rect m1 $x [expr {$y - 0.6}] $edge [expr {$y + 0.6}]
-    }
-    set ys [gatestrap -21.285 21.285 $y 2 1]
-    via 2 0.0 [expr {$y + 0.45}]
-    return $ys
-}
+# PMOS TAIL, two rows of ten fingers on vbp
 set tailgate {}
 foreach y {-107.0 -111.0} {
-    lappend tailgate [unitrow p $y vbp psource vdd]
+    lappend tailgate [unitrow p $y]
 }
 
 # INPUT PAIRS, D A B B A A B B A D in both rows with shared gate stubs
@@ -226,7 +226,7 @@ via 2 6.0 [dict get $ntrack ndrain_n]
 # NMOS SINK, two rows of ten fingers on vsink
 set sinkgate {}
 foreach y {-173.4 -177.4} {
-    lappend sinkgate [unitrow n $y vsink nsource vss]
+    lappend sinkgate [unitrow n $y]
 }
 foreach ys $sinkgate {
     via 1 -21.0 $ys
@@ -258,10 +258,10 @@ for {set s 0} {$s < 14} {incr s} {
     via 1 $x [dict get $ctrack $out]
     foreach k {0 2} {via 1 [contact $x 2 1.2 $k 0] [dict get $ctrack ndrain_$p]}
 }
-set xs [expr {5.5 * $cpitch + 1.325}]
-set ys [gatestrap -$xs $xs $ymc $wn -1]
-via 1 [expr {0.3 - $xs}] $ys
-rect m2 $ncascx [expr {$ys - 0.2}] [expr {0.3 - $xs}] [expr {$ys + 0.2}]
+set xstrap [expr {5.5 * $cpitch + 1.325}]
+set ys [gatestrap -$xstrap $xstrap $ymc $wn -1]
+via 1 [expr {0.3 - $xstrap}] $ys
+rect m2 $ncascx [expr {$ys - 0.2}] [expr {0.3 - $xstrap}] [expr {$ys + 0.2}]
 stack24 $ncascx $ys
 set ty [dict get $ctrack outn]
 rect m2 -$outx [expr {$ty - $half}] -$cend [expr {$ty + $half}]
@@ -279,8 +279,9 @@ proc pair {x y1 y2} {
     rect m3 [expr {$x - 0.5}] [expr {$y1 - 0.3}] [expr {$x + 0.5}] [expr {$y2 + 0.3}]
 }
 pair 6.0 [dict get $ctrack ndrain_n] [dict get $ntrack ndrain_p]
-pair 6.0 [dict get $ptrack pdrain_n] [expr {-17.2 - 2.5}]
-pair $outx [dict get $ctrack outp] [expr {-17.2 + 7.5}]
+set yfirst [lindex $rows 0]
+pair 6.0 [dict get $ptrack pdrain_n] [expr {$yfirst - 2.5}]
+pair $outx [dict get $ctrack outp] [expr {$yfirst + 7.5}]
 rect m3 -0.5 -177.25 0.5 [dict get $ntrack nsource]
 rect m3 -0.5 [dict get $ptrack psource] 0.5 -106.25
 foreach {x y1 y2} [list $vddx -136.6 -4.4 $pcascx -150.4 -5.2 $vcmx -153.4 -147.1 \
@@ -450,7 +451,8 @@ foreach y {-170.25 -179.7 -207.0} {
 }
 
 # FLATTEN AND LABEL
-# The generated device cells are flattened into bear_ota, so no subcell name can clash with the other cells.
+# The generated device cells are flattened into bear_ota, so that no subcell name can clash
+# with the other drawn cells in the same folder.
 flatten bear_ota
 load bear_ota
 proc pin {name layer x y} {
