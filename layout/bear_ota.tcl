@@ -178,15 +178,18 @@ for {set s 0} {$s < 10} {incr s} {
     set side [string index $pattern $s]
     set flip [expr {$s >= 5}]
     if {$side eq "D"} {
-        place MPD$s pfet_01v8_lvt $x $ymp 0 w $wp l 2 nf 1
-        dummy $x $ymp $wp 2
-        place MND$s nfet_01v8 $x [expr {$ymn + 0.155}] 0 w $wn l 1.2 nf 1 botc 0
-        dummy $x $ymn $wn 1.2
-        set edge [expr {$x < 0 ? -$tapx : $tapx}]
-        rect m1 $x [expr {$ymp - 2.0}] $edge [expr {$ymp + 2.0}]
+        # each dummy keeps the unit spacing of its row to the outer unit
+        set sign [expr {$x < 0 ? -1 : 1}]
+        set xd [expr {$x - $sign * ($pitch - 4.37)}]
+        place MPD$s pfet_01v8_lvt $xd $ymp 0 w $wp l 2 nf 1
+        dummy $xd $ymp $wp 2
+        rect m1 $xd [expr {$ymp - 2.0}] [expr {$sign * $tapx}] [expr {$ymp + 2.0}]
+        set xd [expr {$x - $sign * ($pitch - 3.88)}]
+        place MND$s nfet_01v8 $xd [expr {$ymn + 0.155}] 0 w $wn l 1.2 nf 1 botc 0
+        dummy $xd $ymn $wn 1.2
         # tied down to the vss strip below the row
-        rect m1 [expr {$x - 0.5}] [expr {$ymn - 14.0}] [expr {$x + 0.5}] -170.45
-        rect mcon [expr {$x - 0.1}] -170.35 [expr {$x + 0.1}] -170.15
+        rect m1 [expr {$xd - 0.5}] [expr {$ymn - 14.0}] [expr {$xd + 0.5}] -170.45
+        rect mcon [expr {$xd - 0.1}] -170.35 [expr {$xd + 0.1}] -170.15
         continue
     }
     set p [expr {$side eq "A" ? "p" : "n"}]
@@ -246,10 +249,11 @@ for {set s 0} {$s < 14} {incr s} {
     set x [expr {($s - 6.5) * $cpitch}]
     set side [string index $cpattern $s]
     if {$side eq "D"} {
-        place MNCD$s nfet_01v8 $x [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 1 topc 0
-        dummy $x $ymc $wn 1.2
-        set edge [expr {$x < 0 ? -$tapx : $tapx}]
-        rect m1 $x [expr {$ymc - 2.0}] $edge [expr {$ymc + 2.0}]
+        set sign [expr {$x < 0 ? -1 : 1}]
+        set xd [expr {$x - $sign * ($cpitch - 3.025)}]
+        place MNCD$s nfet_01v8 $xd [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 1 topc 0
+        dummy $xd $ymc $wn 1.2
+        rect m1 $xd [expr {$ymc - 2.0}] [expr {$sign * $tapx}] [expr {$ymc + 2.0}]
         continue
     }
     set out [expr {$side eq "A" ? "outn" : "outp"}]

@@ -36,7 +36,8 @@ The space on the right of the same rows is empty.
 
 - Every pattern is a common centroid in the row, and the four PMOS cascode rows alternate, so
   that pattern is also a centroid over the rows.
-- Each row has a dummy at both ends, so every active finger sees a neighbour of the same size.
+- Each row has a dummy at both ends, spaced from the outer unit as the units are from each
+  other, so every active unit sees the same neighbourhood.
 - The tail and sink units are drawn as two rows of ten fingers. The schematic's units share all
   four nets, so LVS merges them into the 20 units.
 - MNP and MNN are drawn as four units of three fingers, and MNCP and MNCN as six units of two
@@ -86,7 +87,7 @@ well.
 From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` in this worktree (bear_caps and
 bear_cmfb are not drawn here, so only the bear_ota items apply): DRC has no violation in the
 kit's KLayout deck or in Magic's full rules, LVS matches 78 devices and 10 ports, and the
-capacitance-only extraction gives 2689 fF of wiring. bear_ota.area_um2 is 18533.
+capacitance-only extraction gives 2693 fF of wiring. bear_ota.area_um2 is 18533.
 
 Wire capacitance of the signal nets, from the same extraction (the gate and junction
 capacitance of the devices is not included):
@@ -94,9 +95,9 @@ capacitance of the devices is not included):
 | Net | Side p | Side n |
 |---|---|---|
 | xp, xn | 101.9 fF | 100.9 fF |
-| outn, outp | 165.5 fF | 161.2 fF |
-| pdrain | 169.7 fF | 167.2 fF |
-| ndrain | 133.1 fF | 131.1 fF |
+| outn, outp | 165.6 fF | 161.3 fF |
+| pdrain | 170.6 fF | 167.3 fF |
+| ndrain | 136.2 fF | 131.2 fF |
 
 xp couples 4.0 fF to xn and nothing to either output. outn and outp couple 6.3 fF to each
 other. The 102 fF at each input is about 5 % of the pair's own gate capacitance (1.9 pF). The
