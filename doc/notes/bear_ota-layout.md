@@ -103,7 +103,8 @@ xp couples 4.0 fF to xn and nothing to either output. outn and outp couple 6.3 f
 other. The 102 fF at each input is about 5 % of the pair's own gate capacitance (1.9 pF). The
 small differences between the sides come from the track order in the single NMOS rows, which
 cannot be mirrored about the centre line, and from the bias lines on the left, which add about
-3 fF to outn. Against the 10 pF or so that loads each output in the channel, that is 0.04 %.
+3 fF to outn. Against the 13 pF that loads each output in the OTA benches, the 4.3 fF between the
+sides is 0.03 %.
 
 The open-loop bench of bear_core (benches/core/ota.sp) also needs the drawn bear_cmfb and
 bear_caps, so it was not run on this layout.
