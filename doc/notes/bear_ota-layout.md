@@ -12,14 +12,14 @@ From top to bottom, every row is centred on the cell's vertical centre line:
 | Rows | Devices | Unit drawn | Pattern |
 |---|---|---|---|
 | 4 | MPCP, MPCN | 2 fingers, 22.5/8 | D A B B A D over D B A A B D, alternating |
-| 2 | 20 tail units | 10 fingers, 2/4 | D T D in each row |
+| 2 | 20 tail units | 10 fingers, 2/4 | D, ten units, D in each row |
 | 1 | MPP, MPN | 2 fingers, 20.5/2 | D A B B A A B B A D |
 | 1 | MNP, MNN | 3 fingers, 28.33/1.2 | D A B B A A B B A D |
-| 2 | 20 sink units | 10 fingers, 2/4 | D S D in each row |
+| 2 | 20 sink units | 10 fingers, 2/4 | D, ten units, D in each row |
 | 1 | MNCP, MNCN | 2 fingers, 28.33/1.2 | D A B B A A B B A A B B A D |
 
 A is side p (xp, outn) and B is side n (xn, outp). D is a one-finger dummy of the row's size
-with its gate, source and drain on its own supply, which LVS drops. The two input rows sit next
+with its gate, source and drain on the row's supply, which LVS drops. The two input rows sit next
 to each other, apart from the stack order, so xp and xn never leave the space between them.
 The three-finger NMOS input units to the right of the centre line are drawn mirrored, so each
 device has two units in each orientation and the rows are mirror images about the centre line.
@@ -27,8 +27,7 @@ In both cascode rows the output takes the middle contact of each two-finger unit
 cascode source the two outer ones, so the output junction is no larger than in a single
 multi-finger device.
 
-The bias strings sit left of the tail, the input pairs and the sinks: MNBK1, MNBK2 and MPBS in
-the main well, then the pshift island (MPBD1 to MPBD4 in series and MPBF with its own n-well and
+The bias strings sit left of the input pairs: MNBK1, MNBK2 and MPBS in the main well, then the pshift island (MPBD1 to MPBD4 in series and MPBF with its own n-well and
 tap on pshift), then MPBK1, MPBK2 and MNBS on vbn, MNBF and the eight MNBD diodes in two rows.
 The space on the right of the same rows is empty.
 
