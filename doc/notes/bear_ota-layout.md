@@ -27,9 +27,10 @@ In both cascode rows the output takes the middle contact of each two-finger unit
 cascode source the two outer ones, so the output junction is no larger than in a single
 multi-finger device.
 
-The bias strings sit left of the input pairs: MNBK1, MNBK2 and MPBS in the main well, then the pshift island (MPBD1 to MPBD4 in series and MPBF with its own n-well and
-tap on pshift), then MPBK1, MPBK2 and MNBS on vbn, MNBF and the eight MNBD diodes in two rows.
-The space on the right of the same rows is empty.
+The bias strings sit left of the input pairs: MNBK1, MNBK2 and MPBS in the main well, then
+the pshift island (MPBD1 to MPBD4 in series and MPBF with its own n-well and tap on pshift),
+then MPBK1, MPBK2 and MNBS on vbn, MNBF and the eight MNBD diodes in two rows. The space on
+the right of the same rows is empty.
 
 ## Matching
 
