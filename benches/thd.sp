@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 2u 15m 0 2u
+tran 5u 15m 0 5u
 let vout = v(outp) - v(outn)
 wrdata thd.txt vout
 .endc

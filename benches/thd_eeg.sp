@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn src_p src_n
-tran 50u 2 0 50u
+tran 200u 2 0 200u
 let vout = v(outp) - v(outn)
 let vin = v(src_p) - v(src_n)
 wrdata thd_eeg.txt vout vin

@@ -209,8 +209,8 @@ and the design runs recorded under ``doc/notes/``.
        tolerance.
      - Blocks lowpass with a bias generator off by 15 to 30 %.
      - The port table states 80 to 120 nA. The vbp copy in bear_mirror is four units a side,
-       which cuts the low-pass sigma at tt from 5.4 to 3.6 %, and Cband is 11 units a side
-       (8.9 pF), which centres the band (the note "Channel: iref tolerance and the low-pass
+       which cuts the low-pass sigma at tt from 5.4 to 3.6 %, and Cband is 10 units a side
+       (8.1 pF), which centres the band on the drawn core (the note "Channel: iref tolerance and the low-pass
        corner").
      - Project rows ``lowpass_iref`` (50 samples at ss_hot and ff_cold, 80 and 120 nA),
        ``noise_iref``, ``highpass_low_iref`` and ``highpass_high_iref``.

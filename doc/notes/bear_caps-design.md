@@ -9,11 +9,11 @@ The array is made of one unit, cap_mim_m3_1 of W=10 L=10 um. Cin is 100 units fr
 | inp, inn | bottom plates of Cin+ and Cin- |
 | xp, xn | top plates of Cin and Cf, to the OTA inputs |
 | outp, outn | bottom plates of Cf- and Cf+ (outn feeds xp, outp feeds xn) |
-| vss | both plates of the 84 dummies, the wire load estimates |
+| vss | both plates of the 84 dummies |
 
 The layout plan is common centroid. The units form 55 cross-coupled quads (A B / B A) on a grid of 5 rows by 11 columns. 50 quads hold Cin+ and Cin-, the centre quad holds Cf+ and Cf-, and four dummy quads surround it. One ring of dummy units goes outside, so the array is 12 by 24 unit cells with 204 active units and 84 dummies (16 inside and 68 in the ring). The dummies are in the schematic as CDUM[1:84] with both plates on vss. The drawn array keeps these counts but puts the 16 inner dummies in a centre column (the note "bear_caps: layout").
 
-The wire load estimates are 60 fF on xp and xn (top-plate straps across the array), 20 fF on outp and outn (Cf wiring and two bottom plates), and 350 fF on inp and inn. The last is mostly the 100 bottom plates of a side, about 3 fF a unit from the metal3 area and perimeter capacitance in the kit's Magic extraction rules. The kit's MIM model has no bottom-plate parasitic, so these estimates are the only place it appears until the array is drawn.
+The first cut carried wire load estimates of 60 fF on xp and xn, 20 fF on outp and outn and 350 fF on inp and inn, mostly the bottom plates, because the kit's MIM model has no bottom-plate parasitic. The drawn array replaced them with its extraction (the note "bear_caps: layout").
 
 ## Results
 

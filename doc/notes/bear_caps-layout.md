@@ -58,4 +58,4 @@ Couplings from `signoff extract signoff/bear_core.toml bear_caps` (Magic, capaci
 
 xp to xn is 265.5 fF and inp to inn is 547.7 fF. The coupling of about 9.9 fF a unit between top and bottom plate is the same for Cin and Cf units, so it scales both. In differential use the cross terms subtract, and the extracted values give a Cin/Cf of 49.9.
 
-`signoff sim signoff/bear_core.toml caps --corner tt -j 2 --out build/sim` on the extracted layout gives 33.9932 dB on the Cin+ side and 33.9931 dB on the Cin- side (limits 32 to 36 dB). That bench drives both inputs in phase, so the cross terms add there. No other bench was run on the layout, and no mismatch or gradient simulation was made.
+`signoff sim signoff/bear_core.toml caps --corner tt -j 2 --out build/sim` on the extracted layout gives 33.9932 dB on the Cin+ side and 33.9931 dB on the Cin- side (limits 32 to 36 dB). That bench drives both inputs in phase, so the cross terms add there. `signoff run signoff/bear_core.toml` (2026-12-24) gives 33.992 to 33.995 dB over its three corners. No mismatch or gradient simulation was made on the array.

@@ -81,5 +81,7 @@ and outn 38.3 fF, because the outn plate of CSENN is the farthest from the colum
 0.2 pF of each sense capacitor and the band-limiting capacitors on the outputs this is
 negligible.
 
-The core bench `cmfb` in signoff/bear_core.toml was not run on the drawn cell, because it loads
-bear_ota's layout as well.
+With the OTA and the array drawn as well, `signoff run signoff/bear_core.toml` (2026-12-24) runs
+the `cmfb` bench on the extracted cells. Over 20 mismatch samples at ss_cold and ff_hot, both at
+1.4 V and at 0 and 70 C, the output common mode stays within -11.9 and +12.8 mV of VDD/2 (the
+row allows 100 mV), the worst at ff_hot, 70 C, sample 16.

@@ -84,8 +84,7 @@ well.
 
 ## Results
 
-From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v` in this worktree (bear_caps and
-bear_cmfb are not drawn here, so only the bear_ota items apply): DRC has no violation in the
+From `signoff run signoff/bear_core.toml --only drc,lvs,pex -v`: DRC has no violation in the
 kit's KLayout deck or in Magic's full rules, LVS matches 78 devices and 10 ports, and the
 capacitance-only extraction gives 2693 fF of wiring. bear_ota.area_um2 is 18533.
 
@@ -106,8 +105,9 @@ cannot be mirrored about the centre line, and from the bias lines on the left, w
 3 fF to outn. Against the 13 pF that loads each output in the OTA benches, the 4.3 fF between the
 sides is 0.03 %.
 
-The open-loop bench of bear_core (benches/core/ota.sp) also needs the drawn bear_cmfb and
-bear_caps, so it was not run on this layout.
+With the CMFB and the array drawn as well, `signoff run signoff/bear_core.toml` (2026-12-24)
+runs the `ota` bench on the extracted cells: the open-loop gain at 10 Hz is 66.1 dB at its worst
+(ff_hot at 1.4 V) and 70.4 dB at its best, against the row's 60 dB.
 
 The first cut, with the bias strings in rows above and below the cell, the long verticals
 outside the rows and the outputs on the outer contacts, was 22513 um2 with 2955 fF of wiring,

@@ -39,3 +39,21 @@ The same run at both ends of the range, on the schematic with both changes
 The noise row has room at both ends. Before the fix, `signoff sim signoff/bear.toml noise
 --corner ss_hot,ff_hot --at iref_na=80,120` gave 5.23 and 4.87 uVrms at ss_hot and 5.28 and 4.93
 uVrms at ff_hot.
+
+## With the drawn core
+
+The first full run on the extracted OTA, CMFB and Cin/Cf array, with the OTA's 360/8 cascodes
+(`signoff run signoff/bear.toml`, 2026-12-24), met every row, but lowpass_iref fell to
+7.12 kHz at ss_hot with 80 nA (sample 45), and its highest value was 16.78 kHz at ff_cold with
+120 nA. Against the last schematic run (9.66 kHz at ss_hot) the band sat about 5 % lower, from the
+longer cascodes and the extracted wiring together, which were not run apart. Cband is now 10 units a side (8.1 pF nominal), which puts the band back in
+the middle of the limits. `signoff sim signoff/bear.toml ac noise --corner
+tt,ss_hot,ff_cold,ff_hot -j 8` on the extracted core gives:
+
+| Row | 11 units | 10 units |
+|---|---|---|
+| lowpass | 9.22 to 13.30 kHz | 9.93 to 14.31 kHz |
+| lowpass_yield, 50 samples | 8.66 to 14.31 kHz | 9.31 to 15.37 kHz |
+| lowpass_iref, 50 samples at 80 and 120 nA | 7.12 to 16.78 kHz | 7.65 to 18.04 kHz |
+| noise | at most 5.27 uVrms | at most 5.27 uVrms |
+| noise_iref | at most 5.48 uVrms | at most 5.48 uVrms |
