@@ -44,7 +44,7 @@ build/layout/%.mag: layout/%.tcl
 pictures: layout
 	signoff extract signoff/bear_core.toml $(DRAWN)
 	@for cell in $(DRAWN); do \
-	  $(KLAYOUT_PYTHON) doc/layout_png.py build/extracted/$$cell.gds doc/$$cell.png 640 || exit 1; \
+	  $(KLAYOUT_PYTHON) doc/layout_png.py build/extracted/$$cell.gds doc/$$cell.png 480 || exit 1; \
 	done
 
 # every channel bench at the typical corner, mismatch samples included

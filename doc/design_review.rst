@@ -11,7 +11,8 @@ corners and at crossings outside them, and each fault found was shown with a run
 Severity names the row of the specification that the case blocks, or what it costs.
 
 The runs named here are ``signoff run signoff/bear.toml`` (every row at every corner it names,
-on the schematic), ``make crossings`` (``crossings/bear_crossings.toml``, outside CI: the skewed
+on the schematic until the core was drawn, then with the OTA, CMFB and Cin/Cf array extracted),
+``make crossings`` (``crossings/bear_crossings.toml``, outside CI: the skewed
 processes sf and fs at 0 and 70 C, and slow or fast transistors against the other passive
 extreme, all at 1.4 V, with the table in the note "Channel and blocks at the crossing corners"),
 ``signoff run signoff/bear_core.toml`` (the core's own rows, on the drawn and extracted cells)

@@ -8,7 +8,8 @@ both pairs. Cin/Cf sets a midband gain of 50 (34 dB). Balanced PMOS pseudo-resis
 set the high-pass corner from a replica generator, with two settings chosen by hp_sel. A
 band-limiting capacitor on each output sets the low-pass corner. A CMFB holds the outputs at
 VDD/2, and a cascoded mirror takes its reference from a 100 nA pin. The channel runs from 1.4 to
-1.8 V over 0 to 70 C, with no trim.
+1.8 V over 0 to 70 C, with no trim. The OTA, its CMFB and the Cin/Cf array are drawn in Magic,
+and the channel's rows run on their extraction.
 
 ```
                   +-------- Cf || PR <--------+
@@ -27,55 +28,103 @@ VDD/2, and a cascoded mirror takes its reference from a 100 nA pin. The channel 
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/bear.toml` on the schematic netlists
-(with junction areas and estimated wire loads) of this revision, run on 2026-12-24. "Worst" is
-the worst figure over the corners that the row names, "tt" the figure at the typical corner.
-All figures come from the schematic. No layout is drawn yet, and the model is not built yet.
+Every row of the specification and every project row, from `signoff run signoff/bear.toml` on
+2026-12-24 (verdict SIGNOFF OPEN, 15 min 55 s on 8 cores). The OTA, the CMFB and the Cin/Cf
+array are simulated from their extracted layouts (capacitance only); the mirror, the
+pseudo-resistors, the replica and the settle switch from their schematics, with junction areas
+and estimated wire loads. signoff labels each row "met on the schematic" because those four
+blocks are not drawn. "Worst" is the worst figure over the corners that the row names, "tt" the
+figure at the typical corner. The model is not built yet.
 
-| Row | Limit | Worst (corner) | tt | Status |
-|---|---|---|---|---|
-| gain, midband at 1 kHz | 32 to 36 dB | 33.66 dB (ff_hot) | 33.74 dB | met |
-| lowpass, -3 dB | 7 to 20 kHz | 9.02 kHz (ss_hot) | 11.02 kHz | met |
-| noise, 1 Hz to 10 kHz, input referred | at most 8 uVrms | 5.07 uVrms (ff_hot) | 4.73 uVrms | met |
-| highpass_low, hp_sel low | at most 1 Hz | 0.538 Hz (ff_hot) | 0.320 Hz | met |
-| highpass_high, hp_sel high | at least 10 Hz | 39.7 Hz (ss_hot) | 45.4 Hz | met |
-| cmrr_yield, CMRR of 50 dB at 50 Hz and CM within 100 mV, 1.4 V | at least 48 of 50 | 50 of 50 (ss and ff, 0 and 70 C) | not run at tt | met |
-| thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.194 % (ff_hot) | 0.106 % | met |
-| power, 1.6 V, 27 C | at most 10 uW | | 5.10 uW | met |
-| function_typical, 10 Hz record | 32 to 36 dB | | 33.76 dB | met |
-| function, 1 kHz record | 32 to 36 dB | 33.64 dB (ff_hot) | 33.73 dB | met |
-| stability_dm, phase margin | at least 60 deg | 92.6 deg (ss_cold) | 92.6 deg | met |
-| stability_cm, phase margin | at least 45 deg | 72.1 deg (ff_hot) | 74.6 deg | met |
-| startup, settle held 1 ms after the ramp | at most 50 ms | 3.98 ms (ff_hot) | 3.45 ms | met |
-| model_noise, model against transistors | at most 15 % | | | not built |
-| noise_stretch (stretch) | at most 5 uVrms | | 4.73 uVrms | met |
-| model_cmrr_yield (stretch) | at least 99 % | | | not built |
-| ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 65.6 dB (ff_hot) | 68.5 dB | met |
-| thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.142 % (ff_hot) | 0.102 % | met |
-| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 3.98 ms (ff_hot) | 3.57 ms | met |
-| lowpass_yield, 50 mismatch samples (project row) | 7 to 20 kHz | 7.96 kHz (ss_hot) | not run at tt | met |
-| thd_fullscale, 10 mVpp at 1.4 V (project row) | at most 1 % | 0.553 % (ff_hot) | 0.074 % | met |
+| Row | Limit | Worst (corner) | tt | Source | Status |
+|---|---|---|---|---|---|
+| gain, midband at 1 kHz | 32 to 36 dB | 33.70 dB (ff_hot) | 33.75 dB | extracted core | met |
+| lowpass, -3 dB | 7 to 20 kHz | 9.93 kHz (ss_hot) | 12.06 kHz | extracted core | met |
+| noise, 1 Hz to 10 kHz, input referred | at most 8 uVrms | 5.27 uVrms (ff_hot) | 4.89 uVrms | extracted core | met |
+| highpass_low, hp_sel low | at most 1 Hz | 0.392 Hz (ff_hot) | 0.305 Hz | extracted core | met |
+| highpass_high, hp_sel high | at least 10 Hz | 38.3 Hz (ss_hot) | 43.5 Hz | extracted core | met |
+| cmrr_yield, CMRR of 50 dB at 50 Hz and CM within 100 mV, 1.4 V | at least 48 of 50 | 50 of 50 (ss and ff, 0 and 70 C) | not run at tt | extracted core | met |
+| thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.148 % (ff_hot) | 0.106 % | extracted core | met |
+| power, 1.6 V, 27 C | at most 10 uW | | 5.59 uW | extracted core | met |
+| function_typical, 10 Hz record | 32 to 36 dB | | 33.77 dB | extracted core | met |
+| function, 1 kHz record | 32 to 36 dB | 33.69 dB (ff_hot) | 33.74 dB | extracted core | met |
+| stability_dm, phase margin | at least 60 deg | 92.5 deg (ss_hot) | 92.5 deg | extracted core | met |
+| stability_cm, phase margin | at least 45 deg | 70.3 deg (ff_hot) | 72.9 deg | extracted core | met |
+| startup, settle as the port table gives | at most 50 ms | 8.00 ms (ff_hot) | 7.46 ms | extracted core | met |
+| model_noise, model against transistors | at most 15 % | | | model | not built |
+| noise_stretch (stretch) | at most 5 uVrms | | 4.89 uVrms | extracted core | met |
+| model_cmrr_yield (stretch) | at least 99 % | | | model | not built |
+| ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 67.9 dB (ff_hot) | 69.8 dB | extracted core | met |
+| thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.122 % (ff_hot) | 0.103 % | extracted core | met |
+| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 8.00 ms (ff_hot) | 7.59 ms | extracted core | met |
+| lowpass_yield, 50 mismatch samples (project row) | 7 to 20 kHz | 9.31 kHz (ss_hot) | not run at tt | extracted core | met |
+| thd_fullscale, 10 mVpp at 1.4 V (project row) | at most 1 % | 0.668 % (ff_hot) | 0.072 % | extracted core | met |
+| settle_margin, settle length over settling time (project row) | at least 2 | 3.60 (ss_cold) | 5.21 | extracted core | met |
+| startup_late_iref, iref 2 ms after the supply (project row) | at most 50 ms | 9.99 ms (ff_hot) | 9.45 ms | extracted core | met |
+| lowpass_iref, 50 samples at 80 and 120 nA (project row) | 7 to 20 kHz | 7.65 kHz (ss_hot, 80 nA) | not run at tt | extracted core | met |
+| noise_iref, at 80 and 120 nA (project row) | at most 8 uVrms | 5.48 uVrms (ff_hot, 80 nA) | not run at tt | extracted core | met |
+| highpass_low_iref, at 80 and 120 nA (project row) | at most 1 Hz | 0.458 Hz (ff_hot, 120 nA) | 0.363 Hz (120 nA) | extracted core | met |
+| highpass_high_iref, at 80 and 120 nA (project row) | at least 10 Hz | 30.9 Hz (ss_hot, 80 nA) | 35.1 Hz (80 nA) | extracted core | met |
+| stability_dm_settle, settle high (project row) | at least 45 deg | 92.0 deg (ss_cold) | 110.6 deg | extracted core | met |
+| stability_cm_settle, settle high (project row) | at least 45 deg | 78.3 deg (ss_cold) | 91.7 deg | extracted core | met |
+| thd_eeg, 10 Hz at 5 and 10 mVpp, hp_sel low (project row) | at most 1 % | 0.234 % (ss_hot, 10 mVpp) | 0.152 % (10 mVpp) | extracted core | met |
 
 The corners are tt (1.6 V, 27 C), ss_cold and ss_hot (1.4 V, 0 and 70 C, high R and C) and
 ff_cold and ff_hot (1.8 V, 0 and 70 C, low R and C). Rows that name a supply run at it at every
-corner. What is not met or not built yet is listed in `signoff/pending`, which `make check`
-prints.
+corner. The planted fault dummy_well is caught by thd_eeg. The planted fault tail_ratio, a slip in
+the OTA's schematic, no longer reaches the channel's rows now that the OTA is simulated from its
+layout. It is a listed miss in `signoff/pending`, and LVS catches the same patch in bear_core.
+What is not met or not built yet is listed in `signoff/pending`, which `make check` prints.
+
+### Drawn core
+
+`signoff run signoff/bear_core.toml` on 2026-12-24 ends in SIGNOFF PASS. DRC finds nothing in
+the kit's KLayout deck or in Magic's full rules, LVS matches each cell, and its rows run on the
+extracted cells, with the rest of the channel as schematic around them.
+
+| Cell | Area | Wiring | Row | Limit | Worst (corner) |
+|---|---|---|---|---|---|
+| `bear_ota` | 18533 um2 (90 x 206 um) | 2693 fF | open-loop gain at 10 Hz, 1.4 and 1.8 V | at least 60 dB | 66.1 dB (ff_hot, 1.4 V) |
+| `bear_cmfb` | 4241 um2 (62 x 69 um) | 512 fF | output common mode less VDD/2, 20 samples, 1.4 V | within 100 mV | +12.8 mV (ff_hot, 70 C, sample 16) |
+| `bear_caps` | 52096 um2 (328 x 159 um) | 4269 fF | midband gain around a virtual ground, each side | 32 to 36 dB | 33.99 dB (ss_cold) |
+
+Its two planted faults are caught by LVS: a Cf unit typed on the wrong side of the array's
+floorplan (cf_wrong_side) and the tail slip in the OTA's schematic (tail_ratio_lvs).
+
+![bear_ota](doc/bear_ota.png) ![bear_cmfb](doc/bear_cmfb.png)
+
+![bear_caps](doc/bear_caps.png)
+
+The pictures are made by `make pictures` (`doc/layout_png.py`, from the GDS that `signoff
+extract` writes).
+
+### Crossings
+
+`make crossings` runs the channel's rows and each block's shortest bench at the skewed processes
+and with the passives against the transistors, all at 1.4 V, outside CI. Every row is met at
+every crossing, on the schematic netlists. The table is in the note "Channel and blocks at the crossing corners".
 
 ## Running
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, xschem,
-the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, patch, and Python 3 with numpy
-and pytest (`requirements.txt`).
+Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make,
+patch, and Python 3 with numpy and pytest (`requirements.txt`). `make pictures` also needs a
+Python with the klayout module (`$PYTHON_EXE`).
 
 ```
+make netlists   # xschem leaves into build/netlists
+make layout     # Magic scripts under layout/ into build/layout
 make table      # every channel bench at tt, then the table of rows
-make check      # the tests, then signoff run signoff/bear.toml on every corner
+make check      # the tests, then signoff run on every configuration in signoff/
+make crossings  # the channel and the blocks at the crossing corners (outside CI)
+make drift      # a 5 s full-scale record of the input common mode (outside CI)
+make pictures   # the PNGs of the drawn cells in doc/
 ```
 
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is the expected verdict while rows are
 pending. SIGNOFF FAIL and SIGNOFF ERROR fail `make check`. `.ci/run` installs what is missing and
-calls `make check`.
+calls `make check`. @CITIME@
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/bear.toml BENCH --corner tt`. The block benches under `benches/blocks/` and
@@ -110,21 +159,22 @@ tightest corner.
 
 ## Blocks
 
-| Cell | Topology | Current at tt |
-|---|---|---|
-| `bear_ota` | current-reuse OTA, cascoded, PMOS tail of 20 units, NMOS sinks on vsink, cascode gates from vcm_ref through PTAT shifts | 2.17 uA |
-| `bear_cmfb` | diode-connected PMOS sensing at 0.28 nA a side with MIM sense capacitors, reference arm on vcm_ref, PMOS-pair error amplifier, vcm_ref divider | 0.45 uA |
-| `bear_pseudores` | two series pfet_01v8_lvt units, well on the output side, junction dummy on the input in a well on the other output | none |
-| `bear_replica` | 100 folded copies of the PR unit, binary MOS ladder with taps at 1/128 and 1/16384, settle switch | 0.11 uA |
-| `bear_mirror` | cascoded NMOS input from iref, cascoded PMOS diode for vbp | 0.41 uA |
-| `bear_settle` | two series pfet_01v8_lvt across outp and outn, each well on its own output, driven from a settle inverter | none |
-| `bear_caps` | cap_mim_m3_1 units of 10 x 10 um: 100 for each Cin, 2 for each Cf, 84 dummies | none |
+| Cell | Topology | Current at tt | Drawn |
+|---|---|---|---|
+| `bear_ota` | current-reuse OTA, cascoded, PMOS tail of 20 units, NMOS sinks on vsink, cascodes of 360/8 um, cascode gates from vcm_ref through PTAT shifts | 2.17 uA | `layout/bear_ota.tcl` |
+| `bear_cmfb` | diode-connected PMOS sensing at 0.28 nA a side with MIM sense capacitors, reference arm on vcm_ref, PMOS-pair error amplifier, vcm_ref divider | 0.45 uA | `layout/bear_cmfb.tcl` |
+| `bear_pseudores` | two series pfet_01v8_lvt units, well on the output side, junction dummy on the input in a well on the other output | none | no |
+| `bear_replica` | 100 folded copies of the PR unit, binary MOS ladder with taps at 1/128 and 1/16384, settle switch | 0.11 uA | no |
+| `bear_mirror` | cascoded NMOS input from iref, cascoded PMOS diode for vbp | 0.41 uA | no |
+| `bear_settle` | two series pfet_01v8_lvt across outp and outn, each well on its own output, driven from a settle inverter | none | no |
+| `bear_caps` | cap_mim_m3_1 units of 10 x 10 um: 100 for each Cin, 2 for each Cf, 84 dummies, in common centroid | none | `layout/bear_caps.tcl` |
 
-The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 12
-cap_mim_m3_1 units of 20 x 20 um a side (9.7 pF nominal). The leaves are xschem schematics
+The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 10
+cap_mim_m3_1 units of 20 x 20 um a side (8.1 pF nominal). The leaves are xschem schematics
 under `xschem/`, and `make netlists` writes their SPICE into `build/netlists/`. The design notes
 under `doc/notes/` give each block's sizes, figures and the failures met while designing it.
-`doc/design_review.rst` holds the review of the plan and of the first cut.
+`doc/design_review.rst` holds the review of the plan, of the first cut and of the landed
+channel.
 
 ## Repository
 
@@ -134,7 +184,10 @@ under `doc/notes/` give each block's sizes, figures and the failures met while d
 | `spice/bear_channel.spice` | the channel, with loop-break ports for the stability testbench |
 | `benches/` | ngspice testbenches of the channel and `fixture.spice`, their shared surroundings |
 | `benches/blocks/` | block testbenches used while designing |
+| `benches/core/` | testbenches of the drawn core, for `signoff/bear_core.toml` |
+| `layout/` | Magic scripts of the drawn cells, one a file |
+| `crossings/` | the configuration of the crossing run, which CI does not run |
 | `bear/` | measurement module (`measure.py`) and the testbenches' post-processing (`post.py`) |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `signoff/` | sign-off configurations (`bear.toml`, `bear_core.toml` and the shared `channel.toml`), the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted faults) |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the layout pictures and their generator (`layout_png.py`) |
