@@ -33,4 +33,4 @@ signoff/bear.toml thd_eeg --corner ss_hot,ff_hot --at vin_pp=0.005,0.01` and `si
 signoff/bear.toml thd --corner ff_hot,ss_hot`, on the same extracted core. A 200 us step is
 still 500 points a period at 10 Hz, and 5 us is 200 points a period at 1 kHz.
 
-The CI time after the change is in the README.
+After the change `signoff run signoff/bear.toml` took 15 min 55 s, and the whole of `.ci/run` 17 min 6 s on a clean clone (2026-12-24).
