@@ -124,8 +124,8 @@ make pictures   # the PNGs of the drawn cells in doc/
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is the expected verdict while rows are
 pending. SIGNOFF FAIL and SIGNOFF ERROR fail `make check`. `.ci/run` installs what is missing and
-calls `make check`. On a clean clone of this revision with an empty HOME, `.ci/run` took 17 min
-6 s on 8 cores (2026-12-24), ending in SIGNOFF OPEN for `signoff/bear.toml` and SIGNOFF PASS for
+calls `make check`. On a clean clone with an empty HOME, `.ci/run` took 17 min 6 s and, after
+only this paragraph changed, 14 min 55 s on 8 cores (2026-12-24), each run ending in SIGNOFF OPEN for `signoff/bear.toml` and SIGNOFF PASS for
 `signoff/bear_core.toml`.
 
 While designing, one bench runs at one corner with
