@@ -153,7 +153,8 @@ without the pulse after a supply step. Without it after an artefact, the output 
 stays 0.17 to 0.3 V low for tens of ms.
 
 The full scale is 10 mVpp differential at the input (0.5 Vpp at the output), at 1 kHz and also at
-10 Hz with hp_sel low, where THD stays at or under 0.87 % at every corner (`thd_eeg`). Beyond it
+10 Hz with hp_sel low, where THD stays at or under 0.234 % at every corner on the extracted core and 0.871 % at
+every crossing on the schematic (`thd_eeg`). Beyond it
 the CMFB's weak-inversion sensing pulls the output common mode down and the gain falls. The body
 (reference) electrode must be driven to VDD/2, and mains common mode at the inputs must stay
 within 100 mVpp, because the OTA's input common-mode range is about -35 to +100 mV at its
