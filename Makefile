@@ -14,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
 BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
 
-.PHONY: all netlists layout pictures test check table drift crossings clean
+.PHONY: all netlists layout pictures test check table drift crossings spectra clean
 
 all: netlists layout
 
@@ -55,6 +55,11 @@ table: netlists
 # input common-mode drift over a 5 s full-scale record at 10 Hz, a design run outside CI
 drift: netlists
 	signoff sim signoff/bear.toml drift --corner tt,ff_hot -j 2 --out build/drift
+
+# the model's long noise spectra and responses at the five corners, from the model bench's fits
+spectra: netlists layout
+	signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/spectra
+	$(PYTHON) -m bear.spectra build/spectra | tee build/spectra/spectra.md
 
 # the channel and each block at the skewed and mixed corners, a design run outside CI
 crossings: netlists layout
