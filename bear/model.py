@@ -65,6 +65,7 @@ class Ota:
     z_cm: complex = 0.0
     c_load: float = 0.0   # load on each output inside the two-port, F
     split: float = 0.0    # fractional current imbalance of the pairs' halves
+    cm_to_dm: complex = 0.0  # differential input error per volt of x_c, from the OTA's mismatch
 
 
 def _input_admittance(side, s):
@@ -99,10 +100,11 @@ def solve(frequency, network, ota, v_p, v_n):
     matrix[1] = [-s * cxx, y_n, -yf_n, -s * n.cfx]
     rhs[1] = yin_n * v_n + s * n.cx * v_p
 
-    # o_p - o_n = a_dm (x_p - x_n) + z_dm (i_d + split/2 (2 i_c - 2 s c_load o_c))
+    # o_p - o_n = a_dm (x_p - x_n + cm_to_dm x_c) + z_dm (i_d + split/2 (2 i_c - 2 s c_load o_c))
     through_pairs = 2.0 * i_c - s * ota.c_load * np.array([0.0, 0.0, 1.0, 1.0])
     matrix[2] = np.array([-ota.a_dm, ota.a_dm, 1.0, -1.0]) - ota.z_dm * i_d \
-        - ota.z_dm * ota.split / 2.0 * through_pairs
+        - ota.z_dm * ota.split / 2.0 * through_pairs \
+        - ota.a_dm * ota.cm_to_dm * np.array([0.5, 0.5, 0.0, 0.0])
     # (o_p + o_n)/2 = a_cm (x_p + x_n)/2 + z_cm i_c
     matrix[3] = np.array([-ota.a_cm / 2.0, -ota.a_cm / 2.0, 0.5, 0.5]) - ota.z_cm * i_c
 
@@ -265,6 +267,7 @@ class Spreads:
     vt_pmos: float     # sigma of one PMOS pair half's threshold, V
     vt_nmos: float     # sigma of one NMOS pair half's threshold, V
     pr_log_g: float    # sigma of ln(g) of one pseudo-resistor device, two in series a side
+    ota_cm: complex = 0.0  # sigma of the OTA's cm_to_dm, real and imaginary parts
 
 
 def mim_sigma(k_mim, width_um, length_um, units):
@@ -297,7 +300,9 @@ def sample(network, ota, spreads, slope_ut, rng):
     drawn = Network(side(network.p), side(network.n), network.cxx)
     dvt_p = spreads.vt_pmos * (rng.standard_normal() - rng.standard_normal())
     dvt_n = spreads.vt_nmos * (rng.standard_normal() - rng.standard_normal())
-    return drawn, replace(ota, split=pair_split(dvt_p, dvt_n, slope_ut))
+    cm_to_dm = (spreads.ota_cm.real * rng.standard_normal()
+                + 1j * spreads.ota_cm.imag * rng.standard_normal())
+    return drawn, replace(ota, split=pair_split(dvt_p, dvt_n, slope_ut), cm_to_dm=cm_to_dm)
 
 
 def cmrr_samples(frequency, network, ota, spreads, slope_ut, count, seed):

@@ -17,6 +17,7 @@ MAINS_HZ = 50.0
 CMRR_LIMIT_DB = 50.0
 CMRR_SAMPLES = 2000
 CMRR_SEED = 1
+OTA_MISMATCH_SAMPLES = 20  # block samples for the OTA's own common-mode conversion
 ADC_LOAD = 1e-12  # F a side, as the testbench fixture
 IREF = 100e-9
 
@@ -176,7 +177,7 @@ def _band_load(channel_text):
     return lines
 
 
-def ota_deck(header, netlist, band_lines, iref):
+def ota_deck(header, netlist, band_lines, iref, control=None):
     load = "\n".join(band_lines)
     return f"""BEAR model: OTA with its CMFB and the channel's output load
 .include {header}
@@ -217,7 +218,12 @@ iinj_cn vss outn dc 0 ac 0
 cshort_p outp vss 1e-21
 cshort_n outn vss 1e-21
 
-.control
+{control or OTA_CONTROL}
+.end
+"""
+
+
+OTA_CONTROL = """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -264,10 +270,37 @@ alter cshort_n = 1
 ac lin 1 1k 1k
 let y_in = i(vmeter) / v(xp)
 wrdata ota_yin.txt y_in
+.endc"""
 
-.endc
-.end
-"""
+
+# One mismatch sample of the OTA block: its differential output for a common-mode input at
+# 50 Hz, and its differential gain there.
+OTA_MISMATCH_CONTROL = """.control
+set num_threads=1
+op
+alter vsig acmag = 0
+alter vcm acmag = 1
+ac lin 1 50 50
+let od_cm = v(outp) - v(outn)
+let xd_cm = v(xp) - v(xn)
+let xc_cm = (v(xp) + v(xn)) / 2
+alter vcm acmag = 0
+alter vsig acmag = 1
+ac lin 1 50 50
+let a_dm = (v(outp) - v(outn)) / (v(xp) - v(xn))
+let kappa = (ac1.od_cm - a_dm * ac1.xd_cm) / (a_dm * ac1.xc_cm)
+let kappa_re = real(kappa)
+let kappa_im = imag(kappa)
+print kappa_re kappa_im > {output}
+.endc"""
+
+
+def mismatch_header(header_text, seed):
+    """The corner's header with the PDK's mismatch switched on and its own seed."""
+    if ".param MC_MM_SWITCH=0" not in header_text or not re.search(r"seed=\d+", header_text):
+        raise BenchError("the header has no mismatch switch or seed to set")
+    text = header_text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    return re.sub(r"seed=\d+", f"seed={seed}", text)
 
 
 def pr_deck(header, netlist, vdd, delta=1e-3):
@@ -530,6 +563,9 @@ def main():
         vt_pmos=model.vt_sigma(K_VT_PFET_LVT, pmos_area),
         vt_nmos=model.vt_sigma(K_VT_NFET, nmos_area),
         pr_log_g=model.vt_sigma(K_VT_PFET_LVT, PR_DEVICE[0] * PR_DEVICE[1]) * slope)
+    kappa = ota_mismatch(folder, header, netlist, band_lines, iref)
+    spreads = replace(spreads, ota_cm=complex(np.sqrt(np.mean(kappa.real ** 2)),
+                                              np.sqrt(np.mean(kappa.imag ** 2))))
     ota_mains = ota_at(MAINS_HZ)
     gm = (ota_mains.a_dm / ota_mains.z_dm).real
     slope_ut = tail / (2.0 * gm)
@@ -569,9 +605,27 @@ def main():
         "sigma_vt_pmos_mv": 1e3 * spreads.vt_pmos,
         "sigma_vt_nmos_mv": 1e3 * spreads.vt_nmos,
         "sigma_pr_log_g": spreads.pr_log_g,
+        "sigma_ota_cm_ppm": 1e6 * abs(spreads.ota_cm),
         "pair_slope_ut_mv": 1e3 * slope_ut,
     })
     return figures
+
+
+def ota_mismatch(folder, header, netlist, band_lines, iref):
+    """The OTA block's differential input error per volt of input common mode, one value for
+    each of OTA_MISMATCH_SAMPLES seeds of the PDK's mismatch."""
+    header_text = Path(header).read_text()
+    values = []
+    for seed in range(1, OTA_MISMATCH_SAMPLES + 1):
+        sample_header = folder / f"header_mismatch_{seed}.spice"
+        sample_header.write_text(mismatch_header(header_text, seed))
+        output = f"ota_mismatch_{seed}.txt"
+        run_deck(folder, f"ota_mismatch_{seed}",
+                 ota_deck(sample_header, netlist, band_lines, iref,
+                          OTA_MISMATCH_CONTROL.format(output=output)))
+        printed = read_print(folder, output)
+        values.append(complex(printed["kappa_re"], printed["kappa_im"]))
+    return np.array(values)
 
 
 def _leads():

@@ -215,3 +215,11 @@ def test_print_file_must_parse(tmp_path):
         model_bench.read_print(tmp_path, "bad.txt")
     with pytest.raises(OSError):
         model_bench.read_print(tmp_path, "missing.txt")
+
+
+def test_ota_common_mode_conversion_is_amplified_by_the_noise_gain():
+    # an input error of kappa x_c, with x_c = v Cin/Ctot, reaches the output times Ctot/Cf
+    kappa = 1e-4
+    ota = model.Ota(a_dm=1e12, z_dm=0.0, cm_to_dm=kappa)
+    conversion = abs(model.cm_to_dm(50.0, network(), ota))
+    assert conversion == pytest.approx(kappa * CIN / CF, rel=0.01)
