@@ -93,8 +93,9 @@ and the design runs recorded under ``doc/notes/``.
      - Loses margin on noise and fails noise_stretch.
      - 408 um2 of nfet_01v8 and 328 um2 of pfet_01v8_lvt gate a side, Cin of 20 pF and Cf of
        400 fF.
-     - ``noise`` at every corner and ``noise_stretch`` at tt. The model's agreement row is not
-       built yet.
+     - ``noise`` at every corner and ``noise_stretch`` at tt, and ``model_noise`` at every corner.
+       The model fits the exponent from the OTA's block .noise (0.844 at every corner, the note
+       "BEAR model: four effects fitted from block simulations").
    * - DR9
      - The low-pass load was undercounted (ADC, Cf in series, sense capacitors, slope factor and
        the MIM corner), which put ss_hot at 7.6 to 8.2 kHz.
