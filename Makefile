@@ -14,7 +14,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
 BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
 
-.PHONY: all netlists layout pictures test check table drift crossings clean
+.PHONY: all netlists layout pictures test check table drift crossings datasheet clean
 
 all: netlists layout
 
@@ -60,6 +60,17 @@ drift: netlists
 crossings: netlists layout
 	signoff sim crossings/bear_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
 	signoff run crossings/bear_crossings.toml -j 4
+
+# the datasheet's plots from design runs outside CI, then its table of rows from the last
+# signoff run; the model bench must exist, or the run stops with signoff's message
+datasheet: netlists layout
+	signoff sim signoff/bear.toml hpf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet_response
+	signoff sim signoff/bear.toml thd --corner ff_hot --at vdd=1.4 --at vin_pp=0.01 -j 2 --out build/datasheet_thd
+	signoff sim signoff/bear.toml thd_eeg --corner ss_hot --at vin_pp=0.01 -j 2 --out build/datasheet_thd_eeg
+	signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 -j 2 --out build/datasheet_cmrr
+	signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet
+	$(PYTHON) doc/datasheet_plots.py
+	$(PYTHON) doc/datasheet_table.py
 
 test:
 	$(PYTHON) -m pytest -q tests
