@@ -108,7 +108,7 @@ every crossing, on the schematic netlists. The table is in the note "Channel and
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, xschem,
 Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make,
-patch, and Python 3 with numpy and pytest (`requirements.txt`). `make pictures` also needs a
+patch, and Python 3 with numpy, pytest and matplotlib (`requirements.txt`). `make pictures` also needs a
 Python with the klayout module (`$PYTHON_EXE`).
 
 ```
@@ -119,6 +119,7 @@ make check      # the tests, then signoff run on every configuration in signoff/
 make crossings  # the channel and the blocks at the crossing corners (outside CI)
 make drift      # a 5 s full-scale record of the input common mode (outside CI)
 make pictures   # the PNGs of the drawn cells in doc/
+make datasheet  # the plots and the table of rows in doc/datasheet.md (outside CI)
 ```
 
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -193,4 +194,4 @@ channel.
 | `bear/` | measurement module (`measure.py`) and the testbenches' post-processing (`post.py`) |
 | `signoff/` | sign-off configurations (`bear.toml`, `bear_core.toml` and the shared `channel.toml`), the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted faults) |
-| `doc/` | design review, design notes, the layout pictures and their generator (`layout_png.py`) |
+| `doc/` | datasheet with its plot and table generators, design review, design notes, the layout pictures and their generator (`layout_png.py`) |
