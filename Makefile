@@ -62,13 +62,13 @@ crossings: netlists layout
 	signoff run crossings/bear_crossings.toml -j 4
 
 # the datasheet's plots from design runs outside CI, then its table of rows from the last
-# signoff run; the model bench must exist, or the run stops with signoff's message
+# signoff run. The model runs first, so that a missing model bench stops the target at once.
 datasheet: netlists layout
+	signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet
 	signoff sim signoff/bear.toml hpf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet_response
 	signoff sim signoff/bear.toml thd --corner ff_hot --at vdd=1.4 --at vin_pp=0.01 -j 2 --out build/datasheet_thd
 	signoff sim signoff/bear.toml thd_eeg --corner ss_hot --at vin_pp=0.01 -j 2 --out build/datasheet_thd_eeg
 	signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 -j 2 --out build/datasheet_cmrr
-	signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet
 	$(PYTHON) doc/datasheet_plots.py
 	$(PYTHON) doc/datasheet_table.py
 
