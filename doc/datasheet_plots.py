@@ -167,7 +167,7 @@ def response(root):
         axes.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
 
     source = f"{netlist_of(folders)}, {run_date(folders)}"
-    return draw, f"`{SIMULATIONS['response']}`", source
+    return draw, f"`{SIMULATIONS['response']}`", source, 1
 
 
 def noise(root):
@@ -191,7 +191,7 @@ def noise(root):
         axes.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
 
     folders = [run_folder(root, "model", "model", corner) for corner in CORNERS]
-    return draw, f"`{SIMULATIONS['model']}`", f"model bench, {run_date(folders)}"
+    return draw, f"`{SIMULATIONS['model']}`", f"model bench, {run_date(folders)}", 1
 
 
 def thd(root):
@@ -228,6 +228,7 @@ def model_cmrr_folders(root):
     base = root / out_folder("model") / "spec" / "model"
     folders = [folder for corner in CMRR_CORNERS for folder in sorted(base.glob(f"{corner}*"))
                if (folder / "cmrr_samples.csv").is_file()]
+    # model_cmrr_yield runs at 1.4 V, so its own folders are taken where signoff sim made them
     at_supply = [folder for folder in folders if "vdd_1.4" in folder.name]
     chosen = at_supply or folders
     if not all(any(folder.name.startswith(corner) for folder in chosen) for corner in CMRR_CORNERS):
@@ -277,7 +278,8 @@ def cmrr(root):
     if transistors:
         commands += f" and `{SIMULATIONS['cmrr']}`"
         source += f", transistors on the {netlist_of(transistor_folders[:1])}"
-    return draw, commands, f"{source}, {run_date(model_cmrr_folders(root) + transistor_folders)}"
+    folders = model_cmrr_folders(root) + transistor_folders
+    return draw, commands, f"{source}, {run_date(folders)}", 1
 
 
 BUILDERS = {"response": response, "noise": noise, "thd": thd, "cmrr": cmrr}
@@ -287,7 +289,8 @@ CAPTIONS = {
     "noise": "Input-referred noise density of the channel from .noise (solid) and from the "
              "model (dotted), every corner of the specification.",
     "thd": "Output spectrum of the 10 mVpp full-scale tone at 1 kHz (hp_sel high, 1.4 V) and "
-           "at 10 Hz (hp_sel low), each at the corner with the highest THD in its row.",
+           "at 10 Hz (hp_sel low), each at the corner that gave the highest THD of its row "
+           "(thd_fullscale and thd_eeg) in the signoff run of 2026-12-24.",
     "cmrr": "CMRR at 50 Hz of every mismatch sample, from the model and from the transistors, "
             "labelled by corner and condition, with the 50 dB limit.",
 }
@@ -309,12 +312,11 @@ def replace_figure(text, name, block):
     return head + begin + "\n" + "\n".join(block) + end + tail
 
 
-def draw_figure(name, built, png):
+def draw_figure(draw, panels, png):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    draw, panels = built[0], (built[3] if len(built) > 3 else 1)
     figure, axes = pyplot.subplots(1, panels, figsize=(6.4, 3.4), dpi=100, sharey=panels > 1)
     draw(axes)
     for each in np.atleast_1d(axes):
@@ -344,9 +346,9 @@ def main(argv=None):
         sys.exit("datasheet_plots: not drawn\n  " + "\n  ".join(failures))
 
     text = doc.read_text()
-    for name, parts in built.items():
-        draw_figure(name, parts, root / "doc" / f"datasheet_{name}.png")
-        text = replace_figure(text, name, figure_block(name, parts[1], parts[2]))
+    for name, (draw, command, source, panels) in built.items():
+        draw_figure(draw, panels, root / "doc" / f"datasheet_{name}.png")
+        text = replace_figure(text, name, figure_block(name, command, source))
     doc.write_text(text)
 
 

@@ -159,7 +159,7 @@ drawing. The integrated figures from .noise are in the noise rows above.
 <!-- BEGIN FIGURE thd -->
 ![thd](datasheet_thd.png)
 
-Output spectrum of the 10 mVpp full-scale tone at 1 kHz (hp_sel high, 1.4 V) and at 10 Hz (hp_sel low), each at the corner with the highest THD in its row. From `signoff sim signoff/bear.toml thd --corner ff_hot --at vdd=1.4 --at vin_pp=0.01 -j 2 --out build/datasheet_thd` and `signoff sim signoff/bear.toml thd_eeg --corner ss_hot --at vin_pp=0.01 -j 2 --out build/datasheet_thd_eeg` (extracted core, 2026-12-24).
+Output spectrum of the 10 mVpp full-scale tone at 1 kHz (hp_sel high, 1.4 V) and at 10 Hz (hp_sel low), each at the corner that gave the highest THD of its row (thd_fullscale and thd_eeg) in the signoff run of 2026-12-24. From `signoff sim signoff/bear.toml thd --corner ff_hot --at vdd=1.4 --at vin_pp=0.01 -j 2 --out build/datasheet_thd` and `signoff sim signoff/bear.toml thd_eeg --corner ss_hot --at vin_pp=0.01 -j 2 --out build/datasheet_thd_eeg` (extracted core, 2026-12-24).
 <!-- END FIGURE thd -->
 
 ### CMRR over mismatch
