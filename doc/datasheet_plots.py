@@ -329,15 +329,18 @@ def draw_figure(draw, panels, png):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plots of doc/datasheet.md from build/datasheet*")
-    parser.add_argument("figures", nargs="*", default=list(FIGURES), choices=FIGURES)
+    parser.add_argument("figures", nargs="*", help=f"some of {', '.join(FIGURES)} (default: all)")
     parser.add_argument("--root", type=Path, default=ROOT)
     parser.add_argument("--doc", type=Path, default=Path("doc/datasheet.md"))
     arguments = parser.parse_args(argv)
     root, doc = arguments.root, arguments.root / arguments.doc
+    unknown = set(arguments.figures) - set(FIGURES)
+    if unknown:
+        parser.error(f"no figure named {', '.join(sorted(unknown))}")
 
     # Every input is read before anything is drawn, so a missing run leaves no new plot.
     built, failures = {}, []
-    for name in arguments.figures:
+    for name in arguments.figures or FIGURES:
         try:
             built[name] = BUILDERS[name](root)
         except PlotError as error:

@@ -89,6 +89,12 @@ def test_missing_model_run_fails_and_draws_nothing(tmp_path, capsys):
     assert not list((tmp_path / "doc").glob("*.png"))
 
 
+def test_every_figure_is_asked_for_by_default(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        plots.main(["--root", str(tmp_path)])
+    assert all(f"{name}: " in str(stop.value) for name in plots.FIGURES)
+
+
 def test_model_plots_from_the_synthetic_runs(tmp_path):
     (tmp_path / "doc").mkdir()
     markers = "".join(f"<!-- BEGIN FIGURE {name} -->\nstale text\n<!-- END FIGURE {name} -->\n"
