@@ -199,7 +199,7 @@ kept the topology and changed the following for sky130A, the wider supply and th
 
 | Item | Published design | BEAR | Reason |
 |---|---|---|---|
-| PMOS input pair | subthreshold PMOS pair (P1, P2) of the current-reuse OTA | pfet_01v8_lvt, W=164 um L=2 um (8 fingers) a side, weak inversion at 1 uA | The kit's PMOS needs L of at least 0.35 um, and we took L=2 um to lower flicker noise and mismatch. Only the lvt device leaves room for the stack at 1.4 V, because the pair's Vsg (0.25 V at fs to 0.48 V at sf, 70 C) plus its cascode must fit below the output common mode at VDD/2. W/L of 82 keeps Vsg at 0.30 V or more at ff_hot and leaves the tail 0.15 V at ss_cold. |
+| PMOS input pair | subthreshold PMOS pair (P1, P2) of the current-reuse OTA | pfet_01v8_lvt, W=164 um L=2 um (8 fingers) a side, weak inversion at 1 uA | The kit's PMOS needs L of at least 0.35 um, and we took L=2 um to lower flicker noise and mismatch. The low-threshold device is used because the pair's Vsg (0.25 V at fs to 0.48 V at sf, 70 C) and its cascode must fit below the output common mode, which leaves the PMOS half 0.7 V at 1.4 V. W/L of 82 keeps Vsg at 0.30 V or more at ff_hot and leaves the tail 0.15 V at ss_cold. |
 | NMOS input pair | subthreshold NMOS pair (N1, N2) | nfet_01v8, W=340 um L=1.2 um (12 fingers) a side | The kit's nfet_01v8 carries about eight times the flicker coefficient of pfet_01v8_lvt, so the NMOS pair has the larger gate area (408 um2 a side). |
 | OTA cascodes | none named in section III.A | PMOS 360/8 um and NMOS 340/1.2 um cascodes, gates from vcm_ref through PTAT shifts | The closed loop needs 60 dB of open-loop gain for a gain ratio near 50. The cascode gates follow the output common mode, so every input device keeps 0.12 to 0.16 V of Vds at every corner. |
 | Cin and Cf | capacitors setting the gain by Cin/Cf (section II.A) | cap_mim_m3_1 units of 10 x 10 um (206 fF at tt): 100 for each Cin, 2 for each Cf, in the common-centroid array bear_caps with 84 dummies | MIM is the densest linear capacitor in the kit (about 2 fF/um2). The ratio is set by unit count, so it holds at 50.00 while the unit moves from -12.6 to +13.6 % over the corners, and the Cin/Cf difference between the sides has a sigma of 0.049 % (20 samples). The top plates sit on the OTA inputs and the bottom plates on driven nodes. |
