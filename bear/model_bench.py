@@ -476,16 +476,18 @@ def main():
     tail = read_print(folder, "ota_op.txt")["tail_a"]
     noise = measure.read_wrdata(folder / "ota_noise.txt")
 
-    def ota_at(frequency, split=0.0):
+    def ota_at(frequency):
         def at(values):
             return complex(np.interp(np.log10(frequency), np.log10(freq), values.real)
                            + 1j * np.interp(np.log10(frequency), np.log10(freq), values.imag))
         return model.Ota(a_dm=at(a_dm), z_dm=at(z_dm), a_cm=at(a_cm), z_cm=at(z_cm),
-                         c_load=c_load, split=split)
+                         c_load=c_load)
 
     # pseudo-resistor: differential conductance of one side against vgate
     up, down = measure.read_wrdata(folder / "pr_up.txt"), measure.read_wrdata(folder / "pr_down.txt")
-    vgate = up["v-sweep"] if "v-sweep" in up else up[next(iter(up))]
+    if "v-sweep" not in up or "i_up" not in up or "i_down" not in down:
+        raise BenchError("the pseudo-resistor sweep lacks v-sweep, i_up or i_down")
+    vgate = up["v-sweep"]
     conductance = (up["i_up"] - down["i_down"]) / 2e-3
     usable = conductance > 0
     if usable.sum() < 10:

@@ -18,7 +18,7 @@ the extracted array and OTA in `signoff/bear.toml`:
 - Cp is the array's wiring from x to vss plus the OTA's input capacitance, measured with both
   outputs held at AC ground, less the OTA's wiring to the outputs, which already sits in Cf and
   Cfx.
-- A MIM unit's value is simulated at the corner (a 10 x 10 um unit is 0.212 pF at tt).
+- A MIM unit's value is simulated at the corner (a 10 x 10 um unit is 0.206 pF at tt).
 
 The OTA, its CMFB and the output load (Cband, the wire loads, 1 pF of ADC and bear_settle) form
 a two-port, o_d = A_dm x_d + Z_dm i_d and o_c = A_cm x_c + Z_cm i_c, with all four terms
@@ -48,8 +48,9 @@ four node voltages, so the model has no further approximation for the response:
 
 ## Agreement with the transistors
 
-Run: `signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`,
-2026-12-24, with the OTA, CMFB and array extracted and the other blocks on their schematics.
+Run: `make spectra`, which runs `signoff sim signoff/bear.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/spectra`, 2026-12-24, with the OTA, CMFB and
+array extracted and the other blocks on their schematics.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -92,33 +93,58 @@ model, against 8), but the stretch row noise_stretch at tt (4.89 uVrms by .noise
 
 ## CMRR
 
-Over 2000 model samples every condition of the model_cmrr_yield row gives 100 %:
+The first cut of the CMRR model held the capacitor ratios, the pseudo-resistors and the pairs'
+current split, and its median sat about 10 dB above the transistors' at the low setting. A
+mismatch run of the OTA block alone showed why. Its own conversion of input common mode into a
+differential error is 130 to 160 ppm RMS over the PDK's mismatch, far above what the pairs'
+split gives, because the pairs work with only 0.12 to 0.16 V across them and a common-mode
+input moves that Vds. The bench now draws 20 fixed seeds of the OTA block at the corner (the
+header with the PDK's mismatch switched on, 50 Hz), and the model draws that error from a
+normal law of the same RMS and refers it through the noise gain.
 
-| Condition (1.4 V) | least (dB) | median (dB) |
-|---|---|---|
-| ss, 0 C | 76.4 | 91.0 |
-| ss, 70 C | 79.4 | 92.5 |
-| ff, 0 C | 74.7 | 89.5 |
-| ff, 70 C | 77.0 | 90.6 |
+Run: `make spectra` (`signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+-j 4 --out build/spectra`, 2026-12-24), the four conditions of the model_cmrr_yield row:
+
+| Condition (1.4 V) | model yield | model least, 2nd percentile, median (dB) | transistors, 50 samples: least, median (dB) |
+|---|---|---|---|
+| ss, 0 C | 100 % | 66.1, 70.4, 80.5 | 60.3, 78.3 |
+| ss, 70 C | 100 % | 66.0, 70.4, 80.8 | 60.4, 78.9 |
+| ff, 0 C | 100 % | 64.7, 69.0, 79.1 | 58.6, 76.9 |
+| ff, 70 C | 100 % | 64.0, 68.3, 78.8 | 58.3, 77.1 |
+
+The transistor columns come from the `cmrr` deck with 50 samples at each condition (`signoff sim
+signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 -j 2`, extracted core,
+2026-12-24). The medians agree within 2 dB. The transistors' low tail is heavier: their least of
+50, about the 2nd percentile, is 10 dB below the model's 2nd percentile. The model takes the
+OTA's error as normal from 20 block samples and the closed loop may convert more than the block
+does, so the model's yield is optimistic at the tail. Both meet 50 dB in every sample, and the
+transistor row cmrr_yield stays the binding one.
 
 The spreads that the bench prints are 0.0046 % for Cin and 0.033 % for Cf a side, 0.60 mV and
 0.17 mV for a PMOS and an NMOS pair half, and 0.25 to 0.36 for ln g of one pseudo-resistor
-device. The pseudo-resistors dominate, because at 50 Hz the low setting's g is still a few
-thousandths of w Cf and varies by about 30 % between sides. Two transistor runs check this
-(`signoff sim` of the `cmrr` deck with 10 samples at tt, 1.4 V and 0 and 70 C, and of the same deck
-with hp_sel high at tt):
+device. With hp_sel high the pseudo-resistors take over, since g is then near w Cf at 50 Hz:
 
-| Setting | transistors, 10 samples (dB) | model, 2000 samples (dB) |
+The transistor figures below come from a variant of the `cmrr` deck with its hp_sel source at
+vdd, run with 10 samples at tt and not committed. The model figures are from `signoff sim
+signoff/bear.toml model --corner tt --samples 0` (2026-12-24).
+
+| Setting, tt | transistors, 10 samples (dB) | model, 2000 samples (dB) |
 |---|---|---|
-| low, tt at 1.4 V and 0 C | 70.7 to 85.1 | least 75.7, median 90.3 |
-| high, tt | 41.7 to 52.1 (median 48.6) | least 34.7, median 49.7 |
+| high | 41.7 to 52.1 (median 48.6) | least 33.3, median 48.9 |
 
-At the high setting the model and the transistors agree. At the low setting the transistors'
-median is about 10 dB below the model's, so a mechanism of the order of 80 dB that the model
-does not hold adds to the pseudo-resistor term there. It was not traced. The mismatch of the
-OTA's input capacitance, of the junctions at the inputs and of the CMFB's sense devices are not
-in the model. The transistor row cmrr_yield stays the binding one, and it meets 50 dB with
-20 dB of margin in every sample run so far.
+The mismatch of the OTA's input capacitance (about 1 fF between sides in the block samples) and
+of the CMFB's sense devices are not separate terms. They are inside the OTA block's samples only
+as far as the block holds them.
+
+## Planted fault
+
+`tests/faults/cin_cut.patch` types two rows of Cin units as dummies in the array's floorplan and
+cuts the schematic to match, so LVS still matches and Cin falls from 100 to 80 units a side. On a
+patched copy (`make netlists layout`, then `signoff sim signoff/bear.toml ac model --corner
+tt,ss_hot,ff_cold --samples 0`, 2026-12-24) the transistors' gain falls to 31.836 to 31.856 dB
+and the model's to 31.853 to 31.875 dB, both 1.90 dB below the clean array, so the gain row
+fails at every corner run while model_noise still holds (5.4 to 6.3 %). In `signoff/bear.toml`
+the fault is cin_cut, caught by the gain row.
 
 ## Not modelled
 
