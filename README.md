@@ -71,7 +71,9 @@ figure at the typical corner. The model is not built yet.
 
 The corners are tt (1.6 V, 27 C), ss_cold and ss_hot (1.4 V, 0 and 70 C, high R and C) and
 ff_cold and ff_hot (1.8 V, 0 and 70 C, low R and C). Rows that name a supply run at it at every
-corner. The planted fault dummy_well is caught by thd_eeg. The planted fault tail_ratio, a slip in
+corner. The planted fault dummy_well is caught by thd_eeg, and cin_cut, two rows of Cin units
+typed as dummies in the array (with the schematic cut to match), by the gain row. The model's
+gain falls with it by the same 1.9 dB. The planted fault tail_ratio, a slip in
 the OTA's schematic, no longer reaches the channel's rows now that the OTA is simulated from its
 layout. It is a listed miss in `signoff/pending`, and LVS catches the same patch in bear_core.
 What is not met or not built yet is listed in `signoff/pending`, which `make check` prints.
@@ -104,6 +106,30 @@ extract` writes).
 and with the passives against the transistors, all at 1.4 V, outside CI. Every row is met at
 every crossing, on the schematic netlists. The table is in the note "Channel and blocks at the crossing corners".
 
+### Model
+
+`bear/model.py` describes the channel as the capacitive network around a two-port OTA. The
+command bench `model` (`bear/model_bench.py`) simulates the blocks at each corner through the
+netlist that signoff hands it: the OTA with its CMFB and load (gain, output impedance,
+common-mode response, input capacitance and .noise), the pseudo-resistor's conductance against
+its gate line, the MIM unit, and 20 mismatch samples of the OTA block. It reads the capacitors
+from the extracted array and OTA, fits the model, and runs the channel's ac and .noise beside it.
+
+- Noise: the OTA's white floor and flicker term with a fitted exponent (0.844), referred
+  through the divider, plus each pseudo-resistor's 4kTg. model_noise is met at every corner.
+- Gain, low-pass and high-pass corners agree with the transistors within 0.03 dB, 1 % and
+  7.4 %.
+- ngspice gives the pseudo-resistors about 0.1 % of their 4kTg channel noise (`blk_pr_noise`),
+  so the .noise figures of the noise rows leave out 1.1 to 1.6 uVrms in quadrature. The model
+  keeps it, and reads 0.15 to 0.3 uVrms above the transistors. noise_stretch is met on .noise
+  (4.89 uVrms at tt) but the model gives 5.09 uVrms there. The trap is listed as kit_pr_noise.
+- CMRR over 2000 samples: the model's medians are within 2 dB of the transistors' at 1.4 V,
+  while its low tail is about 10 dB optimistic. The binding row is the transistor one.
+
+`make spectra` evaluates the fitted model over long bands (0.05 Hz to 20 kHz), which a
+transient cannot reach. The figures and their runs are in the notes "BEAR model: four effects
+fitted from block simulations" and "Channel: long spectra from the model".
+
 ## Running
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice, xschem,
@@ -119,6 +145,7 @@ make check      # the tests, then signoff run on every configuration in signoff/
 make crossings  # the channel and the blocks at the crossing corners (outside CI)
 make drift      # a 5 s full-scale record of the input common mode (outside CI)
 make pictures   # the PNGs of the drawn cells in doc/
+make spectra    # the model's long noise spectra and responses at every corner (outside CI)
 make datasheet  # the plots and the table of rows in doc/datasheet.md (outside CI)
 ```
 
@@ -139,7 +166,7 @@ the overload bench are registered without a row, so `signoff run` leaves them ou
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.4 to 1.8 V, 1.6 V nominal |
-| inp, inn | input | electrode inputs, AC coupled by Cin (20 pF) |
+| inp, inn | input | electrode inputs, AC coupled by Cin (about 21 pF) |
 | outp, outn | output | differential output at VDD/2, into an ADC with a 1 pF sampling capacitor |
 | iref | input | 100 nA into the pin, within 80 to 120 nA, from a source that can reach 0.6 V. The pin sits at 0.50 to 0.59 V |
 | hp_sel | input | CMOS level. Low gives a high-pass corner at or below 1 Hz, high at or above 10 Hz |
@@ -191,7 +218,7 @@ channel.
 | `benches/core/` | testbenches of the drawn core, for `signoff/bear_core.toml` |
 | `layout/` | Magic scripts of the drawn cells, one a file |
 | `crossings/` | the configuration of the crossing run, which CI does not run |
-| `bear/` | measurement module (`measure.py`) and the testbenches' post-processing (`post.py`) |
+| `bear/` | measurement module (`measure.py`), the testbenches' post-processing (`post.py`), the model (`model.py`), its command bench (`model_bench.py`) and its long spectra (`spectra.py`) |
 | `signoff/` | sign-off configurations (`bear.toml`, `bear_core.toml` and the shared `channel.toml`), the locked limits and `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (planted faults) |
 | `doc/` | datasheet with its plot and table generators, design review, design notes, the layout pictures and their generator (`layout_png.py`) |

@@ -72,7 +72,7 @@ the full solve.
 ## Pseudo-resistor noise in the simulator
 
 The model's noise is higher than the transistors' by its pseudo-resistor term. Without it the
-model reads 4.932 uVrms at tt against 4.894 uVrms (0.8 %). The cause is in the simulator. With
+model reads 4.932 uVrms at tt against 4.894 uVrms (0.8 %), and it is within 0.64 to 0.91 % at the five corners (noise_error_ota_pct). The cause is in the simulator. With
 the kit's models, ngspice gives a pseudo-resistor at Vds = 0 about 0.1 % of the channel noise
 4kTg that its own conductance implies (`blk_pr_noise`, `signoff sim signoff/bear.toml
 blk_pr_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, schematic):
@@ -86,7 +86,7 @@ blk_pr_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, schematic):
 | ff_hot | 1.559 | 0.00123 | 0.0008 |
 
 A channel at equilibrium carries 4kTg of thermal noise whatever its model, so the model keeps
-that term. It adds 1.2 uVrms in quadrature (1.245 uVrms at tt), which the `noise` row's .noise
+that term. It adds 1.09 to 1.61 uVrms in quadrature at the five corners (1.245 uVrms at tt), which the `noise` row's .noise
 figure does not hold. The noise row is still met with margin (5.56 uVrms at ff_hot by the
 model, against 8), but the stretch row noise_stretch at tt (4.89 uVrms by .noise) would read
 5.09 uVrms with this term. The trap is listed in `signoff/pending` as kit_pr_noise.
