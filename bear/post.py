@@ -39,9 +39,31 @@ def noise(folder):
     return figures
 
 
+def _tone_hz(path):
+    values = read_print(path)
+    if values.get("tone_hz", 0) <= 0:
+        raise measure.MeasureError(f"{path}: no positive tone_hz")
+    return values["tone_hz"]
+
+
+def _tone_figures(data, frequency, periods):
+    time, vout, vin = data["time"], data["vout"], data["vin"]
+    output = measure.tone_amplitude(time, vout, frequency, periods=periods)
+    source = measure.tone_amplitude(time, vin, frequency, periods=periods)
+    return {"thd_pct": measure.thd_percent(time, vout, frequency, count=5, periods=periods),
+            "gain_db": float(measure.db(output / source))}
+
+
+def _distortion(folder, file, tone_file, periods):
+    data = measure.read_wrdata(folder / file)
+    missing = {"time", "vout", "vin"} - set(data)
+    if missing:
+        raise measure.MeasureError(f"{file} lacks {', '.join(sorted(missing))}")
+    return _tone_figures(data, _tone_hz(folder / tone_file), periods)
+
+
 def thd(folder):
-    data = measure.read_wrdata(folder / "thd.txt")
-    return {"thd_pct": measure.thd_percent(data["time"], data["vout"], 1e3, count=5, periods=10)}
+    return _distortion(folder, "thd.txt", "thd_tone.txt", periods=10)
 
 
 EEG_TONE_HZ = 10.0
@@ -49,39 +71,47 @@ EEG_PERIODS = 5
 
 
 def thd_eeg(folder):
-    data = measure.read_wrdata(folder / "thd_eeg.txt")
-    missing = {"time", "vout", "vin"} - set(data)
-    if missing:
-        raise measure.MeasureError(f"thd_eeg.txt lacks {', '.join(sorted(missing))}")
-    time, vout, vin = data["time"], data["vout"], data["vin"]
-    output = measure.tone_amplitude(time, vout, EEG_TONE_HZ, periods=EEG_PERIODS)
-    source = measure.tone_amplitude(time, vin, EEG_TONE_HZ, periods=EEG_PERIODS)
-    return {"thd_pct": measure.thd_percent(time, vout, EEG_TONE_HZ, count=5, periods=EEG_PERIODS),
-            "gain_db": float(measure.db(output / source))}
+    return _distortion(folder, "thd_eeg.txt", "thd_eeg_tone.txt", periods=EEG_PERIODS)
 
 
-DRIFT_TIMES_S = (0.2, 0.6, 1.0, 2.0, 3.0, 5.0)
+DRIFT_TIMES_S = (0.2, 0.6, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0, 20.0)
+DRIFT_SHORTEST_S = 5.0
 
 
 def _period_mean(time, value, end):
     return measure.time_average(time, value, end - 1.0 / EEG_TONE_HZ, end)
 
 
+def _time_label(seconds):
+    if seconds >= 1 and seconds == round(seconds):
+        return f"{seconds:.0f}s"
+    return f"{seconds * 1e3:.0f}ms"
+
+
 def drift(folder):
     data = measure.read_wrdata(folder / "drift.txt")
-    missing = {"time", "in_cm", "out_cm"} - set(data)
+    missing = {"time", "in_cm", "out_cm", "vout", "vin"} - set(data)
     if missing:
         raise measure.MeasureError(f"drift.txt lacks {', '.join(sorted(missing))}")
+    length = read_print(folder / "drift_length.txt").get("record_s")
+    if length is None:
+        raise measure.MeasureError("drift_length.txt lacks record_s")
+    if length < DRIFT_SHORTEST_S:
+        raise measure.MeasureError(f"a record of {length:g} s is shorter than {DRIFT_SHORTEST_S:g} s")
     time = data["time"]
-    if time[-1] < DRIFT_TIMES_S[-1] * (1 - 1e-9):
-        raise measure.MeasureError(f"record ends at {time[-1]:g} s, before {DRIFT_TIMES_S[-1]:g} s")
+    if time[-1] < length * (1 - 1e-9):
+        raise measure.MeasureError(f"record ends at {time[-1]:g} s, before {length:g} s")
+
+    # drift against the operating point
+    ends = [end for end in DRIFT_TIMES_S if end < length * (1 - 1e-9)] + [length]
     start = {name: data[name][0] for name in ("in_cm", "out_cm")}
-    figures = {}
-    for end in DRIFT_TIMES_S:
-        label = f"{end * 1e3:.0f}ms" if end < 1 else f"{end:.0f}s"
-        figures[f"in_cm_drift_{label}_mv"] = 1e3 * (_period_mean(time, data["in_cm"], end) - start["in_cm"])
-    figures["out_cm_shift_mv"] = 1e3 * (_period_mean(time, data["out_cm"], DRIFT_TIMES_S[-1])
-                                        - start["out_cm"])
+    figures = {"record_s": length}
+    for end in ends:
+        drop = _period_mean(time, data["in_cm"], end) - start["in_cm"]
+        figures[f"in_cm_drift_{_time_label(end)}_mv"] = 1e3 * drop
+    figures["out_cm_shift_mv"] = 1e3 * (_period_mean(time, data["out_cm"], length) - start["out_cm"])
+
+    figures.update(_tone_figures(data, EEG_TONE_HZ, EEG_PERIODS))
     return figures
 
 

@@ -1,5 +1,8 @@
 BEAR thd: distortion of a differential tone at 1 kHz, hp_sel high
-.param vin_pp=5m
+.param vin_pp=5m tone_hz=1k
+.csparam tone_hz={tone_hz}
+.csparam step_s={1/(200*tone_hz)}
+.csparam stop_s={15/tone_hz}
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 inp inn outp outn iref hp_sel settle bear_channel
 
@@ -8,15 +11,17 @@ vhp hp_drive 0 {vdd}
 vsettle settle_drive 0 0
 
 vbody src_n 0 {vdd/2}
-vsig src_p src_n dc 0.3 sin(0.3 {vin_pp/2} 1k)
+vsig src_p src_n dc 0.3 sin(0.3 {vin_pp/2} {tone_hz})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn
-tran 5u 15m 0 5u
+save outp outn src_p src_n
+tran $&step_s $&stop_s 0 $&step_s
 let vout = v(outp) - v(outn)
-wrdata thd.txt vout
+let vin = v(src_p) - v(src_n)
+wrdata thd.txt vout vin
+print tone_hz > thd_tone.txt
 .endc
 .end

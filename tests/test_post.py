@@ -183,7 +183,10 @@ def test_stability_fails_on_a_bad_settle_run(tmp_path, damage):
         post.stability(tmp_path)
 
 
-# SETTLE HELD HIGH
+# DISTORTION
+
+def write_tone(path, name, frequency):
+    (path / name).write_text(f"tone_hz = {frequency:e}\n")
 
 
 def test_thd_eeg_of_a_known_tone(tmp_path):
@@ -192,6 +195,7 @@ def test_thd_eeg_of_a_known_tone(tmp_path):
     vout = 0.25 * np.sin(phase) + 2.5e-3 * np.sin(3 * phase) - 1e-3 * np.cos(5 * phase)
     vin = 5e-3 * np.sin(phase)
     write_wrdata(tmp_path / "thd_eeg.txt", {"time": t, "vout": vout, "vin": vin})
+    write_tone(tmp_path, "thd_eeg_tone.txt", 10)
     figures = post.thd_eeg(tmp_path)
     assert figures["thd_pct"] == pytest.approx(100 * np.hypot(2.5e-3, 1e-3) / 0.25, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(50), abs=1e-3)
@@ -202,36 +206,110 @@ def test_thd_eeg_reads_only_the_last_periods(tmp_path):
     phase = 2 * np.pi * 10 * t
     vout = 0.25 * np.sin(phase) + np.where(t < 1.4, 0.05, 0.0) * np.sin(3 * phase)
     write_wrdata(tmp_path / "thd_eeg.txt", {"time": t, "vout": vout, "vin": 5e-3 * np.sin(phase)})
+    write_tone(tmp_path, "thd_eeg_tone.txt", 10)
     assert post.thd_eeg(tmp_path)["thd_pct"] < 1e-3
+
+
+def test_thd_eeg_follows_the_tone_of_the_deck(tmp_path):
+    t = np.linspace(0, 0.2, 10001)
+    phase = 2 * np.pi * 100 * t
+    vout = 0.5 * np.sin(phase) - 5e-3 * np.sin(2 * phase)
+    write_wrdata(tmp_path / "thd_eeg.txt", {"time": t, "vout": vout, "vin": 0.01 * np.sin(phase)})
+    write_tone(tmp_path, "thd_eeg_tone.txt", 100)
+    figures = post.thd_eeg(tmp_path)
+    assert figures["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(50), abs=1e-3)
 
 
 @pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_ac.txt"])
 def test_thd_eeg_rejects_a_bad_record(tmp_path, name):
     (tmp_path / "thd_eeg.txt").write_text((CASES / name).read_text())
+    write_tone(tmp_path, "thd_eeg_tone.txt", 10)
     with pytest.raises(measure.MeasureError):
         post.thd_eeg(tmp_path)
 
 
 def test_thd_eeg_fails_without_its_record(tmp_path):
+    write_tone(tmp_path, "thd_eeg_tone.txt", 10)
     with pytest.raises(measure.MeasureError):
         post.thd_eeg(tmp_path)
+
+
+def write_thd(path, frequency, second=0.0):
+    t = np.linspace(0, 15 / frequency, 3001)
+    phase = 2 * np.pi * frequency * t
+    vout = 0.25 * np.sin(phase) + second * np.cos(2 * phase)
+    write_wrdata(path / "thd.txt", {"time": t, "vout": vout, "vin": 5e-3 * np.sin(phase)})
+
+
+@pytest.mark.parametrize("frequency", [1e3, 5e3])
+def test_thd_of_a_known_tone(tmp_path, frequency):
+    write_thd(tmp_path, frequency, second=5e-3)
+    write_tone(tmp_path, "thd_tone.txt", frequency)
+    figures = post.thd(tmp_path)
+    assert figures["thd_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(50), abs=1e-3)
+
+
+def test_thd_at_the_wrong_tone_finds_no_fundamental(tmp_path):
+    write_thd(tmp_path, 5e3)
+    write_tone(tmp_path, "thd_tone.txt", 1e3)
+    with pytest.raises(measure.MeasureError):
+        post.thd(tmp_path)
+
+
+@pytest.mark.parametrize("tone", [None, "tone_hz = 0\n", "tone_hz 1000\n", "vin_pp = 5e-3\n"])
+def test_thd_fails_without_a_valid_tone(tmp_path, tone):
+    write_thd(tmp_path, 1e3)
+    if tone is not None:
+        (tmp_path / "thd_tone.txt").write_text(tone)
+    with pytest.raises(measure.MeasureError):
+        post.thd(tmp_path)
+
+
+# LONG RECORD
+
+def write_drift(path, t, in_cm, out_cm, vout=None, length=None):
+    phase = 2 * np.pi * 10 * t
+    if vout is None:
+        vout = 0.25 * np.sin(phase)
+    write_wrdata(path / "drift.txt", {"time": t, "in_cm": in_cm, "out_cm": out_cm,
+                                      "vout": vout, "vin": 5e-3 * np.sin(phase)})
+    if length is not None:
+        (path / "drift_length.txt").write_text(f"record_s = {length:e}\n")
 
 
 def test_drift_of_a_known_ramp(tmp_path):
     t = np.linspace(0, 5, 50001)
     ripple = 2.5e-3 * np.sin(2 * np.pi * 10 * t)
-    write_wrdata(tmp_path / "drift.txt", {"time": t, "in_cm": 0.8 - 4e-3 * t + ripple,
-                                          "out_cm": 0.8 - 0.05 * (1 - np.exp(-t / 0.1))})
+    write_drift(tmp_path, t, 0.8 - 4e-3 * t + ripple, 0.8 - 0.05 * (1 - np.exp(-t / 0.1)), length=5)
     figures = post.drift(tmp_path)
     assert figures["in_cm_drift_200ms_mv"] == pytest.approx(-4 * 0.15, rel=1e-3)
     assert figures["in_cm_drift_5s_mv"] == pytest.approx(-4 * 4.95, rel=1e-3)
     assert figures["out_cm_shift_mv"] == pytest.approx(-50, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(50), abs=1e-3)
+    assert "in_cm_drift_7s_mv" not in figures
 
 
-def test_drift_fails_on_a_short_record(tmp_path):
-    t = np.linspace(0, 2, 20001)
-    write_wrdata(tmp_path / "drift.txt", {"time": t, "in_cm": np.full_like(t, 0.8),
-                                          "out_cm": np.full_like(t, 0.8)})
+def test_drift_of_a_longer_record(tmp_path):
+    t = np.linspace(0, 8, 80001)
+    phase = 2 * np.pi * 10 * t
+    vout = 0.25 * np.sin(phase) + 2.5e-3 * np.where(t > 7, 1.0, 0.0) * np.sin(3 * phase)
+    write_drift(tmp_path, t, 0.8 + 2e-3 * t, np.full_like(t, 0.75), vout=vout, length=8)
+    figures = post.drift(tmp_path)
+    assert figures["record_s"] == 8
+    assert figures["in_cm_drift_7s_mv"] == pytest.approx(2 * 6.95, rel=1e-3)
+    assert figures["in_cm_drift_8s_mv"] == pytest.approx(2 * 7.95, rel=1e-3)
+    assert "in_cm_drift_10s_mv" not in figures
+    assert figures["out_cm_shift_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["cut", "short", "no_length"])
+def test_drift_fails_on_a_short_record(tmp_path, case):
+    end, length = {"cut": (2, 5), "short": (2, 2), "no_length": (5, None)}[case]
+    t = np.linspace(0, end, 10000 * end + 1)
+    write_drift(tmp_path, t, np.full_like(t, 0.8), np.full_like(t, 0.8), length=length)
     with pytest.raises(measure.MeasureError):
         post.drift(tmp_path)
 
@@ -241,5 +319,6 @@ def test_drift_rejects_a_bad_record(tmp_path, name):
     source = CASES / name
     if source.exists():
         (tmp_path / "drift.txt").write_text(source.read_text())
+    (tmp_path / "drift_length.txt").write_text("record_s = 5\n")
     with pytest.raises(measure.MeasureError):
         post.drift(tmp_path)
