@@ -13,8 +13,10 @@ DRAWN := bear_ota bear_cmfb bear_caps
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
 BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
+SPEC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+AMPLITUDES := 0.002,0.005,0.01,0.015,0.02
 
-.PHONY: all netlists layout pictures test check table drift crossings clean
+.PHONY: all netlists layout pictures test check table drift longrecord linearity crossings clean
 
 all: netlists layout
 
@@ -55,6 +57,21 @@ table: netlists
 # input common-mode drift over a 5 s full-scale record at 10 Hz, a design run outside CI
 drift: netlists
 	signoff sim signoff/bear.toml drift --corner tt,ff_hot -j 2 --out build/drift
+
+# full-scale 10 Hz records of 5 s, and 10 s at ff_hot, at each corner and at 1.4 V, outside CI
+longrecord: netlists layout
+	signoff sim signoff/bear.toml drift --corner ff_hot --at vdd=1.4,1.8 --at record_s=10 -j 2 --out build/longrecord/hot
+	signoff sim signoff/bear.toml drift --corner tt,ss_cold,ss_hot,ff_cold --at record_s=5 -j 2 --out build/longrecord/corners
+	signoff sim signoff/bear.toml drift --corner tt,ff_cold --at vdd=1.4 --at record_s=5 -j 2 --out build/longrecord/low_supply
+
+# THD and gain against amplitude and tone at each corner and at 1.4 V, outside CI
+linearity: netlists layout
+	signoff sim signoff/bear.toml thd_eeg_sweep thd_sweep --corner $(SPEC_CORNERS) --at vin_pp=$(AMPLITUDES) -j 2 --out build/linearity/amplitude
+	signoff sim signoff/bear.toml thd_eeg_sweep thd_sweep --corner ff_cold,ff_hot --at vdd=1.4 --at vin_pp=0.005,0.01,0.015,0.02 -j 2 --out build/linearity/amplitude_low_supply
+	signoff sim signoff/bear.toml thd_eeg_sweep --corner $(SPEC_CORNERS) --at tone_hz=100 --at vin_pp=0.01 -j 2 --out build/linearity/tone_100
+	signoff sim signoff/bear.toml thd_sweep --corner $(SPEC_CORNERS) --at tone_hz=5000 --at vin_pp=0.01 -j 2 --out build/linearity/tone_5k
+	signoff sim signoff/bear.toml thd_eeg_sweep --corner ff_cold,ff_hot --at vdd=1.4 --at tone_hz=100 --at vin_pp=0.01 -j 2 --out build/linearity/tone_100_low_supply
+	signoff sim signoff/bear.toml thd_sweep --corner ff_cold,ff_hot --at vdd=1.4 --at tone_hz=5000 --at vin_pp=0.01 -j 2 --out build/linearity/tone_5k_low_supply
 
 # the channel and each block at the skewed and mixed corners, a design run outside CI
 crossings: netlists layout
