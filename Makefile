@@ -58,13 +58,13 @@ table: netlists
 drift: netlists
 	signoff sim signoff/bear.toml drift --corner tt,ff_hot -j 2 --out build/drift
 
-# full-scale 10 Hz records of 5 s, and 10 s at ff_hot, at each corner and at 1.4 V, outside CI
+# full-scale 10 Hz records of 5 to 20 s at each corner and at 1.4 V, a design run outside CI
 longrecord: netlists layout
-	signoff sim signoff/bear.toml drift --corner ff_hot --at vdd=1.4,1.8 --at record_s=10 -j 2 --out build/longrecord/hot
+	signoff sim signoff/bear.toml drift --corner ff_hot --at vdd=1.4,1.8 --at record_s=20 -j 2 --out build/longrecord/hot
 	signoff sim signoff/bear.toml drift --corner tt,ss_cold,ss_hot,ff_cold --at record_s=5 -j 2 --out build/longrecord/corners
 	signoff sim signoff/bear.toml drift --corner tt,ff_cold --at vdd=1.4 --at record_s=5 -j 2 --out build/longrecord/low_supply
 
-# THD and gain against amplitude and tone at each corner and at 1.4 V, outside CI
+# THD and gain against amplitude and tone at each corner and at 1.4 V, a design run outside CI
 linearity: netlists layout
 	signoff sim signoff/bear.toml thd_eeg_sweep thd_sweep --corner $(SPEC_CORNERS) --at vin_pp=$(AMPLITUDES) -j 2 --out build/linearity/amplitude
 	signoff sim signoff/bear.toml thd_eeg_sweep thd_sweep --corner ff_cold,ff_hot --at vdd=1.4 --at vin_pp=0.005,0.01,0.015,0.02 -j 2 --out build/linearity/amplitude_low_supply
