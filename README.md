@@ -118,6 +118,8 @@ make table      # every channel bench at tt, then the table of rows
 make check      # the tests, then signoff run on every configuration in signoff/
 make crossings  # the channel and the blocks at the crossing corners (outside CI)
 make drift      # a 5 s full-scale record of the input common mode (outside CI)
+make longrecord # full-scale records of 5 to 20 s at every corner (outside CI)
+make linearity  # THD and gain against amplitude and frequency (outside CI)
 make pictures   # the PNGs of the drawn cells in doc/
 ```
 
@@ -155,7 +157,10 @@ stays 0.17 to 0.3 V low for tens of ms.
 The full scale is 10 mVpp differential at the input (0.5 Vpp at the output), at 1 kHz and also at
 10 Hz with hp_sel low, where THD stays at or under 0.234 % at every corner on the extracted core and 0.871 % at
 every crossing on the schematic (`thd_eeg`). Beyond it
-the CMFB's weak-inversion sensing pulls the output common mode down and the gain falls. The body
+the CMFB's weak-inversion sensing pulls the output common mode down and the gain falls. At ff_hot with 1.4 V the full scale gives 0.526 %
+at 10 Hz, and at 15 mVpp the THD passes 1 % at most corners. The sweep against amplitude and frequency is in the note
+"Channel: linearity against amplitude and frequency", and records of up to 20 s at full scale in
+"Channel: full-scale records of 5 to 20 s at every corner". The body
 (reference) electrode must be driven to VDD/2, and mains common mode at the inputs must stay
 within 100 mVpp, because the OTA's input common-mode range is about -35 to +100 mV at its
 tightest corner.
