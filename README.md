@@ -29,12 +29,13 @@ and the channel's rows run on their extraction.
 ## Results
 
 Every row of the specification and every project row, from `signoff run signoff/bear.toml` on
-2026-12-24 (verdict SIGNOFF OPEN, 15 min 55 s on 8 cores). The OTA, the CMFB and the Cin/Cf
+2026-12-24 (verdict SIGNOFF OPEN, because the listed miss tail_ratio is the only failing item). The OTA, the CMFB and the Cin/Cf
 array are simulated from their extracted layouts (capacitance only); the mirror, the
 pseudo-resistors, the replica and the settle switch from their schematics, with junction areas
 and estimated wire loads. signoff labels each row "met on the schematic" because those four
 blocks are not drawn. "Worst" is the worst figure over the corners that the row names, "tt" the
-figure at the typical corner. The model is not built yet.
+figure at the typical corner. The model rows compare the model with the transistors at the same
+corner (the note "BEAR model: four effects fitted from block simulations").
 
 | Row | Limit | Worst (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
@@ -51,9 +52,9 @@ figure at the typical corner. The model is not built yet.
 | stability_dm, phase margin | at least 60 deg | 92.5 deg (ss_hot) | 92.5 deg | extracted core | met |
 | stability_cm, phase margin | at least 45 deg | 70.3 deg (ff_hot) | 72.9 deg | extracted core | met |
 | startup, settle as the port table gives | at most 50 ms | 8.00 ms (ff_hot) | 7.46 ms | extracted core | met |
-| model_noise, model against transistors | at most 15 % | | | model | not built |
-| noise_stretch (stretch) | at most 5 uVrms | | 4.89 uVrms | extracted core | met |
-| model_cmrr_yield (stretch) | at least 99 % | | | model | not built |
+| model_noise, model against transistors | at most 15 % | 5.45 % (ff_hot) | 3.93 % | model | met |
+| noise_stretch (stretch) | at most 5 uVrms | | 4.89 uVrms (.noise), 5.09 uVrms (model) | extracted core | met on .noise |
+| model_cmrr_yield (stretch), 2000 samples at 1.4 V | at least 99 % | 100 % (ss and ff, 0 and 70 C) | not run at tt | model | met |
 | ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 67.9 dB (ff_hot) | 69.8 dB | extracted core | met |
 | thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.122 % (ff_hot) | 0.103 % | extracted core | met |
 | supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 8.00 ms (ff_hot) | 7.59 ms | extracted core | met |
@@ -183,12 +184,13 @@ without the pulse after a supply step. Without it after an artefact, the output 
 stays 0.17 to 0.3 V low for tens of ms.
 
 The full scale is 10 mVpp differential at the input (0.5 Vpp at the output), at 1 kHz and also at
-10 Hz with hp_sel low, where THD stays at or under 0.234 % at every corner on the extracted core and 0.871 % at
-every crossing on the schematic (`thd_eeg`). Beyond it
-the CMFB's weak-inversion sensing pulls the output common mode down and the gain falls. At ff_hot with 1.4 V the full scale gives 0.526 %
-at 10 Hz, and at 15 mVpp the THD passes 1 % at most corners. The sweep against amplitude and frequency is in the note
-"Channel: linearity against amplitude and frequency", and records of up to 20 s at full scale in
-"Channel: full-scale records of 5 to 20 s at every corner". The body
+10 Hz with hp_sel low. At 10 Hz THD stays at or under 0.234 % at every corner at its own supply
+on the extracted core (`thd_eeg`), 0.526 % at ff_hot with 1.4 V (`make linearity`), and 0.871 % at
+every crossing on the schematic. Beyond the full scale the CMFB's weak-inversion sensing pulls
+the output common mode down and the gain falls, and at 15 mVpp THD passes 1 % at most corners.
+The sweep against amplitude and frequency is in the note "Channel: linearity against amplitude
+and frequency", and records of up to 20 s at full scale in "Channel: full-scale records of 5 to
+20 s at every corner". The body
 (reference) electrode must be driven to VDD/2, and mains common mode at the inputs must stay
 within 100 mVpp, because the OTA's input common-mode range is about -35 to +100 mV at its
 tightest corner.
