@@ -90,9 +90,9 @@ From `signoff run signoff/bear.toml` on 2026-12-24 (verdict SIGNOFF OPEN).
 | stability_dm | phase margin of the differential capacitive-feedback loop | at least 60 deg | 92.50 (ss_hot) | 92.55 | 92.65 (ff_hot) | extracted core | met |
 | stability_cm | phase margin of the common-mode feedback loop | at least 45 deg | 70.29 (ff_hot) | 72.86 | 73.46 (ss_hot) | extracted core | met |
 | startup | supply ramp with the settle pulse that the port table gives, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 7.143 (ss_cold) | 7.464 | 7.996 (ff_hot) | extracted core | met |
-| model_noise | model integrated noise against the transistors, magnitude of the error | at most 15 % | not run | not run | not run | model | not run, pending |
+| model_noise | model integrated noise against the transistors, magnitude of the error | at most 15 % | 3.279 (ss_cold) | 3.931 | 5.453 (ff_hot) | model | met |
 | noise_stretch | input-referred noise at the typical corner | at most 5 uVrms | 4.894 (tt) | 4.894 | 4.894 (tt) | extracted core | met (stretch) |
-| model_cmrr_yield | model CMRR yield at 50 dB over 2000 samples | at least 99 % | not run | not run | not run | model | not run (stretch) |
+| model_cmrr_yield | model CMRR yield at 50 dB over 2000 samples | at least 99 % | 100.0 (ss_cold temp=0 vdd=1.4) | not run at tt | 100.0 (ss_cold temp=0 vdd=1.4) | model | met (stretch) |
 
 #### Rows of the project
 
@@ -149,10 +149,17 @@ Closed-loop differential gain at both hp_sel settings, every corner of the speci
 ### Input-referred noise
 
 <!-- BEGIN FIGURE noise -->
-Not drawn yet. The plot needs `noise_density.csv` from the model's command bench (`model`) at
-every corner, and that bench is not built, so `doc/datasheet_plots.py noise` stops without
-drawing. The integrated figures from .noise are in the noise rows above.
+![noise](datasheet_noise.png)
+
+Input-referred noise density of the channel from .noise (solid) and from the model (dotted), every corner of the specification. From `signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet` (model bench, 2026-12-24).
 <!-- END FIGURE noise -->
+
+The two agree above a few hertz. Below it the model lies higher, because it carries each
+pseudo-resistor's 4kTg, which ngspice with the kit's models gives at about 0.1 % of its value
+(`blk_pr_noise`). Integrated from 1 Hz to 10 kHz that term adds 1.1 to 1.6 uVrms in quadrature,
+so the model reads 4.84 to 5.56 uVrms where .noise reads 4.69 to 5.27 uVrms. A channel at
+equilibrium carries 4kTg whatever its model, so the model's figure is the safer one to plan
+with. The long spectra, down to 0.05 Hz, are in the note "Channel: long spectra from the model".
 
 ### Distortion at full scale
 
@@ -165,12 +172,15 @@ Output spectrum of the 10 mVpp full-scale tone at 1 kHz (hp_sel high, 1.4 V) and
 ### CMRR over mismatch
 
 <!-- BEGIN FIGURE cmrr -->
-Not drawn yet. The histogram needs the model's 2000 samples (`cmrr_samples.csv`) at ss_cold and
-ff_hot, and the model bench is not built. The transistor samples of the same plot come from
-`signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50`, which
-gives 200 samples at 0 and 70 C. The least is 58.3 dB (ff_hot at 70 C) and every sample
-passes (design run of 2026-12-24 on the extracted core).
+![cmrr](datasheet_cmrr.png)
+
+CMRR at 50 Hz of every mismatch sample, from the model and from the transistors, labelled by corner and condition, with the 50 dB limit. From `signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet` and `signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 -j 2 --out build/datasheet_cmrr` (model bench, transistors on the extracted core, 2026-12-24).
 <!-- END FIGURE cmrr -->
+
+The medians of the model and of the transistors agree within 2 dB. The transistors' low tail is
+heavier (least 58.3 dB in 50 samples at ff_hot and 70 C, against a model 2nd percentile of
+68.3 dB), so the model's yield of 100 % is optimistic at the tail. The transistor row cmrr_yield
+is the binding one, and every transistor sample meets 50 dB.
 
 ### Layout
 
