@@ -227,8 +227,11 @@ and the design runs recorded under ``doc/notes/``.
        and 70 C"). The input common-mode drift over seconds remains, larger at
        70 C, and is listed in ``signoff/pending``.
      - Project row ``thd_eeg`` (5 and 10 mVpp, every corner and crossing), the planted fault
-       ``dummy_well``, and ``make drift`` (a 5 s record, outside CI, in the note "Channel: input
-       common-mode drift over a long 10 Hz record").
+       ``dummy_well``, ``make drift`` (a 5 s record, outside CI, in the note "Channel: input
+       common-mode drift over a long 10 Hz record"), ``make longrecord`` (5 to 20 s at every
+       corner, in the note "Channel: full-scale records of 5 to 20 s at every corner") and
+       ``make linearity`` (THD against amplitude and tone, in the note "Channel: linearity
+       against amplitude and frequency").
    * - L6
      - With settle high the shorted pseudo-resistors put a pole-zero pair inside the
        differential loop, which has 31 to 46 degrees of phase margin at every power-up, supply
