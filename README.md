@@ -155,9 +155,9 @@ make datasheet  # the plots and the table of rows in doc/datasheet.md (outside C
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is the expected verdict while rows are
 pending. SIGNOFF FAIL and SIGNOFF ERROR fail `make check`. `.ci/run` installs what is missing and
-calls `make check`. On a clean clone with an empty HOME, `.ci/run` took 17 min 6 s and, after
-only this paragraph changed, 14 min 55 s on 8 cores (2026-12-24), each run ending in SIGNOFF OPEN for `signoff/bear.toml` and SIGNOFF PASS for
-`signoff/bear_core.toml`.
+calls `make check`. On a clean clone with an empty HOME, `.ci/run` took 22 min 32 s on 8 cores
+(2026-12-24, with the model bench and the cin_cut fault), ending in SIGNOFF OPEN for
+`signoff/bear.toml` and SIGNOFF PASS for `signoff/bear_core.toml`.
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/bear.toml BENCH --corner tt`. The block benches under `benches/blocks/` and

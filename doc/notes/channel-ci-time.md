@@ -34,3 +34,8 @@ signoff/bear.toml thd --corner ff_hot,ss_hot`, on the same extracted core. A 200
 still 500 points a period at 10 Hz, and 5 us is 200 points a period at 1 kHz.
 
 After the change `signoff run signoff/bear.toml` took 15 min 55 s, and the whole of `.ci/run` 17 min 6 s on a clean clone (2026-12-24).
+
+The model bench (nine runs of about 70 s, one for each corner and for each condition of the
+model_cmrr_yield row) and the cin_cut fault (a rebuilt and extracted array and five ac runs)
+later took `.ci/run` to 22 min 32 s on a clean clone (2026-12-24). The spec check took 873 s
+and the faults 416 s of it.
