@@ -2,6 +2,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from bear import measure
+
 BOLTZMANN = 1.380649e-23  # J/K
 CHARGE = 1.602176634e-19  # C
 
@@ -66,6 +68,17 @@ class Ota:
     c_load: float = 0.0   # load on each output inside the two-port, F
     split: float = 0.0    # fractional current imbalance of the pairs' halves
     cm_to_dm: complex = 0.0  # differential input error per volt of x_c, from the OTA's mismatch
+
+
+def ota_at(frequency, grid, two_port, c_load):
+    """The two-port at one frequency, interpolated on log frequency from its simulated grid
+    (a_dm, z_dm, a_cm and z_cm as complex arrays); outside the grid the end values hold."""
+    log_f, log_grid = np.log10(frequency), np.log10(grid)
+
+    def at(values):
+        return complex(np.interp(log_f, log_grid, values.real)
+                       + 1j * np.interp(log_f, log_grid, values.imag))
+    return Ota(c_load=c_load, **{name: at(values) for name, values in two_port.items()})
 
 
 def _input_admittance(side, s):
@@ -157,12 +170,10 @@ def _fit_at(frequency, psd, exponent):
 
 def fit_noise(frequency, density, exponent_range=(0.5, 1.5)):
     """Fit white + K / f^ef to a voltage density (V/rtHz), ef searched within the range."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 6:
-        raise ModelError("noise fit needs two equal vectors of at least 6 points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise ModelError("noise data holds nan or inf")
+    try:
+        frequency, density = measure._vectors(frequency, density, minimum=6)
+    except measure.MeasureError as error:
+        raise ModelError(f"noise data: {error}") from None
     if np.any(frequency <= 0) or np.any(density <= 0):
         raise ModelError("noise data must be positive")
     if frequency.max() / frequency.min() < 100:

@@ -476,12 +476,10 @@ def main():
     tail = read_print(folder, "ota_op.txt")["tail_a"]
     noise = measure.read_wrdata(folder / "ota_noise.txt")
 
+    two_port = {"a_dm": a_dm, "z_dm": z_dm, "a_cm": a_cm, "z_cm": z_cm}
+
     def ota_at(frequency):
-        def at(values):
-            return complex(np.interp(np.log10(frequency), np.log10(freq), values.real)
-                           + 1j * np.interp(np.log10(frequency), np.log10(freq), values.imag))
-        return model.Ota(a_dm=at(a_dm), z_dm=at(z_dm), a_cm=at(a_cm), z_cm=at(z_cm),
-                         c_load=c_load)
+        return model.ota_at(frequency, freq, two_port, c_load)
 
     # pseudo-resistor: differential conductance of one side against vgate
     up, down = measure.read_wrdata(folder / "pr_up.txt"), measure.read_wrdata(folder / "pr_down.txt")
@@ -578,7 +576,7 @@ def main():
                                    CMRR_SAMPLES, CMRR_SEED)
 
     _write_state(folder / "model_state.json", temp, fit, network_low, network_high, freq,
-                 (a_dm, z_dm, a_cm, z_cm), c_load)
+                 two_port, c_load)
 
     figures.update({
         "noise_error_pct": 100.0 * abs(model_uv - chan_uv) / chan_uv,
@@ -650,7 +648,7 @@ def _write_state(path, temp, fit, network_low, network_high, freq, two_port, c_l
     state = {"temperature_c": temp, "noise_fit": vars(fit),
              "network_low": network(network_low), "network_high": network(network_high),
              "ota": {"frequency": list(freq), "c_load": c_load}}
-    for name, values in zip(("a_dm", "z_dm", "a_cm", "z_cm"), two_port):
+    for name, values in two_port.items():
         state["ota"][name] = [[v.real, v.imag] for v in values]
     path.write_text(json.dumps(state, indent=1))
 

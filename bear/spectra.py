@@ -33,15 +33,6 @@ def load(path):
     return fit, networks, frequency, two_port, c_load, temperature
 
 
-def ota_at(frequency, grid, two_port, c_load):
-    """The two-port at any frequency; outside its sweep the end values are held."""
-    def at(values):
-        log_f = np.log10(frequency)
-        return complex(np.interp(log_f, np.log10(grid), values.real)
-                       + 1j * np.interp(log_f, np.log10(grid), values.imag))
-    return model.Ota(c_load=c_load, **{name: at(values) for name, values in two_port.items()})
-
-
 def corner_spectra(path):
     fit, networks, grid, two_port, c_load, temperature = load(path)
     figures = {}
@@ -54,7 +45,7 @@ def corner_spectra(path):
     inside = RESPONSE_HZ[(RESPONSE_HZ >= grid[0]) & (RESPONSE_HZ <= grid[-1])]
     for setting in ("low", "high"):
         gain = measure.db(np.array([model.dm_gain(f, networks[setting],
-                                                  ota_at(f, grid, two_port, c_load))
+                                                  model.ota_at(f, grid, two_port, c_load))
                                     for f in inside]))
         low, high = measure.corners(inside, gain, 1e3)
         figures[f"fhp_{setting}_hz"] = low if low is not None else float("nan")
