@@ -8,6 +8,7 @@ from bear import measure
 
 MIDBAND_HZ = 1e3
 NOISE_BAND_HZ = (1.0, 10e3)
+EEG_BAND_HZ = (0.5, 150.0)
 
 
 def ac(folder):
@@ -32,10 +33,12 @@ def hpf(folder):
 
 def noise(folder):
     figures = {}
-    for name, file in (("vin_uvrms", "noise.txt"), ("vin_leads_uvrms", "noise_leads.txt")):
+    for name, file in (("vin", "noise.txt"), ("vin_leads", "noise_leads.txt")):
         data = measure.read_wrdata(folder / file)
-        figures[name] = 1e6 * measure.integrated_noise(
+        figures[f"{name}_uvrms"] = 1e6 * measure.integrated_noise(
             data["frequency"], data["inoise_spectrum"], *NOISE_BAND_HZ)
+        figures[f"{name}_eeg_uvrms"] = 1e6 * measure.integrated_noise(
+            data["frequency"], data["inoise_spectrum"], *EEG_BAND_HZ)
     return figures
 
 

@@ -35,6 +35,30 @@ def test_ac_figures_of_a_known_band_pass(tmp_path):
     assert figures["gain_db"] == pytest.approx(34 - 10 * np.log10(1 + (1 / 11) ** 2), abs=0.01)
 
 
+def test_noise_bands_of_a_known_density(tmp_path):
+    freq = np.logspace(np.log10(0.5), np.log10(20e3), 200)
+    white, corner = 20e-9, 100.0
+    density = white * np.sqrt(1 + corner / freq)
+    for name, scale in (("noise.txt", 1.0), ("noise_leads.txt", 2.0)):
+        write_wrdata(tmp_path / name, {"frequency": freq, "inoise_spectrum": scale * density})
+    figures = post.noise(tmp_path)
+
+    def band_uv(low, high, scale):
+        return 1e6 * scale * white * np.sqrt(high - low + corner * np.log(high / low))
+
+    assert figures["vin_uvrms"] == pytest.approx(band_uv(1, 10e3, 1), rel=1e-3)
+    assert figures["vin_eeg_uvrms"] == pytest.approx(band_uv(0.5, 150, 1), rel=1e-3)
+    assert figures["vin_leads_eeg_uvrms"] == pytest.approx(band_uv(0.5, 150, 2), rel=1e-3)
+
+
+def test_noise_fails_on_a_sweep_that_misses_the_band(tmp_path):
+    freq = np.logspace(0, 4.5, 100)
+    for name in ("noise.txt", "noise_leads.txt"):
+        write_wrdata(tmp_path / name, {"frequency": freq, "inoise_spectrum": 1e-8 + 0 * freq})
+    with pytest.raises(measure.MeasureError):
+        post.noise(tmp_path)
+
+
 def test_startup_settling_names_the_slowest_signal(tmp_path):
     t = np.linspace(0, 80e-3, 8001)
     finals = {"outp": 0.8, "outn": 0.8, "xp": 0.8, "xn": 0.8, "vres": 0.3, "vsink": 0.4}
