@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps bear_settle
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
-CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supplystep
+CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supplystep step psrr
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/channel.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -50,12 +50,12 @@ pictures: layout
 	done
 
 # every channel bench at the typical corner, mismatch samples included
-table: netlists
+table: netlists layout
 	signoff sim signoff/bear.toml $(CHANNEL_BENCHES) --corner tt --out build/table
 	@cat build/table/spec/table.md
 
 # input common-mode drift over a 5 s full-scale record at 10 Hz, a design run outside CI
-drift: netlists
+drift: netlists layout
 	signoff sim signoff/bear.toml drift --corner tt,ff_hot -j 2 --out build/drift
 
 # full-scale 10 Hz records of 5 to 20 s at each corner and at 1.4 V, a design run outside CI

@@ -177,7 +177,19 @@ def _band_load(channel_text):
     return lines
 
 
-def ota_deck(header, netlist, band_lines, iref, control=None):
+def pair_current_line(cell):
+    """An ngspice line that sums the drain currents of the PMOS input pair, which carries the
+    branch current without the bias strings that share the OTA's supply pin."""
+    names = [words[0].lower() for words in cell["lines"]
+             if words[0].lower().startswith("x") and len(words) > 5 and words[5] == PFET_LVT
+             and words[2] in ("xp", "xn")]
+    if len(names) < 2:
+        raise BenchError("no PMOS input pair on xp and xn in bear_ota")
+    terms = " + ".join(f"abs(@m.xota.{name}.m{PFET_LVT}[id])" for name in names)
+    return f"let pair_a = {terms}"
+
+
+def ota_deck(header, netlist, band_lines, iref, control=None, pair_line=None):
     load = "\n".join(band_lines)
     return f"""BEAR model: OTA with its CMFB and the channel's output load
 .include {header}
@@ -218,7 +230,7 @@ iinj_cn vss outn dc 0 ac 0
 cshort_p outp vss 1e-21
 cshort_n outn vss 1e-21
 
-{control or OTA_CONTROL}
+{control or OTA_CONTROL.replace("PAIR_CURRENT", pair_line or "let pair_a = 0")}
 .end
 """
 
@@ -230,7 +242,8 @@ set wr_vecnames
 save all vtail#branch vmeter#branch
 op
 let tail_a = i(vtail)
-print tail_a > ota_op.txt
+PAIR_CURRENT
+print tail_a pair_a > ota_op.txt
 
 noise v(outp, outn) vsig dec 10 0.5 20k
 setplot noise1
@@ -460,7 +473,8 @@ def main():
         + ADC_LOAD
 
     # blocks
-    run_deck(folder, "ota", ota_deck(header, netlist, band_lines, iref))
+    run_deck(folder, "ota", ota_deck(header, netlist, band_lines, iref,
+                                     pair_line=pair_current_line(cells["bear_ota"])))
     run_deck(folder, "pr", pr_deck(header, netlist, vdd))
     run_deck(folder, "channel", channel_deck(header, netlist))
 
@@ -473,7 +487,9 @@ def main():
     a_cm = _complex(acm, "o_c") / _complex(acm, "x_c")
     y_in = _complex(measure.read_wrdata(folder / "ota_yin.txt"), "y_in")[0]
     c_ota = y_in.imag / (2 * np.pi * MIDBAND_HZ)
-    tail = read_print(folder, "ota_op.txt")["tail_a"]
+    pair = read_print(folder, "ota_op.txt").get("pair_a", 0.0)
+    if pair <= 0:
+        raise BenchError("ota_op.txt gives no current in the PMOS input pair")
     noise = measure.read_wrdata(folder / "ota_noise.txt")
 
     two_port = {"a_dm": a_dm, "z_dm": z_dm, "a_cm": a_cm, "z_cm": z_cm}
@@ -568,7 +584,7 @@ def main():
                                               np.sqrt(np.mean(kappa.imag ** 2))))
     ota_mains = ota_at(MAINS_HZ)
     gm = (ota_mains.a_dm / ota_mains.z_dm).real
-    slope_ut = tail / (2.0 * gm)
+    slope_ut = pair / (2.0 * gm)
     cmrr = model.cmrr_samples(MAINS_HZ, network_low, ota_mains, spreads, slope_ut,
                               CMRR_SAMPLES, CMRR_SEED)
     _write_csv(folder / "cmrr_samples.csv", "cmrr_db", cmrr)
@@ -607,6 +623,7 @@ def main():
         "sigma_pr_log_g": spreads.pr_log_g,
         "sigma_ota_cm_ppm": 1e6 * abs(spreads.ota_cm),
         "pair_slope_ut_mv": 1e3 * slope_ut,
+        "pair_current_ua": 1e6 * pair,
     })
     return figures
 

@@ -118,16 +118,48 @@ def drift(folder):
     return figures
 
 
+STEP_WINDOW_S = 100e-3
+STEP_TONE_HZ = 1e3
+STEP_PERIODS = 10
+
+
+def step(folder):
+    data = measure.read_wrdata(folder / "step.txt")
+    missing = {"time", "vout", "vin", "vcm"} - set(data)
+    if missing:
+        raise measure.MeasureError(f"step.txt lacks {', '.join(sorted(missing))}")
+    info = read_print(folder / "step_info.txt")
+    if "vdd_v" not in info or "step_s" not in info:
+        raise measure.MeasureError("step_info.txt lacks vdd_v or step_s")
+    time, end = data["time"], info["step_s"] + STEP_WINDOW_S
+    if time[-1] < end * (1 - 1e-9):
+        raise measure.MeasureError(f"record ends at {time[-1]:g} s, before {end:g} s")
+
+    # worst common-mode excursion over the window, with its sign
+    window = (time >= info["step_s"]) & (time <= end)
+    error = data["vcm"][window] - info["vdd_v"] / 2
+    worst = error[np.argmax(np.abs(error))]
+
+    # probe-tone gain over the last periods of the window
+    kept = time <= end
+    gain = _tone_gain_of(time[kept], data["vout"][kept], data["vin"][kept], STEP_TONE_HZ, STEP_PERIODS)
+    return {"vcm_step_mv": 1e3 * float(worst), "gain_step_db": gain}
+
+
 def power(folder):
     data = measure.read_wrdata(folder / "power.txt")
     return {"power_uw": 1e6 * measure.time_average(data["time"], data["supply_power"], 1e-3, 2e-3)}
 
 
+def _tone_gain_of(time, vout, vin, frequency, periods):
+    output = measure.tone_amplitude(time, vout, frequency, periods=periods)
+    source = measure.tone_amplitude(time, vin, frequency, periods=periods)
+    return float(measure.db(output / source))
+
+
 def _tone_gain(folder, file, frequency, periods):
     data = measure.read_wrdata(folder / file)
-    vout = measure.tone_amplitude(data["time"], data["vout"], frequency, periods=periods)
-    vin = measure.tone_amplitude(data["time"], data["vin"], frequency, periods=periods)
-    return {"gain_db": float(measure.db(vout / vin))}
+    return {"gain_db": _tone_gain_of(data["time"], data["vout"], data["vin"], frequency, periods)}
 
 
 def record(folder):
@@ -246,7 +278,7 @@ def read_print(path):
 
 BENCHES = {"ac": ac, "hpf": hpf, "noise": noise, "thd": thd, "thd_eeg": thd_eeg, "drift": drift,
            "power": power, "record": record, "eeg": eeg, "stability": stability, "startup": startup,
-           "settle": settle, "supplystep": supplystep}
+           "settle": settle, "supplystep": supplystep, "step": step}
 
 
 def main(argv):

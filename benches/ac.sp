@@ -14,7 +14,12 @@ vsig src_p src_n dc 0.3 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save outp outn iref
+
+op
+let iref_pin_v = v(iref)
+print iref_pin_v
+
 ac dec 20 0.01 1meg
 let gain = vdb(outp, outn)
 wrdata ac.txt gain

@@ -346,3 +346,37 @@ def test_drift_rejects_a_bad_record(tmp_path, name):
     (tmp_path / "drift_length.txt").write_text("record_s = 5\n")
     with pytest.raises(measure.MeasureError):
         post.drift(tmp_path)
+
+
+def write_step(folder, cm_error, gain=50.0, stop=0.102, vdd=1.4):
+    t = np.linspace(0, stop, int(round(stop / 5e-6)) + 1)
+    vin = 0.3 + 0.01 * (t >= 2e-3) + 0.5e-3 * np.sin(2 * np.pi * 1e3 * t)
+    write_wrdata(folder / "step.txt", {"time": t, "vout": gain * (vin - 0.3), "vin": vin,
+                                       "vcm": vdd / 2 + cm_error(t)})
+    (folder / "step_info.txt").write_text(f"vdd_v = {vdd}\nstep_s = 2.000000e-03\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_keeps_the_sign_of_the_worst_excursion(tmp_path, sign):
+    write_step(tmp_path, lambda t: sign * (0.06 * (t > 2e-3) * np.exp(-(t - 2e-3) / 0.03)
+                                           - 0.02 * (t > 0.05)))
+    figures = post.step(tmp_path)
+    assert figures["vcm_step_mv"] == pytest.approx(sign * 60, abs=0.5)
+    assert figures["gain_step_db"] == pytest.approx(20 * np.log10(50), abs=0.02)
+
+
+def test_step_ignores_what_comes_before_the_step(tmp_path):
+    write_step(tmp_path, lambda t: -0.3 * (t < 1.9e-3) + 0.04 * (t > 2e-3))
+    assert post.step(tmp_path)["vcm_step_mv"] == pytest.approx(40, abs=0.5)
+
+
+@pytest.mark.parametrize("damage", ["short", "no_info", "no_cm"])
+def test_step_fails_on_bad_records(tmp_path, damage):
+    write_step(tmp_path, lambda t: 0 * t, stop=0.05 if damage == "short" else 0.102)
+    if damage == "no_info":
+        (tmp_path / "step_info.txt").write_text("vdd_v = 1.4\n")
+    if damage == "no_cm":
+        data = measure.read_wrdata(tmp_path / "step.txt")
+        write_wrdata(tmp_path / "step.txt", {k: data[k] for k in ("time", "vout", "vin")})
+    with pytest.raises(measure.MeasureError):
+        post.step(tmp_path)

@@ -1,7 +1,8 @@
 * OTA and CMFB in the channel's surroundings, biased by the mirror from a 100 nA source
 .include $ROOT/build/netlists/bear_mirror.spice
 
-biref vdd iref i = 100n * tanh(max(v(vdd) - v(iref), 0) / 50m)
+* The source stops at 0.8 V, the compliance that the port table asks of the chip's iref source.
+biref vdd iref i = 100n * tanh(max(min(v(vdd), 0.8) - v(iref), 0) / 50m)
 rref vdd iref 1g
 xmirror vdd 0 iref vbp vbn bear_mirror
 
@@ -40,9 +41,13 @@ xbandn[11] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cadc_p outp 0 1p
 cadc_n outn 0 1p
 
-* The pseudo-resistors' DC path, with the loop open at every frequency of the AC run
-lfp xp outn 1e15
-lfn xn outp 1e15
+* The pseudo-resistors' DC path, with the loop open at every frequency of the AC run.
+* icm_shift moves the OTA inputs off the output common mode.
+.param icm_shift=0
+lfp xp shift_p 1e15
+lfn xn shift_n 1e15
+vshift_p shift_p outn {icm_shift}
+vshift_n shift_n outp {icm_shift}
 
 * differential drive at the OTA inputs
 vdrive_p drive_p 0 dc 0 ac 0.5
