@@ -171,7 +171,7 @@ the overload bench are registered without a row, so `signoff run` leaves them ou
 | vdd, vss | supply | 1.4 to 1.8 V, 1.6 V nominal |
 | inp, inn | input | electrode inputs, AC coupled by Cin (about 21 pF) |
 | outp, outn | output | differential output at VDD/2, into an ADC with a 1 pF sampling capacitor |
-| iref | input | 100 nA into the pin, within 80 to 120 nA, from a source that can reach 0.6 V. The pin sits at 0.50 to 0.59 V |
+| iref | input | 100 nA into the pin, within 80 to 120 nA, from a source with a compliance of at least 0.8 V. The pin sits at 0.48 to 0.60 V |
 | hp_sel | input | CMOS level. Low gives a high-pass corner at or below 1 Hz, high at or above 10 Hz |
 | settle | input | CMOS level. High shorts the pseudo-resistors and joins outp to outn through bear_settle |
 
