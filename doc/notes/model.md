@@ -43,8 +43,11 @@ four node voltages, so the model has no further approximation for the response:
   split delta = (dVt_p + dVt_n)/(4 n Ut) between the halves, because each output forces its
   PMOS and NMOS halves to carry the same current. The common-mode current that the feedback
   network pushes into the outputs, less what the load takes, leaves through the NMOS halves,
-  and delta turns it into a differential current. nUt comes from the block's own tail current
-  and Gm. The CMRR is read at 50 Hz with the electrode leads of the testbench fixture.
+  and delta turns it into a differential current. nUt is the current of one side over Gm,
+  with the current summed from the PMOS input pair's drain currents at the operating point. The
+  OTA's whole supply current also holds about 0.2 uA of bias strings, which put nUt and so the
+  pair split about 10 % low in the first model (44.0 mV of nUt from the pair at tt, against
+  48.5 mV from the whole supply current). The CMRR is read at 50 Hz with the electrode leads of the testbench fixture.
 
 ## Agreement with the transistors
 
