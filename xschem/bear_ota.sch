@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 320 -120 0 1 {name=l9 lab=pdrain_n}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l10 lab=xn}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l11 lab=psource}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l12 lab=vdd}
-T {W/L 82 keeps Vsg near 0.33 V at ff_hot and} 360 -200 0 0 0.3 0.3 {}
-T {0.55 V at ss_cold, wells on vdd} 360 -180 0 0 0.3 0.3 {}
+T {W/L 82, gm/Id 19.9 of a 28.7 /V plateau at tt, wells on vdd} 360 -200 0 0 0.3 0.3 {}
+T {Vsg 0.25 V at fs, 1.4 V, 70 C covers its own Vds and the cascode's, so no wider} 360 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPCP L=8 W=360 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 320 120 0 1 {name=l25 lab=outp}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l26 lab=ncasc}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l27 lab=ndrain_n}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l28 lab=vss}
-T {same geometry as the pair, so the bias shift carries over} 360 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNP L=1.2 W=340 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+T {W/L of the pair at L 1.2, so the bias shift carries over} 360 130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNP L=1.6 W=453 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l29 lab=ndrain_p}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l30 lab=xp}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l31 lab=nsource}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNN L=1.2 W=340 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNN L=1.6 W=453 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -93,7 +93,8 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l33 lab=ndrain_n}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l34 lab=xn}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l35 lab=nsource}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l36 lab=vss}
-T {408 um2 for flicker, W/L 283 for Vgs at ss_cold} 360 280 0 0 0.3 0.3 {}
+T {725 um2 for flicker, the most that keeps (Cin + Cf + Cp)/Cin under 1.2} 360 280 0 0 0.3 0.3 {}
+T {W/L 283 as before, so Vgs and the inversion level hold} 360 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 450 0 0 {name=MSINK[1:20] L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -76,6 +76,26 @@ CIN7 xn7 0 20p
 LFP7 xp7 yn7 1e15
 LFN7 xn7 yp7 1e15
 
+* WEAK-INVERSION REFERENCES
+* One copy of each pair device sits at the source, drain and body voltages of X1's side p,
+* with its gate 0.4 V nearer the source, where it carries a few tens of pA.
+EPRS prs 0 x1.psource 0 1
+EPRD prd 0 x1.pdrain_p 0 1
+EPRG prg 0 xp 0 1
+VPRG prg prg4 -0.4
+XPR prd prg4 prs vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=164 nf=8
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+ENRS nrs 0 x1.nsource 0 1
+ENRD nrd 0 x1.ndrain_p 0 1
+ENRG nrg 0 xp 0 1
+VNRG nrg nrg4 0.4
+XNR nrd nrg4 nrs 0 sky130_fd_pr__nfet_01v8 L=1.6 W=453 nf=16
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 save all @m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xmnp.msky130_fd_pr__nfet_01v8[gm]
@@ -83,6 +103,9 @@ save all @m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.x1.xmnp.msky130_fd_pr__n
 + @m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x1.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.x1.xmncp.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xmnp.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xbp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.x2.xmloadr.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.x1.xmnp.msky130_fd_pr__nfet_01v8[id]
++ @m.xpr.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xpr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xnr.msky130_fd_pr__nfet_01v8[gm] @m.xnr.msky130_fd_pr__nfet_01v8[id]
 op
 
 * OPERATING POINT
@@ -107,6 +130,25 @@ echo "gm_side_us = $&gm_side_us"
 echo "vcm_err_mv = $&vcm_err_mv"
 echo "vsg_p = $&vsg_p"
 echo "vgs_n = $&vgs_n"
+
+* GM/ID OF EACH PAIR AGAINST ITS WEAK-INVERSION PLATEAU
+* The inversion coefficient inverts gm/Id = 2/(1 + sqrt(1 + 4 ic)) times the plateau.
+let gmid_p = @m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[id])
+let gmid_n = @m.x1.xmnp.msky130_fd_pr__nfet_01v8[gm]/abs(@m.x1.xmnp.msky130_fd_pr__nfet_01v8[id])
+let gmid_p_wi = @m.xpr.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xpr.msky130_fd_pr__pfet_01v8_lvt[id])
+let gmid_n_wi = @m.xnr.msky130_fd_pr__nfet_01v8[gm]/abs(@m.xnr.msky130_fd_pr__nfet_01v8[id])
+let slope_p = 1/(gmid_p_wi*ut4/4)
+let slope_n = 1/(gmid_n_wi*ut4/4)
+let ic_p = ((2*gmid_p_wi/gmid_p - 1)^2 - 1)/4
+let ic_n = ((2*gmid_n_wi/gmid_n - 1)^2 - 1)/4
+echo "gmid_p = $&gmid_p"
+echo "gmid_n = $&gmid_n"
+echo "gmid_p_wi = $&gmid_p_wi"
+echo "gmid_n_wi = $&gmid_n_wi"
+echo "slope_p = $&slope_p"
+echo "slope_n = $&slope_n"
+echo "ic_p = $&ic_p"
+echo "ic_n = $&ic_n"
 
 * HEADROOM OF THE STACK
 let ut4 = v(ut4)

@@ -45,12 +45,31 @@ LFN3 xn3 outp3 1e15
 CLP3 outp3 0 13p
 CLN3 outn3 0 13p
 
+* INPUT CAPACITANCE
+* The outputs are held at AC ground by 1 F, and the current into xp5 at 100 Hz gives the
+* capacitance of one input to AC ground with a differential drive.
+X5 vdd 0 xp5 xn5 outp5 outn5 vbp vbn vcm_ref5 vsink5 bear_ota
+X6 vdd 0 outp5 outn5 vbp vbn vcm_ref5 vsink5 bear_cmfb
+VSIG5 sig5 0 dc 0 ac 1
+ESP5 inp5 0 sig5 0 0.5
+ESN5 inn5 0 sig5 0 -0.5
+VIP5 inp5 ip5 0
+CBP5 ip5 xp5 1
+CBN5 inn5 xn5 1
+LFP5 xp5 outn5 1e15
+LFN5 xn5 outp5 1e15
+CLP5 outp5 0 1
+CLN5 outn5 0 1
+
 .control
 set num_threads=1
-save all @m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.x1.xmnp.msky130_fd_pr__nfet_01v8[cgg]
-op
-let cp_pair_ff = 1e15*(@m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.x1.xmnp.msky130_fd_pr__nfet_01v8[cgg])
-echo "cp_pair_ff = $&cp_pair_ff"
+
+* INPUT CAPACITANCE AND NOISE GAIN WITH Cin 20 pF AND Cf 0.4 pF
+ac lin 1 100 100
+let cp_ff = 1e15*mag(i(VIP5))/(2*pi*100*mag(v(xp5)))
+let noise_gain = (20e-12 + 0.4e-12 + cp_ff*1e-15)/20e-12
+echo "cp_ff = $&cp_ff"
+echo "noise_gain = $&noise_gain"
 
 * CHANNEL, 1 Hz TO 10 kHz AT 20 POINTS A DECADE
 noise v(outp,outn) VSIG dec 20 1 10k

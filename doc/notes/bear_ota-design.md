@@ -32,7 +32,7 @@ mirror image with a density ratio of 64. The shift is PTAT, so every input devic
 | MPP, MPN | pfet_01v8_lvt | 164/2, 8 | 1 each | 0.99 uA |
 | MPCP, MPCN | pfet_01v8_lvt | 360/8, 16 | 1 each | 0.99 uA |
 | MNCP, MNCN | nfet_01v8 | 340/1.2, 12 | 1 each | 0.99 uA |
-| MNP, MNN | nfet_01v8 | 340/1.2, 12 | 1 each | 0.99 uA |
+| MNP, MNN | nfet_01v8 | 453/1.6, 16 | 1 each | 0.99 uA |
 | MSINK | nfet_01v8 | 2/4 | 20 | 99 nA each |
 | MPBS | pfet_01v8_lvt | 2/4 | 1 | 100 nA |
 | MPBF | pfet_01v8_lvt | 4/1 | 4 | about 12 nA each |
@@ -44,14 +44,16 @@ mirror image with a density ratio of 64. The shift is PTAT, so every input devic
 | MNBK1, 2 | pfet_01v8_lvt | 2/4, series on vbp | 2 | 50 nA |
 
 The bias branches draw 0.20 uA from vdd (i_bias_ua), so the OTA takes 2.17 uA at tt. The
-input pair has 328 um2 of pfet_01v8_lvt and 408 um2 of nfet_01v8 gate a side, and the pair's
-gate capacitance is 1.9 pF an input (cp_pair_ff). The cascodes were 180/4 in the first cut and were lengthened for gain at fs (the note "bear_ota:
+input pair has 328 um2 of pfet_01v8_lvt and 725 um2 of nfet_01v8 gate a side, and each
+input has 3.31 pF to AC ground on the schematic (cp_ff in blk_ota_noise). The NMOS pair was
+340/1.2 in the first cut and was scaled for flicker noise (the note "bear_ota: NMOS pair area
+against flicker noise"). The cascodes were 180/4 in the first cut and were lengthened for gain at fs (the note "bear_ota:
 stack headroom at every process"). The cell is drawn, and its wiring capacitance comes from the
 extraction instead of the first cut's estimates.
 
 ## Results
 
-These figures are from the first cut (180/4 cascodes, estimated wire loads). From `signoff sim signoff/bear.toml blk_ota blk_ota_noise blk_cmfb --corner C` on the
+These figures are from the first cut (180/4 cascodes, 340/1.2 NMOS pair, estimated wire loads). From `signoff sim signoff/bear.toml blk_ota blk_ota_noise blk_cmfb --corner C` on the
 schematic netlists, with ff_hot also run at `--at vdd=1.4`. The benches close the DC loop
 through 1e15 H from each output to the opposite input, load each output with 13 pF and include
 bear_cmfb, so its sense devices load the outputs.

@@ -1,0 +1,43 @@
+# bear_ota: NMOS pair area against flicker noise
+
+The channel's 0.5 to 150 Hz band (vin_eeg_uvrms) was 2.36 uVrms at tt with the 340/1.2 NMOS
+pair, almost all of it flicker, and most of that flicker comes from the NMOS pair, because
+nfet_01v8 carries several times the flicker coefficient of pfet_01v8_lvt. We scaled W and L of
+MNP and MNN by the same factor. W/L stays at 283, so the inversion level, gm and Vgs hold
+(vgs_n 0.476 V before, 0.469 V after at tt) and the stack headroom is unchanged.
+
+The cost is input capacitance. Cp at each OTA input sets the noise gain (Cin + Cf + Cp)/Cin,
+which multiplies every noise source of the OTA. With Cin at 20 pF and Cf at 0.4 pF, the noise
+gain must stay under 1.2, so Cp under 3.6 pF including the wiring of the drawn cell.
+
+## Sweep
+
+Area factor is the gate area of one NMOS input device against the first cut's 408 um2. The
+channel figures are from `signoff sim signoff/bear.toml noise --corner tt --schematic`, and Cp
+and the noise gain from `signoff sim signoff/bear.toml blk_ota_noise --corner tt --schematic`,
+which reads Cp from the current into one input at 100 Hz with the outputs held at AC ground.
+The rows other than 1.78 were run with nf 12.
+
+| Area factor | MNP, MNN W/L (um) | vin_eeg_uvrms | vin_uvrms | Cp (pF) | Noise gain |
+|---|---|---|---|---|---|
+| 1 | 340/1.2 | 2.36 | 4.72 | 2.16 | 1.128 |
+| 1.5 | 416/1.47 | 2.07 | 4.40 | 2.90 | 1.165 |
+| 1.78, chosen | 453/1.6, nf 16 | 1.97 | 4.31 | 3.31 | 1.185 |
+| 2 | 481/1.7 | 1.91 | 4.26 | 3.64 | 1.202 |
+| 2.5 | 538/1.9 | 1.81 | 4.21 | 4.38 | 1.239 |
+| 3 | 589/2.08 | 1.75 | 4.20 | 5.11 | 1.275 |
+| 4 | 680/2.4 | 1.67 | 4.25 | 6.54 | 1.347 |
+
+Each doubling of the area adds about 1.5 pF to Cp, not the 1 pF of the first estimate, because
+the pair's gate capacitance is most of Cp. At area 2 the schematic alone reaches 1.2. We took
+453/1.6 with 16 fingers of 28.31 um (the finger width of the first cut), which leaves 0.29 pF
+for the wiring of the drawn cell.
+
+## Result
+
+- vin_eeg_uvrms falls from 2.36 to 1.97 uVrms at tt, and vin_uvrms from 4.72 to 4.31 uVrms.
+- 1.5 uVrms in the 0.5 to 150 Hz band is not reached. The sweep flattens because the noise gain
+  grows with the area and the PMOS pair's flicker is left, and even a fourfold area gives only
+  1.67 uVrms. A further step needs a lower-flicker NMOS device or a smaller Cp per unit of gate
+  area, neither of which was tried.
+- The branch current stays at 2 uA (i_stack_ua 1.97 at tt).
