@@ -17,6 +17,12 @@ proc via {kind x y} {
     sky130::via${kind}_draw
 }
 
+# m1 to m3, for the gate columns of the input pairs
+proc stack13 {x y} {
+    via 1 $x $y
+    via 2 $x $y
+}
+
 # m2 to m4
 proc stack24 {x y} {
     via 2 $x $y
@@ -53,9 +59,9 @@ proc gatestrap {x1 x2 y w side {reach 0.6}} {
     return [expr {($inner + $outer) / 2.0}]
 }
 
-# m1 over a whole one-finger dummy, shorting gate, source and drain
-proc dummy {x y w l} {
-    set half [expr {($l + 0.29) / 2.0 + 0.115}]
+# m1 over a whole dummy, shorting gate, source and drain
+proc dummy {x y w l {nf 1}} {
+    set half [expr {$nf * ($l + 0.29) / 2.0 + 0.115}]
     rect m1 [expr {$x - $half}] [expr {$y - $w / 2.0 - 0.44}] \
         [expr {$x + $half}] [expr {$y + $w / 2.0 + 0.44}]
 }
@@ -96,12 +102,14 @@ proc unitrow {kind y} {
 
 # PLACEMENT CONSTANTS
 set tapx 44.2       ;# inner edge of the tap columns
+set ringx 27.2      ;# inner edge of the guard-ring columns of the input pairs
 set outx 43.0       ;# m3 output verticals
-set vssx -36.0      ;# m4 verticals, run over the row ends
+set vbpx -34.4      ;# m4 verticals, run over the row ends
+set vssx -36.0
 set pcascx -37.6
 set vcmx -39.2
 set ncascx -40.8
-set vddx 37.6
+set vddx 40.8
 set half 0.25       ;# half width of the m2 tracks over the rows
 
 load bear_ota_build
@@ -135,11 +143,13 @@ foreach {y pattern} $rows {
         set edge [expr {$x < 0 ? -$tapx : $tapx}]
         rect m1 $x [expr {$y - 2.0}] $edge [expr {$y + 2.0}]
     }
-    # pcasc strap out to its m4 line
+    # pcasc strap out to its m4 lines on both sides
     set ys [gatestrap -34.18 34.18 $y $wc 1]
-    via 1 -33.9 $ys
-    rect m2 $pcascx [expr {$ys - 0.2}] -33.9 [expr {$ys + 0.2}]
-    stack24 $pcascx $ys
+    foreach side {-1 1} {
+        via 1 [expr {$side * 33.9}] $ys
+        rect m2 [expr {$side * -$pcascx}] [expr {$ys - 0.2}] [expr {$side * 33.9}] [expr {$ys + 0.2}]
+        stack24 [expr {$side * -$pcascx}] $ys
+    }
     # outputs to their m3 verticals
     set ty [dict get $track outn]
     rect m2 -$outx [expr {$ty - $half}] -34.6 [expr {$ty + $half}]
@@ -156,79 +166,123 @@ set tailgate {}
 foreach y {-107.0 -111.0} {
     lappend tailgate [unitrow p $y]
 }
+# vbp leaves on both sides, so that each output passes a vbp line
+foreach side {-1 1} {
+    foreach ys $tailgate {
+        via 1 [expr {$side * 21.0}] $ys
+        rect m2 [expr {$side * 22.8}] [expr {$ys - 0.2}] [expr {$side * 21.0}] [expr {$ys + 0.2}]
+    }
+    rect m2 [expr {$side * 22.8}] [lindex $tailgate 1] [expr {$side * 22.4}] [lindex $tailgate 0]
+    set ys [lindex $tailgate 1]
+    rect m2 [expr {$side * -$vbpx}] [expr {$ys - 0.2}] [expr {$side * 22.8}] [expr {$ys + 0.2}]
+    stack24 [expr {$side * -$vbpx}] $ys
+}
 
-# INPUT PAIRS, D A B B A A B B A D in both rows with shared gate stubs
-# A is MPP and MNP on xp, B is MPN and MNN on xn
-set pattern DABBAABBAD
+# INPUT PAIRS
+# Every input row is D ABBABAAB D, which is a common centroid and turns into its own
+# complement under the mirror about the centre line. A is MPP and MNP on xp, B is MPN and MNN
+# on xn. The dummies are copies of the row's unit at the same pitch, so every active unit has
+# the same diffusion edges on both sides.
+set pattern ABBABAAB
 set pitch 5.37
 set ymp -124.8
-set ymn -155.5
+set ymn1 -155.5
+set ymn2 -185.45
 set wp 20.5
-set wn 28.33
-set ptrack [dict create psource [expr {$ymp + 6.0}] pdrain_p $ymp pdrain_n [expr {$ymp - 6.0}]]
-set ntrack [dict create nsource [expr {$ymn + 8.0}] ndrain_p $ymn ndrain_n [expr {$ymn - 8.0}]]
-dict for {net ty} $ptrack {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
-dict for {net ty} $ntrack {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
+set wn 28.31
+set ln 1.6
 set yxp -137.6
 set yxn -139.0
+set ygp [expr {$ymp - 10.6}]    ;# gate vias below the PMOS row
+set slots {}
+for {set s 0} {$s < 10} {incr s} {lappend slots [expr {($s - 4.5) * $pitch}]}
+
+# PMOS pair, one row, psource on the middle track
+set ptracks [list pdrain_p [expr {$ymp + 6.0}] psource $ymp pdrain_n [expr {$ymp - 6.0}]]
+foreach {net ty} $ptracks {
+    rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]
+    lappend ptrack($net) $ty
+}
 set ytop [expr {$ymp - $wp / 2.0 - 0.25}]
-set ybot [expr {$ymn + $wn / 2.0 + 0.24}]
-for {set s 0} {$s < 10} {incr s} {
-    set x [expr {($s - 4.5) * $pitch}]
-    set side [string index $pattern $s]
-    set flip [expr {$s >= 5}]
-    if {$side eq "D"} {
-        # each dummy keeps the unit spacing of its row to the outer unit
+foreach x $slots s {0 1 2 3 4 5 6 7 8 9} {
+    if {$s == 0 || $s == 9} {
         set sign [expr {$x < 0 ? -1 : 1}]
-        set xd [expr {$x - $sign * ($pitch - 4.37)}]
-        place MPD$s pfet_01v8_lvt $xd $ymp 0 w $wp l 2 nf 1
-        dummy $xd $ymp $wp 2
-        rect m1 $xd [expr {$ymp - 2.0}] [expr {$sign * $tapx}] [expr {$ymp + 2.0}]
-        set xd [expr {$x - $sign * ($pitch - 3.88)}]
-        place MND$s nfet_01v8 $xd [expr {$ymn + 0.155}] 0 w $wn l 1.2 nf 1 botc 0
-        dummy $xd $ymn $wn 1.2
-        # tied down to the vss strip below the row
-        rect m1 [expr {$xd - 0.5}] [expr {$ymn - 14.0}] [expr {$xd + 0.5}] -170.45
-        rect mcon [expr {$xd - 0.1}] -170.35 [expr {$xd + 0.1}] -170.15
+        place MPD$s pfet_01v8_lvt $x $ymp 0 w $wp l 2 nf 2
+        dummy $x $ymp $wp 2 2
+        rect m1 $x [expr {$ymp - 2.0}] [expr {$sign * ($ringx + 0.3)}] [expr {$ymp + 2.0}]
         continue
     }
+    set side [string index $pattern [expr {$s - 1}]]
     set p [expr {$side eq "A" ? "p" : "n"}]
     place MP$side$s pfet_01v8_lvt $x $ymp 0 w $wp l 2 nf 2
-    foreach k {0 2} {via 1 [contact $x 2 2 $k 0] [dict get $ptrack pdrain_$p]}
-    via 1 $x [dict get $ptrack psource]
-    place MN$side$s nfet_01v8 $x [expr {$ymn + 0.155}] $flip w $wn l 1.2 nf 3 botc 0
-    foreach k {0 2} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ntrack ndrain_$p]}
-    foreach k {1 3} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ntrack nsource]}
-    # gate bridges and the stub between the rows
+    foreach k {0 2} {
+        foreach ty $ptrack(pdrain_$p) {via 1 [contact $x 2 2 $k 0] $ty}
+    }
+    via 1 $x $ptrack(psource)
     rect m1 [expr {$x - 2.125}] [expr {$ytop - 0.15}] [expr {$x + 2.125}] $ytop
-    rect m1 [expr {$x - 2.07}] $ybot [expr {$x + 2.07}] [expr {$ybot + 0.15}]
-    rect m1 [expr {$x - 0.25}] $ybot [expr {$x + 0.25}] $ytop
-    via 1 $x [expr {$side eq "A" ? $yxp : $yxn}]
+    stack13 $x $ygp
 }
-# xp and xn between a vdd shield and a vss shield, equal in length
+via 2 0.0 $ptrack(psource)
+foreach ty $ptrack(pdrain_p) {via 2 -6.0 $ty}
+foreach ty $ptrack(pdrain_n) {via 2 6.0 $ty}
+
+# NMOS pair, two rows with the drain tracks swapped between them
+set ntracks {}
+foreach y [list $ymn1 $ymn2] dy {8.0 -8.0} row {1 2} {
+    set track [dict create ndrain_p [expr {$y + $dy}] nsource $y ndrain_n [expr {$y - $dy}]]
+    lappend ntracks $track
+    dict for {net ty} $track {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
+    set ybot [expr {$y + $wn / 2.0 + 0.24}]
+    foreach x $slots s {0 1 2 3 4 5 6 7 8 9} {
+        if {$s == 0 || $s == 9} {
+            set sign [expr {$x < 0 ? -1 : 1}]
+            place MND$row$s nfet_01v8 $x [expr {$y + 0.155}] 0 w $wn l $ln nf 2 botc 0
+            dummy $x $y $wn $ln 2
+            rect m1 $x [expr {$y - 2.0}] [expr {$sign * ($ringx + 0.3)}] [expr {$y + 2.0}]
+            continue
+        }
+        set side [string index $pattern [expr {$s - 1}]]
+        set p [expr {$side eq "A" ? "p" : "n"}]
+        place MN$side$row$s nfet_01v8 $x [expr {$y + 0.155}] 0 w $wn l $ln nf 2 botc 0
+        foreach k {0 2} {via 1 [contact $x 2 $ln $k 0] [dict get $track ndrain_$p]}
+        via 1 $x [dict get $track nsource]
+        rect m1 [expr {$x - 1.725}] $ybot [expr {$x + 1.725}] [expr {$ybot + 0.15}]
+        stack13 $x [expr {$y + 14.5}]
+    }
+    via 2 0.0 [dict get $track nsource]
+    via 2 -6.0 [dict get $track ndrain_p]
+    via 2 6.0 [dict get $track ndrain_n]
+}
+
+# gate columns on m3, one a slot, from the PMOS gates down to the second NMOS row
+set ygn2 [expr {$ymn2 + 14.5}]
+foreach x [lrange $slots 1 8] side [split $pattern ""] {
+    rect m3 [expr {$x - 0.2}] [expr {$ygn2 - 0.2}] [expr {$x + 0.2}] [expr {$ygp + 0.2}]
+    via 2 $x [expr {$side eq "A" ? $yxp : $yxn}]
+}
+
+# xp and xn between two vss shields, equal in length
 set xend [expr {3.5 * $pitch + 0.5}]
-foreach {net ty} [list xp $yxp xn $yxn] {
+foreach ty [list $yxp $yxn] {
     rect m2 -$xend [expr {$ty - 0.4}] $xend [expr {$ty + 0.4}]
 }
-# the shields lie over the tap strips and are tied to them at both ends
-foreach ty {-136.3 -140.3} {
-    rect m2 -20.9 [expr {$ty - 0.4}] 20.9 [expr {$ty + 0.4}]
-    foreach x {-20.6 20.6} {
-        rect mcon [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
-        via 1 $x $ty
-        rect m1 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
-    }
+# The upper shield lies over the vdd strip of the PMOS ring, so it reaches vss only through
+# its two ends and the lower shield.
+# Both shields are wider than the strips below them, and an m1 plate on vss under the tracks
+# hides the edge of the n-well, so that xp and xn see the same supplies. The plate stays
+# under 3 um tall and apart from the p strip, which keeps the narrow m1 spacing.
+rect m2 -20.9 -136.75 20.9 -135.85
+rect m2 -20.9 -140.67 20.9 -139.85
+rect m1 -20.9 -136.9 20.9 -139.75
+foreach x {-20.7 20.7} {
+    rect m2 [expr {$x - 0.2}] -140.67 [expr {$x + 0.2}] -135.85
+    via 1 $x -140.3
+    via 1 $x -138.3
 }
-via 2 0.0 [dict get $ptrack psource]
-via 2 -6.0 [dict get $ptrack pdrain_p]
-via 2 6.0 [dict get $ptrack pdrain_n]
-via 2 0.0 [dict get $ntrack nsource]
-via 2 -6.0 [dict get $ntrack ndrain_p]
-via 2 6.0 [dict get $ntrack ndrain_n]
 
 # NMOS SINK, two rows of ten fingers on vsink
 set sinkgate {}
-foreach y {-173.4 -177.4} {
+foreach y {-203.35 -207.35} {
     lappend sinkgate [unitrow n $y]
 }
 foreach ys $sinkgate {
@@ -237,36 +291,37 @@ foreach ys $sinkgate {
 }
 rect m2 -22.8 [lindex $sinkgate 1] -22.4 [lindex $sinkgate 0]
 
-# NMOS CASCODES, two-finger units with the output on the middle contact
-set ymc -194.6
-set cpattern DABBAABBAABBAD
-set cpitch 3.77
-set cend [expr {6.5 * $cpitch}]
-set ctrack [dict create outn [expr {$ymc + 9.0}] outp [expr {$ymc + 3.0}] \
-    ndrain_p [expr {$ymc - 3.0}] ndrain_n [expr {$ymc - 9.0}]]
+# NMOS CASCODES, D ABBABAAB D of three-finger units
+# Units right of the centre line are mirrored, so each device has two units in each
+# orientation. The outputs take the two middle tracks.
+set ymc -224.55
+set wc 28.33
+set ctrack [dict create ndrain_p [expr {$ymc + 9.0}] outn [expr {$ymc + 3.0}] \
+    outp [expr {$ymc - 3.0}] ndrain_n [expr {$ymc - 9.0}]]
+set cend 24.0
 dict for {net ty} $ctrack {rect m2 -$cend [expr {$ty - $half}] $cend [expr {$ty + $half}]}
-for {set s 0} {$s < 14} {incr s} {
-    set x [expr {($s - 6.5) * $cpitch}]
-    set side [string index $cpattern $s]
-    if {$side eq "D"} {
+foreach x $slots s {0 1 2 3 4 5 6 7 8 9} {
+    set flip [expr {$s >= 5}]
+    if {$s == 0 || $s == 9} {
         set sign [expr {$x < 0 ? -1 : 1}]
-        set xd [expr {$x - $sign * ($cpitch - 3.025)}]
-        place MNCD$s nfet_01v8 $xd [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 1 topc 0
-        dummy $xd $ymc $wn 1.2
-        rect m1 $xd [expr {$ymc - 2.0}] [expr {$sign * $tapx}] [expr {$ymc + 2.0}]
+        place MNCD$s nfet_01v8 $x [expr {$ymc - 0.155}] $flip w $wc l 1.2 nf 3 topc 0
+        dummy $x $ymc $wc 1.2 3
+        rect m1 $x [expr {$ymc - 2.0}] [expr {$sign * $tapx}] [expr {$ymc + 2.0}]
         continue
     }
+    set side [string index $pattern [expr {$s - 1}]]
     set out [expr {$side eq "A" ? "outn" : "outp"}]
     set p [expr {$side eq "A" ? "p" : "n"}]
-    place MNC$side$s nfet_01v8 $x [expr {$ymc - 0.155}] 0 w $wn l 1.2 nf 2 topc 0
-    via 1 $x [dict get $ctrack $out]
-    foreach k {0 2} {via 1 [contact $x 2 1.2 $k 0] [dict get $ctrack ndrain_$p]}
+    place MNC$side$s nfet_01v8 $x [expr {$ymc - 0.155}] $flip w $wc l 1.2 nf 3 topc 0
+    foreach k {1 3} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ctrack $out]}
+    foreach k {0 2} {via 1 [contact $x 3 1.2 $k $flip] [dict get $ctrack ndrain_$p]}
 }
-set xstrap [expr {5.5 * $cpitch + 1.325}]
-set ys [gatestrap -$xstrap $xstrap $ymc $wn -1]
+set xstrap [expr {3.5 * $pitch + 2.07}]
+set ys [gatestrap -$xstrap $xstrap $ymc $wc -1]
 via 1 [expr {0.3 - $xstrap}] $ys
 rect m2 $ncascx [expr {$ys - 0.2}] [expr {0.3 - $xstrap}] [expr {$ys + 0.2}]
 stack24 $ncascx $ys
+set yncasc $ys
 set ty [dict get $ctrack outn]
 rect m2 -$outx [expr {$ty - $half}] -$cend [expr {$ty + $half}]
 via 2 -$outx $ty
@@ -282,20 +337,19 @@ proc pair {x y1 y2} {
     rect m3 [expr {-$x - 0.5}] [expr {$y1 - 0.3}] [expr {-$x + 0.5}] [expr {$y2 + 0.3}]
     rect m3 [expr {$x - 0.5}] [expr {$y1 - 0.3}] [expr {$x + 0.5}] [expr {$y2 + 0.3}]
 }
-pair 6.0 [dict get $ctrack ndrain_n] [dict get $ntrack ndrain_p]
+pair 6.0 [dict get $ctrack ndrain_n] [dict get [lindex $ntracks 0] ndrain_p]
 set yfirst [lindex $rows 0]
-pair 6.0 [dict get $ptrack pdrain_n] [expr {$yfirst - 2.5}]
+pair 6.0 [expr {$ymp - 6.0}] [expr {$yfirst - 2.5}]
 pair $outx [dict get $ctrack outp] [expr {$yfirst + 7.5}]
-rect m3 -0.5 -177.25 0.5 [dict get $ntrack nsource]
-rect m3 -0.5 [dict get $ptrack psource] 0.5 -106.25
-foreach {x y1 y2} [list $vddx -136.6 -4.4 $pcascx -150.4 -5.2 $vcmx -153.4 -147.1 \
-        $ncascx -209.5 -116.2 $vssx -210.0 -145.5] {
-    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
-}
+rect m3 -0.5 [expr {[lindex $sinkgate 1] - 1.4}] 0.5 [dict get [lindex $ntracks 0] nsource]
+rect m3 -0.5 $ptrack(psource) 0.5 -106.25
 
-# CASCODE-GATE BIAS, beside the input pairs on the left
-# PMOS pull-up of the NMOS string, in the main well beside MP
-set ypb -117.0
+# CASCODE-GATE BIAS, below the NMOS cascodes on the left
+# The strings sit away from the input rows. Below the PMOS pull-up, their offsets are those
+# of the first placement beside the input pairs, moved down by dy.
+set dy -107.0
+# PMOS pull-up of the NMOS string, in a well of its own on vdd
+set ypb -244.5
 set xs {-41.0 -35.92 -30.84}
 foreach name {MNBK1 MNBK2 MPBS} x $xs {
     place $name pfet_01v8_lvt $x $ypb 1 w 2 l 4 nf 1
@@ -307,12 +361,9 @@ foreach i {0 1} {
 }
 set ys [gatestrap -42.98 -28.86 $ypb 2 1]
 via 1 -29.2 $ys
-rect m2 -29.2 [expr {$ys - 0.2}] -22.4 [expr {$ys + 0.2}]
-rect m2 -22.8 $ys -22.4 [lindex $tailgate 0]
-foreach ys $tailgate {
-    via 1 -21.0 $ys
-    rect m2 -22.8 [expr {$ys - 0.2}] -21.0 [expr {$ys + 0.2}]
-}
+rect m2 $vbpx [expr {$ys - 0.2}] -29.2 [expr {$ys + 0.2}]
+stack24 $vbpx $ys
+set yvbp $ys
 set xv [expr {([contact -35.92 1 4 0 1] + [contact -30.84 1 4 1 1]) / 2.0}]
 via 1 $xv [expr {$ypb - 0.45}]
 via 1 -44.5 [expr {$ypb - 0.45}]
@@ -323,9 +374,17 @@ rect m2 $c [expr {$ypb + 0.25}] $ncascx [expr {$ypb + 0.65}]
 stack24 $ncascx [expr {$ypb + 0.45}]
 set xpshift [contact -30.84 1 4 0 1]
 via 1 $xpshift [expr {$ypb + 0.45}]
+rect nwell -45.0 [expr {$ypb - 2.7}] -27.0 [expr {$ypb + 3.2}]
+tap n -44.8 [expr {$ypb - 2.2}] -44.2 [expr {$ypb + 2.9}]
+tap n -27.8 [expr {$ypb - 2.2}] -27.2 [expr {$ypb + 2.2}]
+# vdd reaches the well from the vdd line on the right, under the m4 bias lines
+set yvdd [expr {$ypb + 2.6}]
+stack13 -44.5 $yvdd
+rect m3 -44.7 [expr {$yvdd - 0.3}] $vddx [expr {$yvdd + 0.3}]
+via 3 $vddx $yvdd
 
 # pshift island: four diodes in series down to pcasc and the vcm_ref follower
-set yis -145.0
+set yis [expr {-145.0 + $dy}]
 set chain {}
 foreach {name x} {MPBD4 -42.2 MPBD3 -40.12 MPBD2 -38.04 MPBD1 -35.96} {
     place $name pfet_01v8_lvt $x $yis 0 w 4 l 1 nf 1
@@ -348,6 +407,7 @@ set ys [gatestrap [expr {$xbf - 2.56}] [expr {$xbf + 2.56}] $yis 4 -1]
 via 1 [expr {$xbf - 2.3}] $ys
 rect m2 $vcmx [expr {$ys - 0.2}] [expr {$xbf - 2.3}] [expr {$ys + 0.2}]
 stack24 $vcmx $ys
+set yvcm1 $ys
 foreach k {1 3} {via 1 [contact $xbf 4 1 $k 0] [expr {$yis - 0.9}]}
 rect m2 $vssx [expr {$yis - 1.1}] [contact $xbf 4 1 3 0] [expr {$yis - 0.7}]
 stack24 $vssx [expr {$yis - 0.9}]
@@ -361,7 +421,7 @@ via 1 $xpshift $yis
 rect m2 [expr {$xpshift - 0.2}] $yis [expr {$xpshift + 0.2}] [expr {$ypb + 0.45}]
 
 # pcasc pull-down and the nshift source, all on vbn
-set yk -150.5
+set yk [expr {-150.5 + $dy}]
 set xs {-41.0 -35.92 -30.84}
 foreach name {MPBK1 MPBK2 MNBS} x $xs flip {0 0 1} {
     place $name nfet_01v8 $x $yk $flip w 2 l 4 nf 1
@@ -375,6 +435,7 @@ set c [contact -41.0 1 4 0 0]
 via 1 $c [expr {$yk + 0.45}]
 rect m2 $c [expr {$yk + 0.25}] $pcascx [expr {$yk + 0.65}]
 stack24 $pcascx [expr {$yk + 0.45}]
+set ypcasc [expr {$yk + 0.45}]
 set c [contact -35.92 1 4 1 0]
 via 1 $c [expr {$yk - 0.45}]
 rect m2 $vssx [expr {$yk - 0.65}] $c [expr {$yk - 0.25}]
@@ -383,12 +444,13 @@ set xnshift [contact -30.84 1 4 0 1]
 via 1 $xnshift [expr {$yk + 0.45}]
 
 # vcm_ref follower of the NMOS string, odd contacts on vdd and even ones on nshift
-set yf -154.5
+set yf [expr {-154.5 + $dy}]
 set xbf -37.9
 place MNBF nfet_01v8 $xbf $yf 0 w 2 l 1 nf 8
 set ys [gatestrap [expr {$xbf - 4.995}] [expr {$xbf + 4.995}] $yf 2 1]
 stack24 $vcmx $ys
 via 1 $vcmx $ys
+set yvcm2 $ys
 foreach k {1 3 5 7} {via 1 [contact $xbf 8 1 $k 0] [expr {$yf + 0.45}]}
 foreach k {0 2 4 6 8} {via 1 [contact $xbf 8 1 $k 0] [expr {$yf - 0.45}]}
 rect m2 -44.7 [expr {$yf + 0.25}] [contact $xbf 8 1 7 0] [expr {$yf + 0.65}]
@@ -397,8 +459,8 @@ rect m2 -43.65 [expr {$yf - 0.65}] $xnshift [expr {$yf - 0.25}]
 rect m2 [expr {$xnshift - 0.2}] [expr {$yf - 0.65}] [expr {$xnshift + 0.2}] [expr {$yk + 0.45}]
 
 # diode string in two rows, MNBD1 to MNBD4 left to right, MNBD5 to MNBD8 back
-set yd1 -158.5
-set yd2 -162.5
+set yd1 [expr {-158.5 + $dy}]
+set yd2 [expr {-162.5 + $dy}]
 set xs {-42.8 -40.72 -38.64 -36.56}
 foreach i {1 2 3 4} x $xs {
     place MNBD$i nfet_01v8 $x $yd1 0 w 2 l 1 nf 1
@@ -415,10 +477,12 @@ set c [expr {[lindex $xs end] + 0.645}]
 rect m1 [expr {$c - 0.115}] [expr {$yd2 - 1.0}] [expr {$c + 0.6}] [expr {$yd2 + 1.0}]
 rect m1 [expr {$c - 0.115}] [expr {$yd1 - 1.0}] [expr {$c + 0.6}] [expr {$yd1 + 1.0}]
 rect m1 [expr {$c + 0.3}] [expr {$yd2 - 1.0}] [expr {$c + 0.6}] [expr {$yd1 + 1.0}]
+set yncbot {}
 foreach y [list $yd1 $yd2] {
     set ys [gatestrap -43.28 -36.08 $y 2 1]
     via 1 $ncascx $ys
     stack24 $ncascx $ys
+    lappend yncbot $ys
 }
 set c [expr {[lindex $xs 0] - 0.645}]
 set ys [expr {$yd1 + 1.425}]
@@ -427,31 +491,75 @@ rect m1 [expr {$c - 0.115}] [expr {$yd1 + 1.1}] [expr {$c + 0.6}] $ys
 via 1 $c $yd2
 rect m2 [expr {$c - 0.2}] $yd2 [expr {$c + 0.2}] [expr {$yf - 0.25}]
 
+# substrate taps of the strings, both tied to the vss line
+set yvss [expr {$yd2 - 1.6}]
+tap p -44.8 [expr {$yd2 - 2.0}] -44.2 [expr {$yk + 1.2}]
+tap p -27.9 [expr {$yd2 - 2.0}] -27.3 [expr {$yk + 1.2}]
+foreach x {-44.5 -27.6} {via 1 $x $yvss}
+rect m2 -44.5 [expr {$yvss - 0.2}] -27.6 [expr {$yvss + 0.2}]
+stack24 $vssx $yvss
+
+# M4 LINES
+# vbp, vss, pcasc and vdd run on both sides at the same offsets over the same length past the
+# outputs, so outp and outn pass the same nets. Only the short ncasc and vcm_ref lines are
+# single, and they end below the outputs.
+foreach {x y1 y2} [list \
+        $vddx $yvdd -4.4 \
+        [expr {-$vddx}] -236.0 -4.4 \
+        [expr {-$vbpx}] $yvbp [lindex $tailgate 1] \
+        $vbpx $yvbp [lindex $tailgate 1] \
+        $vssx $yvss -140.3 \
+        [expr {-$vssx}] -239.65 -140.3 \
+        $pcascx $ypcasc -5.2 \
+        [expr {-$pcascx}] -236.0 -5.2 \
+        $vcmx $yvcm2 $yvcm1 \
+        $ncascx [lindex $yncbot 1] $yncasc] {
+    rect m4 [expr {$x - 0.5}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.5}] [expr {max($y1, $y2) + 0.3}]
+}
+
 # WELLS AND TAPS
 # Tap strips run between the rows to keep every device within the latch-up distance of a tap.
-# The inner strips are left on li, so the gate stubs and straps cross them in m1.
+# Around the two input pairs they are contacted and strapped in m1, and with the columns at
+# the row ends they close a guard ring round each pair. The other strips are left on li, so
+# the gate straps of their rows can cross them in m1.
 rect nwell -45.0 -136.8 45.0 -4.2
 foreach x [list -$tapx $tapx] {
     set x2 [expr {$x < 0 ? $x - 0.6 : $x + 0.6}]
     tap n $x -136.6 $x2 -4.4
-    tap p $x -210.0 $x2 -140.0
+    tap p $x -239.95 $x2 -140.0
 }
 proc strip {kind y} {
     rect ${kind}sd -44.8 [expr {$y - 0.3}] 44.8 [expr {$y + 0.3}]
     rect ${kind}sc -44.68 [expr {$y - 0.18}] 44.68 [expr {$y + 0.18}]
     rect li -44.8 [expr {$y - 0.3}] 44.8 [expr {$y + 0.3}]
 }
-foreach y {-4.7 -29.7 -54.7 -79.7 -104.7 -113.3 -136.3} {strip n $y}
-foreach y {-140.3 -170.25 -179.7 -209.7} {strip p $y}
-foreach y {-29.7 -54.7 -79.7 -104.7 -113.3} {
-    via 1 44.5 $y
-    rect m2 44.5 [expr {$y - 0.2}] $vddx [expr {$y + 0.2}]
-    stack24 $vddx $y
+proc ringstrip {kind y} {
+    strip $kind $y
+    rect mcon -44.68 [expr {$y - 0.18}] 44.68 [expr {$y + 0.18}]
+    rect m1 -44.8 [expr {$y - 0.3}] 44.8 [expr {$y + 0.3}]
 }
-foreach y {-170.25 -179.7 -207.0} {
-    via 1 -44.5 $y
-    rect m2 $vssx [expr {$y - 0.2}] -44.5 [expr {$y + 0.2}]
-    stack24 $vssx $y
+foreach y {-4.7 -29.7 -54.7 -79.7 -104.7} {strip n $y}
+foreach y {-113.3 -136.3} {ringstrip n $y}
+foreach y {-140.3 -170.25 -200.2} {ringstrip p $y}
+foreach y {-209.65 -239.65} {strip p $y}
+foreach x [list -$ringx $ringx] {
+    set x2 [expr {$x < 0 ? $x - 0.6 : $x + 0.6}]
+    tap n $x -136.6 $x2 -113.0
+    tap p $x -200.5 $x2 -140.0
+}
+foreach y {-29.7 -54.7 -79.7 -104.7 -113.3} {
+    foreach side {-1 1} {
+        via 1 [expr {$side * 44.5}] $y
+        rect m2 [expr {$side * 44.5}] [expr {$y - 0.2}] [expr {$side * $vddx}] [expr {$y + 0.2}]
+        stack24 [expr {$side * $vddx}] $y
+    }
+}
+foreach y {-170.25 -200.2 -209.65 -237.0} {
+    foreach side {-1 1} {
+        via 1 [expr {$side * 44.5}] $y
+        rect m2 [expr {$side * -$vssx}] [expr {$y - 0.2}] [expr {$side * 44.5}] [expr {$y + 0.2}]
+        stack24 [expr {$side * -$vssx}] $y
+    }
 }
 
 # FLATTEN AND LABEL
@@ -471,9 +579,9 @@ foreach {name layer x y} [list \
     xn metal2 0.0 $yxn \
     outp metal3 $outx -120.0 \
     outn metal3 -$outx -120.0 \
-    vbp metal2 -22.6 -113.0 \
+    vbp metal2 -22.6 [expr {([lindex $tailgate 0] + [lindex $tailgate 1]) / 2.0}] \
     vbn metal1 -35.92 $yvbn \
-    vcm_ref metal4 $vcmx -150.0 \
+    vcm_ref metal4 $vcmx [expr {($yvcm1 + $yvcm2) / 2.0}] \
     vsink metal2 -22.6 [expr {([lindex $sinkgate 0] + [lindex $sinkgate 1]) / 2.0}]] {
     pin $name $layer $x $y
 }
