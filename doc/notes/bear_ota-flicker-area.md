@@ -35,7 +35,11 @@ for the wiring of the drawn cell.
 
 ## Result
 
-- vin_eeg_uvrms falls from 2.36 to 1.97 uVrms at tt, and vin_uvrms from 4.72 to 4.31 uVrms.
+- vin_eeg_uvrms falls from 2.36 to 1.97 uVrms at tt, and vin_uvrms from 4.72 to 4.31 uVrms, on
+  the schematic.
+- With the redrawn cell, `signoff sim signoff/bear.toml noise --corner tt` gives 2.04 and
+  4.47 uVrms, and blk_ota_noise gives Cp = 3.50 pF and a noise gain of 1.195, because xp and
+  xn carry about 148 fF of wiring each (the note "bear_ota: layout").
 - 1.5 uVrms in the 0.5 to 150 Hz band is not reached. The sweep flattens because the noise gain
   grows with the area and the PMOS pair's flicker is left, and even a fourfold area gives only
   1.67 uVrms. A further step needs a lower-flicker NMOS device or a smaller Cp per unit of gate
