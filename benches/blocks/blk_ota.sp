@@ -132,7 +132,7 @@ echo "vsg_p = $&vsg_p"
 echo "vgs_n = $&vgs_n"
 
 * GM/ID OF EACH PAIR AGAINST ITS WEAK-INVERSION PLATEAU
-* The inversion coefficient inverts gm/Id = 2/(1 + sqrt(1 + 4 ic)) times the plateau.
+* ic solves gm/Id = plateau * 2/(1 + sqrt(1 + 4 ic)).
 let gmid_p = @m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.x1.xmpp.msky130_fd_pr__pfet_01v8_lvt[id])
 let gmid_n = @m.x1.xmnp.msky130_fd_pr__nfet_01v8[gm]/abs(@m.x1.xmnp.msky130_fd_pr__nfet_01v8[id])
 let gmid_p_wi = @m.xpr.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xpr.msky130_fd_pr__pfet_01v8_lvt[id])

@@ -45,3 +45,23 @@ for the wiring of the drawn cell.
   1.67 uVrms. A further step needs a lower-flicker NMOS device or a smaller Cp per unit of gate
   area, neither of which was tried.
 - The branch current stays at 2 uA (i_stack_ua 1.97 at tt).
+
+## Effect on the channel
+
+The larger Cp lowers the feedback factor Cf/(Cin + Cf + Cp) by about 5 %, which lowers the loop
+gain and the DM crossover with it. From `signoff sim signoff/bear.toml noise thd stability
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and `signoff sim signoff/bear.toml ac
+--corner ss_hot`, on the redrawn cell with the rest of the channel as schematic (2026-12-25):
+
+| Row | Worst now (corner) | Worst before, from the README |
+|---|---|---|
+| noise, vin_uvrms | 4.87 uVrms (ff_hot) | 5.27 uVrms (ff_hot) |
+| noise_iref | 5.13 uVrms (ff_hot, 80 nA) | 5.48 uVrms (ff_hot, 80 nA) |
+| thd_fullscale | 0.806 % (ff_hot, 1.4 V) | 0.668 % (ff_hot) |
+| lowpass | 9.51 kHz (ss_hot) | 9.93 kHz (ss_hot) |
+| lowpass_iref, 50 samples | 7.25 kHz (ss_hot, 80 nA) | 7.65 kHz (ss_hot, 80 nA) |
+| ota_gain | 67.8 dB (ff_hot) | 67.9 dB (ff_hot) |
+
+Every row run is met, and noise_stretch (5 uVrms) is now met at every corner run. The low-pass
+rows lose about 5 %, as the feedback factor predicts, which leaves lowpass_iref 0.25 kHz above
+its 7 kHz limit. A Cband about 5 % smaller would restore the earlier margin.

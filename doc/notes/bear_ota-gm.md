@@ -19,7 +19,7 @@ inversion coefficient from gm/Id = 2/(1 + sqrt(1 + 4 IC)) times the plateau.
 | MPP, pfet_01v8_lvt 164/2 | 19.9 (gmid_p) | 28.7 (gmid_p_wi) | 1.35 | 0.63 (ic_p) |
 | MNP, nfet_01v8 453/1.6 | 26.7 (gmid_n) | 28.4 (gmid_n_wi) | 1.36 | 0.06 (ic_n) |
 
-Both devices have the slope factor that the budget assumed. The NMOS pair is in weak inversion
+Both slope factors are close to the 1.41 that the budget assumed. The NMOS pair is in weak inversion
 and reaches 94 % of its plateau. The PMOS pair is in moderate inversion (IC about 0.6) and
 reaches 69 %.
 

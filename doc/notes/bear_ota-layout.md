@@ -29,7 +29,8 @@ on the ring or the row's supply, which LVS drops. MNP and MNN have 16 fingers of
 against 340 um).
 
 The bias strings (MNBK1, MNBK2 and MPBS in an n-well of their own on vdd, the pshift island,
-MPBK1, MPBK2, MNBS, MNBF and the MNBD diodes) keep the relative placement of the first layout.
+MPBK1, MPBK2, MNBS, MNBF and the MNBD diodes) keep the relative placement of the first layout,
+except that MNBK1, MNBK2 and MPBS now sit just above the pshift island.
 The pshift island is now about 50 um from the nearest NMOS input row, against 4.5 um before.
 
 ## Matching
@@ -78,7 +79,7 @@ only substrate tap of the cell. The strips keep every device within the latch-up
 note "bear_ota: latch-up distance in the first cut").
 
 Each input pair sits in a guard ring: the strips above and below the pair and a tap column at
-each row end, 0.6 um from the dummies. These are contacted along their length and strapped in
+each row end, 0.6 to 1.0 um from the dummies. These are contacted along their length and strapped in
 m1. The PMOS ring is an n-tap ring on vdd, the NMOS ring a p-tap ring on vss with a third strip
 between its two rows. The other strips are left on li, so the gate straps of their rows can
 cross them in m1.
