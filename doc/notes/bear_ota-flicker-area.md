@@ -45,6 +45,12 @@ for the wiring of the drawn cell.
   1.67 uVrms. A further step needs a lower-flicker NMOS device or a smaller Cp per unit of gate
   area, neither of which was tried.
 - The branch current stays at 2 uA (i_stack_ua 1.97 at tt).
+- The limit of 1.2 is taken on blk_ota_noise's figure, with the OTA's own Cp and the nominal
+  20 pF and 0.4 pF. The model bench (`signoff sim signoff/bear.toml model --corner tt`) counts
+  every capacitance at xp in the channel, including the array's wiring and the pseudo-resistors
+  against the drawn Cin of 21.6 pF, and gives 1.224 at tt (cp_ff 3.70 pF). By the same count the
+  first cut was at about 1.17. If the limit is meant on the model's figure, the area factor has
+  to come down to about 1.4 (estimated from the sweep, not run).
 
 ## Effect on the channel
 

@@ -101,7 +101,9 @@ cross them in m1.
 
 `signoff run signoff/bear_core.toml --only drc,lvs` and `--only pex` (2026-12-25): DRC has no
 violation in the kit's KLayout deck or in Magic's full rules, LVS matches 78 devices and 10
-ports, and the capacitance-only extraction gives 2952 fF of wiring (bear_ota.wiring_fF).
+ports, and the capacitance-only extraction gives 2952 fF of wiring (bear_ota.wiring_fF). The
+full `signoff run signoff/bear_core.toml -j 3` on the same day ends in SIGNOFF PASS, with both
+planted faults caught by LVS.
 
 Wire capacitance of the differential nets, from `signoff extract signoff/bear_core.toml
 bear_ota` on 2026-12-25, summed from build/extracted/bear_ota.spice (fF, device gate and
