@@ -48,8 +48,8 @@ for the wiring of the drawn cell.
 - The limit of 1.2 is taken on blk_ota_noise's figure, with the OTA's own Cp and the nominal
   20 pF and 0.4 pF. The model bench (`signoff sim signoff/bear.toml model --corner tt`) counts
   every capacitance at xp in the channel, including the array's wiring and the pseudo-resistors
-  against the drawn Cin of 21.6 pF, and gives 1.224 at tt (cp_ff 3.70 pF). By the same count the
-  first cut was at about 1.17. If the limit is meant on the model's figure, the area factor has
+  against the drawn Cin of 21.6 pF, and gives 1.224 at tt (cp_ff 3.70 pF). The first cut's schematic
+  and layout, restored in a scratch build, give 1.168 there (cp_ff 2.49 pF). If the limit is meant on the model's figure, the area factor has
   to come down to about 1.4 (estimated from the sweep, not run).
 
 ## Effect on the channel
