@@ -198,11 +198,8 @@ set slots {}
 for {set s 0} {$s < 10} {incr s} {lappend slots [expr {($s - 4.5) * $pitch}]}
 
 # PMOS pair, one row, psource on the middle track
-set ptracks [list pdrain_p [expr {$ymp + 6.0}] psource $ymp pdrain_n [expr {$ymp - 6.0}]]
-foreach {net ty} $ptracks {
-    rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]
-    lappend ptrack($net) $ty
-}
+array set ptrack [list pdrain_p [expr {$ymp + 6.0}] psource $ymp pdrain_n [expr {$ymp - 6.0}]]
+foreach {net ty} [array get ptrack] {rect m2 -21.5 [expr {$ty - $half}] 21.5 [expr {$ty + $half}]}
 set ytop [expr {$ymp - $wp / 2.0 - 0.25}]
 foreach x $slots s {0 1 2 3 4 5 6 7 8 9} {
     if {$s == 0 || $s == 9} {
@@ -215,16 +212,14 @@ foreach x $slots s {0 1 2 3 4 5 6 7 8 9} {
     set side [string index $pattern [expr {$s - 1}]]
     set p [expr {$side eq "A" ? "p" : "n"}]
     place MP$side$s pfet_01v8_lvt $x $ymp 0 w $wp l 2 nf 2
-    foreach k {0 2} {
-        foreach ty $ptrack(pdrain_$p) {via 1 [contact $x 2 2 $k 0] $ty}
-    }
+    foreach k {0 2} {via 1 [contact $x 2 2 $k 0] $ptrack(pdrain_$p)}
     via 1 $x $ptrack(psource)
     rect m1 [expr {$x - 2.125}] [expr {$ytop - 0.15}] [expr {$x + 2.125}] $ytop
     stack13 $x $ygp
 }
 via 2 0.0 $ptrack(psource)
-foreach ty $ptrack(pdrain_p) {via 2 -6.0 $ty}
-foreach ty $ptrack(pdrain_n) {via 2 6.0 $ty}
+via 2 -6.0 $ptrack(pdrain_p)
+via 2 6.0 $ptrack(pdrain_n)
 
 # NMOS pair, two rows with the drain tracks swapped between them
 set ntracks {}
@@ -266,11 +261,9 @@ set xend [expr {3.5 * $pitch + 0.5}]
 foreach ty [list $yxp $yxn] {
     rect m2 -$xend [expr {$ty - 0.4}] $xend [expr {$ty + 0.4}]
 }
-# The upper shield lies over the vdd strip of the PMOS ring, so it reaches vss only through
-# its two ends and the lower shield.
-# Both shields are wider than the strips below them, and an m1 plate on vss under the tracks
-# hides the edge of the n-well, so that xp and xn see the same supplies. The plate stays
-# under 3 um tall and apart from the p strip, which keeps the narrow m1 spacing.
+# The upper shield lies over the vdd strip of the PMOS ring and reaches vss through its ends.
+# An m1 plate on vss under the tracks hides the n-well edge, so that xp and xn see the same
+# supplies. It stays under 3 um tall and apart from the p strip, to keep the narrow m1 spacing.
 rect m2 -20.9 -136.75 20.9 -135.85
 rect m2 -20.9 -140.67 20.9 -139.85
 rect m1 -20.9 -136.9 20.9 -139.75
