@@ -28,7 +28,7 @@ The rows other than 1.78 were run with nf 12.
 | 3 | 589/2.08 | 1.75 | 4.20 | 5.11 | 1.275 |
 | 4 | 680/2.4 | 1.67 | 4.25 | 6.54 | 1.347 |
 
-Each doubling of the area adds about 1.5 pF to Cp, not the 1 pF of the first estimate, because
+Each doubling of the area adds about 1.5 pF to Cp, not the 1 pF that was assumed, because
 the pair's gate capacitance is most of Cp. At area 2 the schematic alone reaches 1.2. We took
 453/1.6 with 16 fingers of 28.31 um (the finger width of the first cut), which leaves 0.29 pF
 for the wiring of the drawn cell.
@@ -48,9 +48,10 @@ for the wiring of the drawn cell.
 - The limit of 1.2 is taken on blk_ota_noise's figure, with the OTA's own Cp and the nominal
   20 pF and 0.4 pF. The model bench (`signoff sim signoff/bear.toml model --corner tt`) counts
   every capacitance at xp in the channel, including the array's wiring and the pseudo-resistors
-  against the drawn Cin of 21.6 pF, and gives 1.224 at tt (cp_ff 3.70 pF). The first cut's schematic
-  and layout, restored in a scratch build, give 1.168 there (cp_ff 2.49 pF). If the limit is meant on the model's figure, the area factor has
-  to come down to about 1.4 (estimated from the sweep, not run).
+  against the drawn Cin of 21.6 pF, and gives 1.224 at tt (cp_ff 3.70 pF). The first cut's
+  schematic and layout, restored in a scratch build, give 1.168 there (cp_ff 2.49 pF). If the
+  limit is meant on the model's figure, the area factor has to come down to about 1.4
+  (estimated from the sweep, not run).
 
 ## Effect on the channel
 
