@@ -26,7 +26,7 @@ xreplica vdd vss vcm_ref vbp vbn hp_sel settle vres vgate bear_replica
 * It keeps the loop gain flat where the shorted pseudo-resistors roll the feedback off.
 xsettle vdd vss settle outp outn bear_settle
 
-* band-limiting capacitors, 10 units of 20 x 20 um a side (8.1 pF nominal)
+* band-limiting capacitors, 9 units of 20 x 20 um a side (7.3 pF nominal)
 xbandp[1] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[2] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[3] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -36,7 +36,6 @@ xbandp[6] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[7] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[8] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[9] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[10] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[1] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[2] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[3] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -46,7 +45,6 @@ xbandn[6] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[7] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[8] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[9] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[10] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire load estimates between blocks
 cwire_outp outp vss 50f

@@ -25,8 +25,6 @@ xbandp[6] outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[7] outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[8] outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandp[9] outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[10] outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[11] outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[1] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[2] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[3] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -36,8 +34,6 @@ xbandn[6] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[7] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[8] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbandn[9] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[10] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[11] outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cadc_p outp 0 1p
 cadc_n outn 0 1p
 
