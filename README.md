@@ -3,8 +3,10 @@
 BEAR is a one-channel biopotential front end for a wearable EEG and neural-recording chip, on
 SKY130 (the sky130A PDK). The channel is a fully differential capacitive-feedback amplifier
 around a current-reuse OTA: a PMOS pair on pfet_01v8_lvt is stacked over an NMOS pair on
-nfet_01v8, both in weak inversion, so that one 2 uA bias current buys the transconductance of
-both pairs. Cin/Cf sets a midband gain of 50 (34 dB). Balanced PMOS pseudo-resistors across Cf
+nfet_01v8, so that one 2 uA bias current buys the transconductance of both pairs. The NMOS pair
+is in weak inversion (gm/Id 26.7 of its 28.4 /V plateau at tt), and the PMOS pair in moderate
+inversion (19.9 of 28.7 /V, an inversion coefficient of about 0.6), because its own Vsg must
+also hold its drain and cascode. Cin/Cf sets a midband gain of 50 (34 dB). Balanced PMOS pseudo-resistors across Cf
 set the high-pass corner from a replica generator, with two settings chosen by hp_sel. A
 band-limiting capacitor on each output sets the low-pass corner. A CMFB holds the outputs at
 VDD/2, and a cascoded mirror takes its reference from a 100 nA pin. The channel runs from 1.4 to

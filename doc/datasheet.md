@@ -2,8 +2,9 @@
 
 BEAR is a one-channel biopotential front end for wearable EEG and neural recording, in the sky130A
 PDK. A fully differential capacitive-feedback amplifier sets a midband gain of 50 (34 dB) with
-Cin/Cf. Its OTA is a current-reuse stack, a pfet_01v8_lvt pair over an nfet_01v8 pair, both in weak
-inversion on one 2 uA bias current, so that both pairs add transconductance. Balanced PMOS
+Cin/Cf. Its OTA is a current-reuse stack, a pfet_01v8_lvt pair over an nfet_01v8 pair on one 2 uA bias current, so
+that both pairs add transconductance. The NMOS pair is in weak inversion and the PMOS pair in
+moderate inversion (gm/Id 19.9 of its 28.7 /V plateau at tt). Balanced PMOS
 pseudo-resistors across Cf set the high-pass corner from a replica generator, with two settings
 chosen by hp_sel. A band-limiting capacitor on each output sets the low-pass corner, a CMFB holds
 the outputs at VDD/2, and a cascoded mirror biases every block from the iref pin. There is no
@@ -209,8 +210,8 @@ kept the topology and changed the following for sky130A, the wider supply and th
 
 | Item | Published design | BEAR | Reason |
 |---|---|---|---|
-| PMOS input pair | subthreshold PMOS pair (P1, P2) of the current-reuse OTA | pfet_01v8_lvt, W=164 um L=2 um (8 fingers) a side, weak inversion at 1 uA | The kit's PMOS needs L of at least 0.35 um, and we took L=2 um to lower flicker noise and mismatch. The low-threshold device is used because the pair's Vsg (0.25 V at fs to 0.48 V at sf, 70 C) and its cascode must fit below the output common mode, which leaves the PMOS half 0.7 V at 1.4 V. W/L of 82 keeps Vsg at 0.30 V or more at ff_hot and leaves the tail 0.15 V at ss_cold. |
-| NMOS input pair | subthreshold NMOS pair (N1, N2) | nfet_01v8, W=340 um L=1.2 um (12 fingers) a side | The kit's nfet_01v8 carries about eight times the flicker coefficient of pfet_01v8_lvt, so the NMOS pair has the larger gate area (408 um2 a side). |
+| PMOS input pair | subthreshold PMOS pair (P1, P2) of the current-reuse OTA | pfet_01v8_lvt, W=164 um L=2 um (8 fingers) a side, moderate inversion at 1 uA (inversion coefficient about 0.6) | The kit's PMOS needs L of at least 0.35 um, and we took L=2 um to lower flicker noise and mismatch. The low-threshold device is used because the pair's Vsg (0.25 V at fs to 0.48 V at sf, 70 C) and its cascode must fit below the output common mode, which leaves the PMOS half 0.7 V at 1.4 V. W/L of 82 keeps Vsg at 0.30 V or more at ff_hot and leaves the tail 0.15 V at ss_cold. |
+| NMOS input pair | subthreshold NMOS pair (N1, N2) | nfet_01v8, W=453 um L=1.6 um (16 fingers) a side, weak inversion | The kit's nfet_01v8 carries about eight times the flicker coefficient of pfet_01v8_lvt, so the NMOS pair has the larger gate area (725 um2 a side), which carries most of the flicker noise. Its area is held where (Cin + Cf + Cp)/Cin, with the OTA's own input capacitance as Cp, stays under 1.2. |
 | OTA cascodes | none named in section III.A | PMOS 360/8 um and NMOS 340/1.2 um cascodes, gates from vcm_ref through PTAT shifts | The closed loop needs 60 dB of open-loop gain for a gain ratio near 50. The cascode gates follow the output common mode, so every input device keeps 0.12 to 0.16 V of Vds at every corner. |
 | Cin and Cf | capacitors setting the gain by Cin/Cf (section II.A) | cap_mim_m3_1 units of 10 x 10 um (206 fF at tt): 100 for each Cin, 2 for each Cf, in the common-centroid array bear_caps with 84 dummies | MIM is the densest linear capacitor in the kit (about 2 fF/um2). The ratio is set by unit count, so it holds at 50.00 while the unit moves from -12.6 to +13.6 % over the corners, and the Cin/Cf difference between the sides has a sigma of 0.049 % (20 samples). The top plates sit on the OTA inputs and the bottom plates on driven nodes. |
 | Supply | 1.2 V | 1.4 to 1.8 V, 1.6 V nominal | At 1.4 V and 70 C the NMOS pair alone takes 0.39 to 0.44 V of Vgs and the PMOS pair 0.25 to 0.48 V of Vsg over the processes, so the stack with its tail, cascodes and sinks does not fit in 1.2 V. At 1.4 V each half of the stack has 0.7 V. At ss_cold the PMOS half gives the tail 0.15 V, where it still delivers 92 % of its current, and at fs and 70 C the PMOS pair and cascode run at about 4 Ut with 61.4 dB of open-loop gain left. |
