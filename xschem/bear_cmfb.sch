@@ -12,7 +12,7 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=vbn}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=vcm_ref}
 C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=vsink}
-T {CMFB: BIASED DIODE SENSING, REFERENCE ARM, PMOS-PAIR ERROR AMPLIFIER, vcm_ref DIVIDER} -400 -520 0 0 0.5 0.5 {}
+T {CMFB: RESISTIVE AVERAGER, DIODE SENSING, REFERENCE ARM, PMOS-PAIR ERROR AMPLIFIER, vcm_ref DIVIDER} -400 -520 0 0 0.5 0.5 {}
 T {raising the output common mode raises vsink, which pulls more current from the OTA} -400 -470 0 0 0.3 0.3 {}
 T {vcm_ref DIVIDER} -310 -20 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 100 0 0 {name=MDIVT L=20 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -34,43 +34,46 @@ C {devices/lab_pin.sym} -230 250 0 1 {name=l8 lab=vcm_ref}
 T {matched diodes, each in its own well,} -200 160 0 0 0.3 0.3 {}
 T {0.20 uA at tt, 32 nA at ss_cold, 0.55 uA at ff_hot} -200 180 0 0 0.3 0.3 {}
 T {SENSE AND REFERENCE} 190 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -300 0 0 {name=MSENP L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 250 -300 0 0 {name=RAVGP L=20000 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 250 -330 0 1 {name=l200 lab=outp}
+C {devices/lab_pin.sym} 250 -270 0 1 {name=l201 lab=mid}
+C {devices/lab_pin.sym} 230 -300 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -300 0 0 {name=RAVGN L=20000 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -330 0 1 {name=l203 lab=outn}
+C {devices/lab_pin.sym} 400 -270 0 1 {name=l204 lab=mid}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -300 0 0 {name=MSEN[1:2] L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 270 -270 0 1 {name=l9 lab=sense}
-C {devices/lab_pin.sym} 230 -300 0 0 {name=l10 lab=sense}
-C {devices/lab_pin.sym} 270 -330 0 1 {name=l11 lab=outp}
-C {devices/lab_pin.sym} 270 -300 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MSENN L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l13 lab=sense}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l14 lab=sense}
-C {devices/lab_pin.sym} 520 -330 0 1 {name=l15 lab=outn}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 570 -270 0 1 {name=l206 lab=sense}
+C {devices/lab_pin.sym} 530 -300 0 0 {name=l207 lab=sense}
+C {devices/lab_pin.sym} 570 -330 0 1 {name=l208 lab=mid}
+C {devices/lab_pin.sym} 570 -300 0 1 {name=l209 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -150 0 0 {name=CSENP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 350 -180 0 1 {name=l17 lab=sense}
-C {devices/lab_pin.sym} 350 -120 0 1 {name=l18 lab=outp}
+C {devices/lab_pin.sym} 350 -180 0 1 {name=l210 lab=sense}
+C {devices/lab_pin.sym} 350 -120 0 1 {name=l211 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -150 0 0 {name=CSENN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -180 0 1 {name=l19 lab=sense}
-C {devices/lab_pin.sym} 600 -120 0 1 {name=l20 lab=outn}
-T {0.28 nA a side, 1/gm about 130 MOhm against the OTA output} 650 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -300 0 0 {name=MREF L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 600 -180 0 1 {name=l212 lab=sense}
+C {devices/lab_pin.sym} 600 -120 0 1 {name=l213 lab=outn}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -300 0 0 {name=RREF L=20000 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l214 lab=vcm_ref}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l215 lab=refmid}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -300 0 0 {name=MREF L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 870 -270 0 1 {name=l21 lab=refarm}
-C {devices/lab_pin.sym} 830 -300 0 0 {name=l22 lab=refarm}
-C {devices/lab_pin.sym} 870 -330 0 1 {name=l23 lab=vcm_ref}
-C {devices/lab_pin.sym} 870 -300 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 970 -270 0 1 {name=l217 lab=refarm}
+C {devices/lab_pin.sym} 930 -300 0 0 {name=l218 lab=refarm}
+C {devices/lab_pin.sym} 970 -330 0 1 {name=l219 lab=refmid}
+C {devices/lab_pin.sym} 970 -300 0 1 {name=l220 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -150 0 0 {name=CREF1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 950 -180 0 1 {name=l25 lab=refarm}
-C {devices/lab_pin.sym} 950 -120 0 1 {name=l26 lab=vcm_ref}
+C {devices/lab_pin.sym} 950 -180 0 1 {name=l221 lab=refarm}
+C {devices/lab_pin.sym} 950 -120 0 1 {name=l222 lab=vcm_ref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -150 0 0 {name=CREF2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -180 0 1 {name=l27 lab=refarm}
-C {devices/lab_pin.sym} 1100 -120 0 1 {name=l28 lab=vcm_ref}
+C {devices/lab_pin.sym} 1100 -180 0 1 {name=l223 lab=refarm}
+C {devices/lab_pin.sym} 1100 -120 0 1 {name=l224 lab=vcm_ref}
 T {twins of the sense capacitors} 950 -90 0 0 0.3 0.3 {}
 T {SUB-nA SINKS} 190 0 0 0 0.4 0.4 {}
 T {20 parallel units at 2.5 nA each, copied by stacks of 10 units} 190 30 0 0 0.3 0.3 {}
@@ -357,7 +360,7 @@ C {devices/lab_pin.sym} 1570 -120 0 1 {name=l165 lab=tail}
 C {devices/lab_pin.sym} 1530 -150 0 0 {name=l166 lab=vcm_ref}
 C {devices/lab_pin.sym} 1570 -180 0 1 {name=l167 lab=tailrep}
 C {devices/lab_pin.sym} 1570 -150 0 1 {name=l168 lab=vdd}
-T {OTA pair density at 200 nA} 1600 -180 0 0 0.3 0.3 {}
+T {0.8 of the OTA pair's density (0.2 uA in 41 um, 1 uA a side in 164 um)} 1600 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MERRS L=5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -409,3 +412,17 @@ C {devices/lab_pin.sym} 1680 300 0 0 {name=l190 lab=vsink}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l192 lab=vss}
 T {vsink master, one unit against 20 in the OTA} 1750 330 0 0 0.3 0.3 {}
+T {mid is the outputs' mean less one unit's drop at 0.28 nA, and refarm's diode sees vcm_ref less the same drop} 190 -390 0 0 0.3 0.3 {}
+T {114 MOhm each (100 segments of 200 um), about 8.8 nS on each output} 190 -230 0 0 0.3 0.3 {}
+T {linear: CM within 0.15 mV of rest out to 0.45 V a side, where the OTA compresses first} 190 -210 0 0 0.3 0.3 {}
+T {two units of MREF's size, so both stacks run at its density} 520 -360 0 0 0.3 0.3 {}
+T {two units, not nf=2, which ngspice gives 1.4 mV less Vsg at ss_cold} 520 -340 0 0 0.3 0.3 {}
+T {one unit, one stack: its drop matches the averager's (42 mV at tt)} 770 -360 0 0 0.3 0.3 {}
+T {systematic error, output CM less vcm_ref: -1.0 mV at ss_cold, within 0.3 mV elsewhere} 770 -400 0 0 0.3 0.3 {}
+T {sense capacitors reach sense directly. Across the resistors, the 2.7 pF that the kit puts on mid} 190 -60 0 0 0.3 0.3 {}
+T {and the diode's pole cut the CM loop to 28 kHz and 46 deg; here it crosses at 65 to 75 kHz with 83 deg} 190 -40 0 0 0.3 0.3 {}
+T {KIT RESISTOR} 190 1100 0 0 0.4 0.4 {}
+T {res_xhigh_po is a behavioural resistor in ngspice. It makes 0.14 % of its 4kTR noise voltage in .noise} 190 1130 0 0 0.3 0.3 {}
+T {(blk_cmfb rn_noise_ratio) and has no temperature coefficient. The missing noise is 1.2e-14 A/rtHz} 190 1150 0 0 0.3 0.3 {}
+T {a leg at the outputs, under 0.5 nV/rtHz at the OTA input. The operating point was checked at the} 190 1170 0 0 0.3 0.3 {}
+T {five corners at 1.4 V and their own supply: equal drops of 35 to 50 mV on both arms, no false point.} 190 1190 0 0 0.3 0.3 {}

@@ -1,4 +1,4 @@
-BEAR bear_cmfb block bench: CM error, vcm_ref, CM loop, start-up
+BEAR bear_cmfb block bench: CM error, vcm_ref, CM loop, start-up, CM shift with swing
 
 * The OTA inputs get their DC from the opposite output through 1e15 H in the copy that
 * runs op and AC. The start-up copy uses 10 MOhm there instead, which settles the inputs
@@ -31,6 +31,44 @@ CIP xp 0 20p
 CIN xn 0 20p
 LFP xp outn 1e15
 LFN xn outp 1e15
+
+* HELD SWING, 62 mV AND 0.25 V A SIDE
+* The sources in the DC paths hold outp - outn at twice the figure with the inputs at the
+* common mode, as in blk_ota. The paths are 10 MOhm rather than 1e15 H, which stalls the
+* transient, and give the same operating point.
+X5 vdd 0 xp5 xn5 outp5 outn5 vbp vbn vcm_ref5 vsink5 bear_ota
+X6 vdd 0 outp5 outn5 vbp vbn vcm_ref5 vsink5 bear_cmfb
+CLP5 outp5 0 13p
+CLN5 outn5 0 13p
+CFP5 xp5 outn5 400f
+CFN5 xn5 outp5 400f
+CIP5 xp5 0 20p
+CIN5 xn5 0 20p
+RFP5 xp5 fp5 10meg
+RFN5 xn5 fn5 10meg
+VSP5 fp5 outn5 62m
+VSN5 fn5 outp5 -62m
+
+X7 vdd 0 xp7 xn7 outp7 outn7 vbp vbn vcm_ref7 vsink7 bear_ota
+X8 vdd 0 outp7 outn7 vbp vbn vcm_ref7 vsink7 bear_cmfb
+CLP7 outp7 0 13p
+CLN7 outn7 0 13p
+CFP7 xp7 outn7 400f
+CFN7 xn7 outp7 400f
+CIP7 xp7 0 20p
+CIN7 xn7 0 20p
+RFP7 xp7 fp7 10meg
+RFN7 xn7 fn7 10meg
+VSP7 fp7 outn7 250m
+VSN7 fn7 outp7 -250m
+
+* RESISTOR NOISE
+* One averager unit alone against an ideal resistor of its nominal value. The kit's resistor is
+* behavioural in ngspice and makes about 0.14 % of its 4kTR noise voltage here.
+XRN rn 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=20000 mult=1
+IRN 0 rn dc 0 ac 1
+RID rid 0 {2000*20000/0.35}
+IRI 0 rid dc 0 ac 1
 
 * START-UP COPY
 VDDR vddr 0 pwl(0 0 100u {vdd})
@@ -81,6 +119,26 @@ echo "vsink = $&vsink"
 echo "vsense = $&vsense"
 echo "vtail = $&vtail"
 
+* SWING
+* The averager's drop against the reference resistor's is printed too, since a false operating
+* point of the kit's resistor shows there first.
+let vmid_drop_mv = 1e3*(vcm_out - v(x2.mid))
+let vref_drop_mv = 1e3*(v(vcm_ref) - v(x2.refmid))
+let vout_swing = v(outp5) - v(outn5)
+let vcm_swing_mv = 1e3*((v(outp5) + v(outn5))/2 - v(vcm_ref5))
+let vout_swing_fs = v(outp7) - v(outn7)
+let vcm_swing_fs_mv = 1e3*((v(outp7) + v(outn7))/2 - v(vcm_ref7))
+let vmid_drop_fs_mv = 1e3*((v(outp7) + v(outn7))/2 - v(x8.mid))
+let vout_low_fs = min(v(outp7), v(outn7))
+echo "vmid_drop_mv = $&vmid_drop_mv"
+echo "vref_drop_mv = $&vref_drop_mv"
+echo "vout_swing = $&vout_swing"
+echo "vcm_swing_mv = $&vcm_swing_mv"
+echo "vout_swing_fs = $&vout_swing_fs"
+echo "vcm_swing_fs_mv = $&vcm_swing_fs_mv"
+echo "vmid_drop_fs_mv = $&vmid_drop_fs_mv"
+echo "vout_low_fs = $&vout_low_fs"
+
 * CM LOOP
 ac dec 20 1 100meg
 let tcm = -(v(outp) + v(outn))/(v(senp) + v(senn))
@@ -93,6 +151,12 @@ let cm_pm_deg = 180 + cm_phase
 let cm_fc_khz = cm_fc_hz/1e3
 echo "cm_fc_khz = $&cm_fc_khz"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* RESISTOR NOISE
+noise v(rn) IRN dec 10 1 10
+noise v(rid) IRI dec 10 1 10
+let rn_noise_ratio = noise1.onoise_spectrum[0]/noise3.onoise_spectrum[0]
+echo "rn_noise_ratio = $&rn_noise_ratio"
 
 * START-UP
 * Every copy draws its own mismatch, so the start-up copy is judged against its own

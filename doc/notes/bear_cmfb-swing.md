@@ -10,9 +10,7 @@ For a 1 kHz tone the sense capacitors carry the signal and the devices only rect
 shift is smaller. For a sine of peak a on each side it is n Ut ln(I0(a/(n Ut))), about 24 mV at
 ss_cold for 62 mV, against ln(cosh(a/(n Ut))) for the DC case.
 
-This has not been fixed in the first cut. The shift comes out of the sink headroom at 1.4 V
-(0.20 V at ss_cold at rest) and moves the pseudo-resistors' source level, so the high-pass
-corner during the THD test is shifted. Ways out are a linear sense (capacitive only, with a
-reset) or sense devices with a wider linear range, both with their own leakage and start-up
-cost. The differential gain is not hurt: gain_swing_db is 66.6 dB at its worst corner, ff_hot
-with 1.4 V, higher than at rest because the two sense devices in series load the outputs less.
+The shift came out of the sink headroom at 1.4 V (0.20 V at ss_cold at rest) and moved the
+pseudo-resistors' source level. It was fixed by the resistive averager (the note "bear_cmfb:
+resistive averager"). With 0.25 V a side held, the output common mode now moves by at most 0.1
+mV from rest at every corner.
