@@ -93,10 +93,12 @@ proc strap {x1 x2 y w orient} {
 # Every net that leaves its row runs on a metal2 track of the channel beside the row,
 # and the tracks of one net meet on its metal3 column at the left edge.
 # Nets that stay within the PMOS rows get short columns beside them instead.
-set column_order {sense refarm vcm_ref nbias outp outn vss dummy vsink}
+# outp and outn sit between vss columns with refmid between them, so both see the same
+# neighbours. A net may have two columns, and NET.2 names a second track of NET in a channel.
+set column_order {sense refarm vcm_ref nbias mid vss outp refmid outn vss dummy vsink}
 set index 0
 foreach net $column_order {
-    set column_x($net) [expr {-1.0 - 0.8 * $index}]
+    lappend column_x($net) [expr {-1.0 - 0.8 * $index}]
     incr index
 }
 array set column_x {vdd 0.4 vbn 1.2 vbp 2.0 tail 2.8}
@@ -127,24 +129,27 @@ proc drop {chan net x y {rail ""}} {
 proc draw_tracks {} {
     global track_x track_y column_x column_span
     foreach key [array names track_x] {
-        lassign [split $key ,] chan net
+        lassign [split $key ,] chan name
+        set net [lindex [split $name .] 0]
         set y $track_y($key)
         set xs $track_x($key)
-        if {[info exists column_x($net)]} {lappend xs $column_x($net)}
+        if {[info exists column_x($net)]} {lappend xs {*}$column_x($net)}
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         if {[info exists column_x($net)]} {
-            set cx $column_x($net)
-            rect via2 [expr {$cx - 0.14}] [expr {$y - 0.14}] [expr {$cx + 0.14}] [expr {$y + 0.14}]
+            foreach cx $column_x($net) {
+                rect via2 [expr {$cx - 0.14}] [expr {$y - 0.14}] [expr {$cx + 0.14}] [expr {$y + 0.14}]
+            }
             lappend column_span($net) $y
         }
     }
     foreach net [array names column_span] {
-        set cx $column_x($net)
         set y1 [expr {[tcl::mathfunc::min {*}$column_span($net)] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]
-        rect metal3 [expr {$cx - 0.2}] $y1 [expr {$cx + 0.2}] $y2
+        foreach cx $column_x($net) {
+            rect metal3 [expr {$cx - 0.2}] $y1 [expr {$cx + 0.2}] $y2
+        }
     }
 }
 
@@ -214,15 +219,15 @@ set nwell_top [expr {$row(rail) - 0.6 - 1.4}]
 set cursor [expr {$nwell_top + 0.1}]
 
 # SENSE ROW, BIAS FEED AND TAIL CASCODE
-# One band. On the left the sense row D SP R SN D (each diode tied to its drain strip) over
+# One band. On the left the sense row D S1 R S2 D (each diode tied to its drain strip) over
 # its channel and the bias feed: one diffusion holding vdd, tailrep, vdd, nbias_source1, nbias
 # (MTAIL x2, MBIASS2, MBIASS1). On the right MTAILQ in four 10.25 um fingers, in the same
 # model bin as the OTA pair that it copies. The feed and MTAILQ share the band's channel.
 set y [frame {vcm_ref} 10.25 {tailrep nbias tail}]
 set x_feed [expr {$center_x - 8.405}]
 set y_sense [expr {$y + 10.25 / 2.0 - 1.0}]
-channel sense [expr {$y_sense - 1.6}] {outp sense vcm_ref refarm outn vdd vbp}
-set sense_row {D {} {} {} SP outp sense right R vcm_ref refarm right SN sense outn left D {} {} {}}
+channel sense [expr {$y_sense - 1.6}] {mid sense spare refarm refmid vdd vbp}
+set sense_row {D {} {} {} S1 mid sense right R refmid refarm right S2 sense mid left D {} {} {}}
 set x [expr {$x_feed - 11.16}]
 foreach {unit left right side} $sense_row {
     if {$unit eq "D"} {
@@ -275,7 +280,7 @@ set cursor [expr {$row(rail) - 1.2}]
 # SINK STACKS
 # MSINKA, MSINKR, MSINKB right under the error pair: ten fingers in series, drain end on
 # the left. The last channel also carries the capacitor plates.
-foreach top {sense refarm sense} sd_nets {sense refarm {sense refarm outp vcm_ref outn}} {
+foreach top {sense refarm sense} sd_nets {sense refarm {sense vss outp refarm outn vss.2 vcm_ref}} {
     set y [frame {nbias} 2 $sd_nets]
     place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
     strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
@@ -286,6 +291,7 @@ foreach top {sense refarm sense} sd_nets {sense refarm {sense refarm outp vcm_re
     rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
 }
 set plates $row(sd)
+foreach shield {vss vss.2} {lappend track_x($plates,$shield) [expr {$center_x + 26.0}]}
 
 # BIAS DIODES MBIAS[1:20]
 # two rows of ten fingers, drains tied to the gate strap, sources on the rail
@@ -309,7 +315,7 @@ for {set r 0} {$r < 2} {incr r} {
 # CAPACITORS
 # CSENP CREF1 CREF2 CSENN side by side over the bias diodes, top plates (metal4) and
 # bottom plates (metal3) up to the plate tracks above
-set cap_y [expr {$track_y($plates,outn) - 0.6 - 5.2}]
+set cap_y [expr {$track_y($plates,vcm_ref) - 0.6 - 5.2}]
 foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref outn} {
     set cx [expr {$center_x + ($k - 1.5) * 13.2}]
     place cap_mim_m3_1 $cx $cap_y 10 10 1
@@ -361,20 +367,121 @@ foreach j {0 1} net {dummy vsink} {
 foreach side {-1 1} {dummy nfet_01v8 [expr {$x_load + $side * 7.325}] $y_load 2 4 up $row(rail)}
 rail p [expr {$center_x - 20.6}] [expr {$center_x + 20.6}] $row(rail) vss
 
+# AVERAGER AND REFERENCE RESISTORS
+# One row of 0.35 x 200 um segments on a 0.83 um pitch, the generator's own. Each period holds
+# A R B B R A (A = RAVGP, B = RAVGN, R = RREF, each on an outward and a return slot), so every
+# resistor has the same centroid in each period. Each chain runs out along its first slot and
+# back along its second, so all six ends sit at the left, and links alternate between the two
+# ends of the row on tracks of their own. Two shorted dummy segments close each end.
+set res_pitch 0.83
+set res_l 200.0
+set res_periods 50
+set res_x0 [expr {$center_x + 30.0}]
+set res_y [expr {-3.3 - $res_l / 2.0 - 2.16}]
+set head_top [expr {$res_y + $res_l / 2.0 + 1.08}]
+set head_bottom [expr {$res_y - $res_l / 2.0 - 1.08}]
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 scratch w 0.35 l $res_l nx 1 guard 0
+set res_cell [instance list celldef scratch]
+select cell scratch
+delete
+proc place_segment {x} {
+    global res_cell res_y
+    getcell $res_cell child 0 0 parent [um $x] [um $res_y]
+}
+
+# ends (terminal channel above the top links, then the link tracks)
+channel term 4.5 {vcm_ref vss outn refmid outp vss.2 mid}
+set slots {A_out R_out B_out B_ret R_ret A_ret}
+channel top [expr {$track_y(term,mid) - 0.6}] $slots
+channel bottom [expr {$head_bottom - 1.7}] [concat $slots vss]
+set term_net {A {outp mid} B {outn mid} R {vcm_ref refmid}}
+
+# a link is its own piece of metal2, since a track holds many of them
+proc res_link {end track xa xb} {
+    global track_y head_top head_bottom
+    set y [expr {$end eq "top" ? $head_top : $head_bottom}]
+    set ty $track_y($end,$track)
+    foreach x [list $xa $xb] {
+        stub $x $y $ty
+        via1 $x $ty
+    }
+    rect metal2 [expr {min($xa, $xb) - 0.2}] [expr {$ty - 0.15}] [expr {max($xa, $xb) + 0.2}] [expr {$ty + 0.15}]
+}
+
+set segments [expr {6 * $res_periods + 4}]
+for {set i 0} {$i < $segments} {incr i} {
+    place_segment [expr {$res_x0 + $i * $res_pitch}]
+}
+
+# link k joins chain places k and k+1, at the bottom for even k
+foreach chain {A B R} {
+    set out [lsearch $slots ${chain}_out]
+    set back [lsearch $slots ${chain}_ret]
+    set xs {}
+    for {set p 0} {$p < $res_periods} {incr p} {
+        lappend xs [expr {$res_x0 + (2 + 6 * $p + $out) * $res_pitch}]
+    }
+    for {set p [expr {$res_periods - 1}]} {$p >= 0} {incr p -1} {
+        lappend xs [expr {$res_x0 + (2 + 6 * $p + $back) * $res_pitch}]
+    }
+    set last [expr {[llength $xs] - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        set end [expr {$k % 2 ? "top" : "bottom"}]
+        set track [expr {$k < $res_periods ? "${chain}_out" : "${chain}_ret"}]
+        res_link $end $track [lindex $xs $k] [lindex $xs [expr {$k + 1}]]
+    }
+    foreach k [list 0 $last] net [dict get $term_net $chain] {
+        set x [lindex $xs $k]
+        stub $x $head_top $track_y(term,$net)
+        link term $net $x
+    }
+}
+
+# dummies: tied in pairs at the top, bottoms to the vss track and a substrate tap
+foreach first [list 0 [expr {$segments - 2}]] {
+    set xa [expr {$res_x0 + $first * $res_pitch}]
+    set xb [expr {$xa + $res_pitch}]
+    rect metal1 [expr {$xa - 0.13}] [expr {$head_top - 0.5}] [expr {$xb + 0.13}] [expr {$head_top + 0.5}]
+    foreach x [list $xa $xb] {
+        stub $x $head_bottom $track_y(bottom,vss)
+        link bottom vss $x
+    }
+}
+set res_x_end [expr {$res_x0 + ($segments - 1) * $res_pitch}]
+set tap_y [expr {$track_y(bottom,vss) - 1.2}]
+rail p [expr {$res_x0 - 0.5}] [expr {$res_x_end + 0.5}] $tap_y
+foreach x [list $res_x0 $res_x_end] {
+    stub $x $tap_y $track_y(bottom,vss)
+}
+
+# shields of the terminal channel reach past the last terminal
+set term_end [expr {$res_x0 + 8 * $res_pitch}]
+foreach shield {vss vss.2} {lappend track_x(term,$shield) $term_end}
+
 draw_tracks
 
 # FLATTEN AND LABEL
 flatten bear_cmfb
 load bear_cmfb
-set vbn_x $column_x(vbn)
+set vbn_x [lindex $column_x(vbn) 0]
 set vbn_top [expr {$nwell_top - 0.5}]
 rect metal3 [expr {$vbn_x - 0.2}] [expr {$vbn_top - 2.0}] [expr {$vbn_x + 0.2}] $vbn_top
 foreach net {vdd vss outp outn vbp vbn vcm_ref vsink} {
-    set cx $column_x($net)
+    set cx [lindex $column_x($net) 0]
     if {$net eq "vbn"} {set top $vbn_top} else {set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]}
     box [um [expr {$cx - 0.2}]] [um [expr {$top - 0.4}]] [um [expr {$cx + 0.2}]] [um $top]
     label $net n metal3
     port make
+}
+
+# inner nets that the block bench reads
+foreach net {mid refmid} {
+    set cx [lindex $column_x($net) 0]
+    set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]
+    box [um [expr {$cx - 0.2}]] [um [expr {$top - 0.4}]] [um [expr {$cx + 0.2}]] [um $top]
+    label $net n metal3
 }
 save bear_cmfb
 quit -noprompt
