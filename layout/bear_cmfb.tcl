@@ -263,17 +263,21 @@ foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$x_tail + $side * 6.615}] $y 10.
 rail n [expr {$center_x - 22.8}] [expr {$center_x + 22.8}] $row(rail) vdd
 
 # ERROR PAIR
-# D S R R S D in one diffusion: dummy, tail, vsink, tail, dummy
+# D S R R S D as six identical 1/5 units on one pitch, each pair of neighbours mirrored
 set y [frame {sense refarm} 1 {dummy tail vsink}]
-place pfet_01v8_lvt $center_x $y 1 5 4 topc 1 botc 0
-foreach j {0 1 2 3} net {sense refarm refarm sense} {
-    drop $row(gate) $net [finger_x $center_x 5 4 $j] [pad_y $y 1 up]
+set pair_pitch 6.58
+foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} unit {D S R R S D} left {{} dummy tail vsink tail {}} right {{} tail vsink tail dummy {}} {
+    set x [expr {$center_x + $k * $pair_pitch}]
+    if {$unit eq "D"} {
+        dummy pfet_01v8_lvt $x $y 1 5 up $row(rail)
+        continue
+    }
+    place pfet_01v8_lvt $x $y 1 5 1 topc 1 botc 0
+    drop $row(gate) [expr {$unit eq "S" ? "sense" : "refarm"}] $x [pad_y $y 1 up]
+    drop $row(sd) $left [contact_x $x 5 1 0] $y
+    drop $row(sd) $right [contact_x $x 5 1 1] $y
 }
-foreach i {0 1 2 3 4} net {dummy tail vsink tail dummy} {
-    drop $row(sd) $net [contact_x $center_x 5 4 $i] $y
-}
-foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 14.115}] $y 1 5 up $row(rail)}
-rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+rail n [expr {$center_x - 20.0}] [expr {$center_x + 20.0}] $row(rail) vdd
 rect nwell [expr {$center_x - 23.4}] $nwell_top [expr {$center_x + 23.4}] [expr {$row(rail) - 0.6}]
 set cursor [expr {$row(rail) - 1.2}]
 
@@ -333,12 +337,13 @@ foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref
 }
 
 # CASCODES AND LOADS
-# Cascodes D A RR AA RR A D in 8.5 um fingers (the bin of the schematic's 34 um) and beside
-# them the loads D A R D, single 2/4 units like the OTA's sinks, on one shared channel.
+# Cascodes D AA RR RR AA D, two-finger pieces of 8.5 um fingers (the bin of the schematic's
+# 34 um) on one spacing, and beside them the loads D A R D, single 2/4 units like the OTA's
+# sinks, on one shared channel.
 set y [frame {vcm_ref dummy vsink} 8.5 {dummy qdummy vsink qsink}]
-set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
+set cascode_row {D 1 {} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} D 1 {}}
 set x_cascode [expr {$center_x - 10.115}]
-set x [expr {$x_cascode - 10.265}]
+set x [expr {$x_cascode - 9.82}]
 foreach {unit nf nets} $cascode_row {
     set half [expr {$nf * 1.49 / 2.0 + 0.145}]
     set x [expr {$x + $half}]
@@ -353,7 +358,7 @@ foreach {unit nf nets} $cascode_row {
     set x [expr {$x + $half + 0.6}]
 }
 strap [expr {$x_cascode - 7.5}] [expr {$x_cascode + 7.5}] $y 8.5 up
-drop $row(gate) vcm_ref [expr {$x_cascode - 0.745}] [pad_y $y 8.5 up]
+drop $row(gate) vcm_ref $x_cascode [pad_y $y 8.5 up]
 
 set x_load [expr {$center_x + 10.765}]
 set y_load [expr {$y - 8.5 / 2.0 + 1.0}]
