@@ -297,6 +297,9 @@ foreach top {sense refarm sense} sd_nets {sense refarm {sense vss outp refarm ou
 set plates $row(sd)
 foreach shield {vss vss.2} {lappend track_x($plates,$shield) [expr {$center_x + 26.0}]}
 
+# outp runs as far as outn, so both lie beside refarm and the shields for the same length
+lappend track_x($plates,outp) [expr {$center_x + 1.5 * 13.2 - 4.5}]
+
 # BIAS DIODES MBIAS[1:20]
 # two rows of ten fingers, drains tied to the gate strap, sources on the rail
 for {set r 0} {$r < 2} {incr r} {
@@ -398,9 +401,11 @@ proc place_segment {x} {
 
 # ends (terminal channel above the top links, then the link tracks)
 channel term 4.5 {vcm_ref vss outn refmid outp vss.2 mid}
+# Link tracks run A R B between shields, so A and B have like neighbours on both ends. The
+# bottom shields reach the vss columns, the top ones (shield) only the row and its dummies.
 set slots {A_out R_out B_out B_ret R_ret A_ret}
-channel top [expr {$track_y(term,mid) - 0.6}] $slots
-channel bottom [expr {$head_bottom - 1.7}] [concat $slots vss]
+channel top [expr {$track_y(term,mid) - 0.6}] {shield A_out R_out B_out shield.2 A_ret R_ret B_ret shield.3}
+channel bottom [expr {$head_bottom - 1.7}] {vss A_out R_out B_out vss.2 A_ret R_ret B_ret vss.3}
 set term_net {A {outp mid} B {outn mid} R {vcm_ref refmid}}
 
 # a link is its own piece of metal2, since a track holds many of them
@@ -444,21 +449,25 @@ foreach chain {A B R} {
     }
 }
 
-# dummies: tied in pairs at the top, bottoms to the vss track and a substrate tap
+# dummies: tied in pairs at the top to the shields, bottoms to vss and a substrate tap
+set res_x_end [expr {$res_x0 + ($segments - 1) * $res_pitch}]
 foreach first [list 0 [expr {$segments - 2}]] {
     set xa [expr {$res_x0 + $first * $res_pitch}]
     set xb [expr {$xa + $res_pitch}]
     rect metal1 [expr {$xa - 0.13}] [expr {$head_top - 0.5}] [expr {$xb + 0.13}] [expr {$head_top + 0.5}]
     foreach x [list $xa $xb] {
-        stub $x $head_bottom $track_y(bottom,vss)
-        link bottom vss $x
+        stub $x $head_bottom $track_y(bottom,vss.3)
+        foreach shield {vss vss.2 vss.3} {link bottom $shield $x}
     }
+    stub $xa $head_top $track_y(top,shield)
+    foreach shield {shield shield.2 shield.3} {link top $shield $xa}
 }
-set res_x_end [expr {$res_x0 + ($segments - 1) * $res_pitch}]
-set tap_y [expr {$track_y(bottom,vss) - 1.2}]
+stub $res_x0 $track_y(top,shield) $track_y(term,vss)
+link term vss $res_x0
+set tap_y [expr {$track_y(bottom,vss.3) - 1.2}]
 rail p [expr {$res_x0 - 0.5}] [expr {$res_x_end + 0.5}] $tap_y
 foreach x [list $res_x0 $res_x_end] {
-    stub $x $tap_y $track_y(bottom,vss)
+    stub $x $tap_y $track_y(bottom,vss.3)
 }
 
 # shields of the terminal channel reach past the last terminal
