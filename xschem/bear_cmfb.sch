@@ -420,7 +420,7 @@ T {two units, not nf=2, which ngspice gives 1.4 mV less Vsg at ss_cold} 520 -340
 T {one unit, one stack: its drop matches the averager's (42 mV at tt)} 770 -360 0 0 0.3 0.3 {}
 T {systematic error, output CM less vcm_ref: -1.0 mV at ss_cold, within 0.3 mV elsewhere} 770 -400 0 0 0.3 0.3 {}
 T {sense capacitors reach sense directly. Across the resistors, the 2.7 pF that the kit puts on mid} 190 -60 0 0 0.3 0.3 {}
-T {and the diode's pole cut the CM loop to 28 kHz and 46 deg; here it crosses at 65 to 75 kHz with 83 deg} 190 -40 0 0 0.3 0.3 {}
+T {and the diode's pole cut the CM loop to 28 kHz and 46 deg. Here it crosses at 61 to 75 kHz with 83 to 85 deg} 190 -40 0 0 0.3 0.3 {}
 T {KIT RESISTOR} 190 1100 0 0 0.4 0.4 {}
 T {res_xhigh_po is a behavioural resistor in ngspice. It makes 0.14 % of its 4kTR noise voltage in .noise} 190 1130 0 0 0.3 0.3 {}
 T {(blk_cmfb rn_noise_ratio) and has no temperature coefficient. The missing noise is 1.2e-14 A/rtHz} 190 1150 0 0 0.3 0.3 {}

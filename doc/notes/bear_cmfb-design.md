@@ -114,6 +114,33 @@ model puts on mid), which the sense capacitors bypass. The CM loop crosses at 64
 83 to 85 deg of margin, against 76 to 77 deg before. Start-up settles about 0.2 to 0.3 ms later
 than in the first cut.
 
+## On the drawn cell
+
+The same bench on the extracted cell (`signoff sim signoff/bear.toml blk_cmfb --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.4 -j 3`, layout of 2026-12-25), where each resistor
+is 100 segments with their own model capacitance:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vcm_err_mv | -0.27 | -1.00 | -0.31 | -0.20 | -0.08 |
+| vcm_swing_mv, 62 mV a side | -0.27 | -1.00 | -0.31 | -0.20 | -0.08 |
+| vcm_swing_fs_mv, 0.25 V a side | -0.29 | -1.02 | -0.32 | -0.22 | -0.16 |
+| i_cmfb_ua | 0.35 | 0.27 | 0.34 | 0.38 | 0.48 |
+| cm_fc_khz | 62.1 | 65.8 | 59.0 | 63.8 | 55.4 |
+| cm_pm_deg | 82.6 | 81.4 | 81.7 | 83.6 | 84.0 |
+| startup_settle_us | 1087 | 1530 | 1226 | 922 | 612 |
+
+At each corner's own supply on the extraction (the same command without `--at`) the block draws
+0.449 uA at tt, the error is within -1.00 mV, the 0.25 V swing moves the common mode by at most
+0.03 mV, and the CM loop crosses at 58 to 67 kHz with 81 to 83 deg.
+
+The rows of `signoff/bear_core.toml` on the drawn core:
+
+| Row | Run | Result |
+|---|---|---|
+| cmfb_output_cm, 20 samples, 1.4 V, 0 and 70 C | `signoff sim signoff/bear_core.toml cmfb --corner ss_cold,ff_hot --at vdd=1.4 --samples 20 -j 3` | -10.13 to +10.62 mV, the worst at ff_hot, 70 C, sample 2 (sigma 5.6 to 5.9 mV) |
+| ota_open_loop_gain, 1.4 and 1.8 V | `signoff sim signoff/bear_core.toml ota --corner tt,ss_cold,ff_hot --at vdd=1.4,1.8 -j 3` | 66.37 dB at ff_hot, 1.4 V, the lowest |
+
 ## Kit resistor in ngspice
 
 res_xhigh_po_0p35 is a behavioural resistor in the kit's ngspice model (a resistor whose value is
