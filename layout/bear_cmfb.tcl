@@ -281,17 +281,32 @@ rail n [expr {$center_x - 20.0}] [expr {$center_x + 20.0}] $row(rail) vdd
 rect nwell [expr {$center_x - 23.4}] $nwell_top [expr {$center_x + 23.4}] [expr {$row(rail) - 0.6}]
 set cursor [expr {$row(rail) - 1.2}]
 
+# junction clamp: an off 2/4 unit, gate and source on the rail, drain on net
+proc clamp {x y net rail_y} {
+    global row
+    place nfet_01v8 $x $y 2 4 1 topc 1 botc 0
+    tie $x $y 2 4 up left
+    stub [contact_x $x 4 1 0] $y $rail_y
+    drop $row(sd) $net [contact_x $x 4 1 1] $y
+}
+
 # SINK STACKS
 # MSINKA, MSINKR, MSINKB right under the error pair: ten fingers in series, drain end on
-# the left. The last channel also carries the capacitor plates.
-foreach top {sense refarm sense} sd_nets {sense refarm {sense vss outp refarm outn vss.2 vcm_ref}} {
+# the left. The last channel also carries the capacitor plates. The right-hand end units of
+# the first two rows are the clamps MCLAMPM and MCLAMPR, the same unit as the dummies.
+foreach top {sense refarm sense} sd_nets {{sense mid} {refarm refmid} {sense vss outp refarm outn vss.2 vcm_ref}} clamped {mid refmid {}} {
     set y [frame {nbias} 2 $sd_nets]
     place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
     strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
     drop $row(sd) $top [contact_x $center_x 4 10 0] $y
     stub [contact_x $center_x 4 10 10] $y $row(rail)
     drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
-    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
+    dummy nfet_01v8 [expr {$center_x - 24.485}] $y 2 4 up $row(rail)
+    if {$clamped eq ""} {
+        dummy nfet_01v8 [expr {$center_x + 24.485}] $y 2 4 up $row(rail)
+    } else {
+        clamp [expr {$center_x + 24.485}] $y $clamped $row(rail)
+    }
     rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
 }
 set plates $row(sd)

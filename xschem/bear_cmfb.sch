@@ -426,3 +426,22 @@ T {res_xhigh_po is a behavioural resistor in ngspice. It makes 0.14 % of its 4kT
 T {(blk_cmfb rn_noise_ratio) and has no temperature coefficient. The missing noise is 1.2e-14 A/rtHz} 190 1150 0 0 0.3 0.3 {}
 T {a leg at the outputs, under 0.5 nV/rtHz at the OTA input. The operating point was checked at the} 190 1170 0 0 0.3 0.3 {}
 T {five corners at 1.4 V and their own supply: equal drops of 35 to 50 mV on both arms, no false point.} 190 1190 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -560 0 0 {name=MCLAMPM L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 -590 0 1 {name=l230 lab=mid}
+C {devices/lab_pin.sym} 1080 -560 0 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 1120 -560 0 1 {name=l233 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -560 0 0 {name=MCLAMPR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1270 -590 0 1 {name=l234 lab=refmid}
+C {devices/lab_pin.sym} 1230 -560 0 0 {name=l235 lab=vss}
+C {devices/lab_pin.sym} 1270 -530 0 1 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 1270 -560 0 1 {name=l237 lab=vss}
+T {off junction clamps on mid and refmid, 2/4 like the sinks. The kit's xhigh poly model turns negative} 190 -640 0 0 0.3 0.3 {}
+T {above 1000 V across it, and without a junction to vss ngspice found mid at -82 kV in 15 of 200} 190 -620 0 0 0.3 0.3 {}
+T {channel mismatch runs. Their leakage moves the output CM by under 0.1 mV.} 190 -600 0 0 0.3 0.3 {}
