@@ -391,103 +391,77 @@ foreach side {-1 1} {dummy nfet_01v8 [expr {$x_load + $side * 7.325}] $y_load 2 
 rail p [expr {$center_x - 20.6}] [expr {$center_x + 20.6}] $row(rail) vss
 
 # AVERAGER AND REFERENCE RESISTORS
-# One row of 0.35 x 200 um segments on a 0.83 um pitch, the generator's own. Each period holds
-# A R B B R A (A = RAVGP, B = RAVGN, R = RREF, each on an outward and a return slot), so every
-# resistor has the same centroid in each period. Each chain runs out along its first slot and
-# back along its second, so all six ends sit at the left, and links alternate between the two
-# ends of the row on tracks of their own. Two shorted dummy segments close each end.
+# RAVGP, RREF and RAVGN as three serpentines of the kit's generator, A R B side by side on the
+# generator's 0.83 um pitch, with two shorted dummy segments at each end. Each serpentine is one
+# device with no inner nodes, because the kit's model has false solutions of hundreds of volts
+# across a segment and an inner node has no junction to bound it. All ends sit at the bottom.
 set res_pitch 0.83
 set res_l 200.0
-set res_periods 50
+set res_units 100
 set res_x0 [expr {$center_x + 30.0}]
 set res_y [expr {-3.3 - $res_l / 2.0 - 2.16}]
 set head_top [expr {$res_y + $res_l / 2.0 + 1.08}]
 set head_bottom [expr {$res_y - $res_l / 2.0 - 1.08}]
+set snake_end [expr {$res_y - 100.26}]
 
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 scratch w 0.35 l $res_l nx 1 guard 0
-set res_cell [instance list celldef scratch]
-select cell scratch
-delete
-proc place_segment {x} {
-    global res_cell res_y
-    getcell $res_cell child 0 0 parent [um $x] [um $res_y]
+proc gen_resistor {nx snake} {
+    global res_l
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 scratch w 0.35 l $res_l nx $nx guard 0 snake $snake
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $name
+}
+set segment_cell [gen_resistor 1 0]
+set snake_cell [gen_resistor $res_units 1]
+proc place_cell {cell x} {
+    global res_y
+    getcell $cell child 0 0 parent [um $x] [um $res_y]
 }
 
-# ends (terminal channel above the top links, then the link tracks)
-channel term 4.5 {vcm_ref vss outn refmid outp vss.2 mid}
-# Link tracks run A R B between shields, so A and B have like neighbours on both ends. The
-# bottom shields reach the vss columns, the top ones (shield) only the row and its dummies.
-set slots {A_out R_out B_out B_ret R_ret A_ret}
-channel top [expr {$track_y(term,mid) - 0.6}] {shield A_out R_out B_out shield.2 A_ret R_ret B_ret shield.3}
-channel bottom [expr {$head_bottom - 1.7}] {vss A_out R_out B_out vss.2 A_ret R_ret B_ret vss.3}
-set term_net {A {outp mid} B {outn mid} R {vcm_ref refmid}}
-
-# a link is its own piece of metal2, since a track holds many of them
-proc res_link {end track xa xb} {
-    global track_y head_top head_bottom
-    set y [expr {$end eq "top" ? $head_top : $head_bottom}]
-    set ty $track_y($end,$track)
-    foreach x [list $xa $xb] {
-        stub $x $y $ty
-        via1 $x $ty
-    }
-    rect metal2 [expr {min($xa, $xb) - 0.2}] [expr {$ty - 0.15}] [expr {max($xa, $xb) + 0.2}] [expr {$ty + 0.15}]
+# a serpentine's end is a bare contact, so it gets its own li to metal1 via
+proc snake_terminal {x} {
+    global snake_end
+    rect viali [expr {$x - 0.095}] [expr {$snake_end - 0.99}] [expr {$x + 0.095}] [expr {$snake_end + 0.99}]
+    rect metal1 [expr {$x - 0.13}] [expr {$snake_end - 1.05}] [expr {$x + 0.13}] [expr {$snake_end + 1.05}]
 }
 
-set segments [expr {6 * $res_periods + 4}]
-for {set i 0} {$i < $segments} {incr i} {
-    place_segment [expr {$res_x0 + $i * $res_pitch}]
-}
+# ends channel under the row, outp and outn between a shield and refmid
+channel term [expr {$head_bottom - 1.7}] {mid vss outp refmid outn vss.2 vcm_ref}
 
-# link k joins chain places k and k+1, at the bottom for even k
-foreach chain {A B R} {
-    set out [lsearch $slots ${chain}_out]
-    set back [lsearch $slots ${chain}_ret]
-    set xs {}
-    for {set p 0} {$p < $res_periods} {incr p} {
-        lappend xs [expr {$res_x0 + (2 + 6 * $p + $out) * $res_pitch}]
-    }
-    for {set p [expr {$res_periods - 1}]} {$p >= 0} {incr p -1} {
-        lappend xs [expr {$res_x0 + (2 + 6 * $p + $back) * $res_pitch}]
-    }
-    set last [expr {[llength $xs] - 1}]
-    for {set k 0} {$k < $last} {incr k} {
-        set end [expr {$k % 2 ? "top" : "bottom"}]
-        set track [expr {$k < $res_periods ? "${chain}_out" : "${chain}_ret"}]
-        res_link $end $track [lindex $xs $k] [lindex $xs [expr {$k + 1}]]
-    }
-    foreach k [list 0 $last] net [dict get $term_net $chain] {
-        set x [lindex $xs $k]
-        stub $x $head_top $track_y(term,$net)
+set snake_width [expr {$res_units * $res_pitch}]
+set x_first [expr {$res_x0 + 2 * $res_pitch}]
+foreach k {0 1 2} left {outp vcm_ref mid} right {mid refmid outn} {
+    set x_left [expr {$x_first + $k * $snake_width}]
+    set x_right [expr {$x_left + ($res_units - 1) * $res_pitch}]
+    place_cell $snake_cell [expr {($x_left + $x_right) / 2.0}]
+    foreach x [list $x_left $x_right] net [list $left $right] {
+        snake_terminal $x
+        stub $x $snake_end $track_y(term,$net)
         link term $net $x
     }
 }
 
-# dummies: tied in pairs at the top to the shields, bottoms to vss and a substrate tap
+# dummies: pairs tied at the top, both bottoms on vss
+set segments [expr {3 * $res_units + 4}]
 set res_x_end [expr {$res_x0 + ($segments - 1) * $res_pitch}]
 foreach first [list 0 [expr {$segments - 2}]] {
     set xa [expr {$res_x0 + $first * $res_pitch}]
     set xb [expr {$xa + $res_pitch}]
-    rect metal1 [expr {$xa - 0.13}] [expr {$head_top - 0.5}] [expr {$xb + 0.13}] [expr {$head_top + 0.5}]
     foreach x [list $xa $xb] {
-        stub $x $head_bottom $track_y(bottom,vss.3)
-        foreach shield {vss vss.2 vss.3} {link bottom $shield $x}
+        place_cell $segment_cell $x
+        stub $x $head_bottom $track_y(term,vss)
+        link term vss $x
     }
-    stub $xa $head_top $track_y(top,shield)
-    foreach shield {shield shield.2 shield.3} {link top $shield $xa}
+    rect metal1 [expr {$xa - 0.13}] [expr {$head_top - 0.5}] [expr {$xb + 0.13}] [expr {$head_top + 0.5}]
 }
-stub $res_x0 $track_y(top,shield) $track_y(term,vss)
-link term vss $res_x0
-set tap_y [expr {$track_y(bottom,vss.3) - 1.2}]
+set tap_y [expr {$track_y(term,vcm_ref) - 1.2}]
 rail p [expr {$res_x0 - 0.5}] [expr {$res_x_end + 0.5}] $tap_y
 foreach x [list $res_x0 $res_x_end] {
-    stub $x $tap_y $track_y(bottom,vss.3)
+    stub $x $tap_y $track_y(term,vss)
 }
-
-# shields of the terminal channel reach past the last terminal
-set term_end [expr {$res_x0 + 8 * $res_pitch}]
-foreach shield {vss vss.2} {lappend track_x(term,$shield) $term_end}
+lappend track_x(term,vss.2) $res_x_end
 
 draw_tracks
 
