@@ -463,6 +463,9 @@ foreach x [list $res_x0 $res_x_end] {
 }
 lappend track_x(term,vss.2) $res_x_end
 
+# outp runs as far as outn, so both lie beside refmid and a shield for the same length
+lappend track_x(term,outp) [expr {$x_first + 3 * $snake_width - $res_pitch}]
+
 draw_tracks
 
 # FLATTEN AND LABEL
