@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 1720 330 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l192 lab=vss}
 T {vsink master, one unit against 20 in the OTA} 1750 330 0 0 0.3 0.3 {}
 T {mid is the outputs' mean less one unit's drop at 0.28 nA, and refarm's diode sees vcm_ref less the same drop} 190 -390 0 0 0.3 0.3 {}
-T {114 MOhm each (100 segments of 200 um), about 8.8 nS on each output} 190 -230 0 0 0.3 0.3 {}
+T {114 MOhm each (one serpentine of 100 runs of 200 um), about 8.8 nS on each output} 190 -230 0 0 0.3 0.3 {}
 T {linear: CM within 0.15 mV of rest out to 0.45 V a side, where the OTA compresses first} 190 -210 0 0 0.3 0.3 {}
 T {two units of MREF's size, so both stacks run at its density} 520 -360 0 0 0.3 0.3 {}
 T {two units, not nf=2, which ngspice gives 1.4 mV less Vsg at ss_cold} 520 -340 0 0 0.3 0.3 {}
@@ -444,4 +444,4 @@ C {devices/lab_pin.sym} 1270 -530 0 1 {name=l236 lab=vss}
 C {devices/lab_pin.sym} 1270 -560 0 1 {name=l237 lab=vss}
 T {off junction clamps on mid and refmid, 2/4 like the sinks. The kit's xhigh poly model turns negative} 190 -640 0 0 0.3 0.3 {}
 T {above 1000 V across it, and without a junction to vss ngspice found mid at -82 kV in 15 of 200} 190 -620 0 0 0.3 0.3 {}
-T {channel mismatch runs. Their leakage moves the output CM by under 0.1 mV.} 190 -600 0 0 0.3 0.3 {}
+T {channel mismatch runs. Their leakage moves the output CM by at most 0.12 mV (ff_hot).} 190 -600 0 0 0.3 0.3 {}

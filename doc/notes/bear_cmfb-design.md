@@ -49,6 +49,7 @@ tail and sinks, see the note "bear_cmfb: systematic CM error near the 3 mV limit
 | RAVGP, RAVGN, RREF | res_xhigh_po_0p35 | 0.35/20000, 114 MOhm | 1 each | 0.28 nA at rest |
 | MSEN[1:2] | pfet_01v8_lvt | 2/4 | 2 | 0.28 nA each |
 | MREF | pfet_01v8_lvt | 2/4 | 1 | 0.28 nA |
+| MCLAMPM, MCLAMPR | nfet_01v8 | 2/4, off, drain on mid and refmid | 1 each | leakage only |
 | CSENP, CSENN, CREF1, CREF2 | cap_mim_m3_1 | 10/10 | 4 | |
 | MBIASS1, 2 | pfet_01v8_lvt | 2/4, series on vbp | 2 | 50 nA |
 | MBIAS | nfet_01v8 | 2/4 | 20 | 2.5 nA each |
@@ -59,12 +60,13 @@ tail and sinks, see the note "bear_cmfb: systematic CM error near the 3 mV limit
 | MCASA, MCASR | nfet_01v8 | 34/1.2 | 1 each | 0.1 uA |
 | MLOADA, MLOADR | nfet_01v8 | 2/4 | 1 each | 0.1 uA |
 
-Each resistor is 100 segments of 0.35 x 200 um in series. 114 MOhm loads each output with
+Each resistor is drawn as one serpentine of 100 runs of 0.35 x 200 um. 114 MOhm loads each output with
 8.8 nS, which costs the OTA less open-loop gain than the two diodes did (61.98 dB against 61.30
 dB in blk_ota at fs_hot, 1.4 V, on the schematics). MSEN is drawn as two units of MREF's size
 rather than one nf=2 device, see the note "bear_cmfb: nf=2 sense device off the reference by
 1.4 mV". MTAILQ carries 0.2 uA in 41 um, 0.8 of the OTA pair's density (about 1 uA a side in
-164 um).
+164 um). MCLAMPM and MCLAMPR only bound mid and refmid from below, see the note "bear_cmfb: false
+operating point of the averager in the channel".
 
 The block draws 0.45 uA at tt, inside the 0.5 uA budget. The averager adds no current of its
 own. The divider sets most of the spread, from 0.27 uA in all at ss_cold to 0.80 uA at ff_hot.
@@ -78,29 +80,30 @@ in place, and its DC loop closed through 1e15 H. The swing copies hold outp - ou
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vcm_err_mv (output CM less vcm_ref) | -0.16 | -1.02 | -0.29 | -0.12 | -0.17 |
+| vcm_err_mv (output CM less vcm_ref) | -0.17 | -1.02 | -0.37 | -0.12 | -0.29 |
 | vref_err_mv (vcm_ref less VDD/2) | -0.12 | -0.35 | -0.22 | -0.07 | -0.07 |
-| vcm_swing_mv, 62 mV a side | -0.17 | -1.02 | -0.30 | -0.12 | -0.17 |
-| vcm_swing_fs_mv, 0.25 V a side | -0.20 | -1.05 | -0.33 | -0.15 | -0.22 |
-| vmid_drop_mv (mean less mid) | 42.0 | 46.2 | 49.7 | 35.1 | 37.7 |
-| vref_drop_mv (vcm_ref less refmid) | 42.0 | 46.2 | 49.7 | 35.1 | 37.7 |
+| vcm_swing_mv, 62 mV a side | -0.17 | -1.02 | -0.38 | -0.12 | -0.29 |
+| vcm_swing_fs_mv, 0.25 V a side | -0.20 | -1.05 | -0.41 | -0.15 | -0.34 |
+| vmid_drop_mv (mean less mid) | 42.0 | 46.2 | 49.8 | 35.1 | 37.8 |
+| vref_drop_mv (vcm_ref less refmid) | 42.0 | 46.2 | 49.9 | 35.1 | 37.9 |
 | i_cmfb_ua | 0.45 | 0.27 | 0.34 | 0.68 | 0.80 |
 | cm_loop_db | 68.2 | 55.5 | 64.5 | 70.1 | 70.8 |
 | cm_fc_khz | 70.8 | 73.2 | 65.2 | 74.7 | 63.6 |
 | cm_pm_deg | 84.0 | 83.2 | 83.4 | 84.5 | 83.8 |
-| startup_settle_us | 1103 | 1477 | 1214 | 958 | 731 |
+| startup_settle_us | 1103 | 1477 | 1215 | 958 | 732 |
 
 The same with `--at vdd=1.4`:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vcm_err_mv | -0.27 | -1.02 | -0.29 | -0.20 | -0.04 |
-| vcm_swing_mv, 62 mV a side | -0.27 | -1.02 | -0.30 | -0.20 | -0.05 |
-| vcm_swing_fs_mv, 0.25 V a side | -0.30 | -1.05 | -0.33 | -0.23 | -0.14 |
+| vcm_err_mv | -0.27 | -1.02 | -0.37 | -0.20 | -0.16 |
+| vcm_swing_mv, 62 mV a side | -0.27 | -1.02 | -0.38 | -0.20 | -0.16 |
+| vcm_swing_fs_mv, 0.25 V a side | -0.31 | -1.05 | -0.41 | -0.23 | -0.25 |
 | vout_swing_fs (V) | 0.500 | 0.500 | 0.500 | 0.500 | 0.493 |
 | i_cmfb_ua | 0.35 | 0.27 | 0.34 | 0.38 | 0.48 |
+| cm_fc_khz | 68.9 | 73.2 | 65.2 | 70.7 | 61.1 |
 | cm_pm_deg | 84.1 | 83.2 | 83.4 | 84.8 | 85.2 |
-| startup_settle_us | 1065 | 1477 | 1214 | 896 | 668 |
+| startup_settle_us | 1065 | 1477 | 1215 | 896 | 669 |
 
 The output common mode moves by at most 0.1 mV between rest and 0.25 V a side held, against a
 target of 25 mV. A sweep of the held swing on the same deck at ss_cold and
@@ -117,29 +120,40 @@ than in the first cut.
 ## On the drawn cell
 
 The same bench on the extracted cell (`signoff sim signoff/bear.toml blk_cmfb --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.4 -j 3`, layout of 2026-12-25), where each resistor
-is 100 segments with their own model capacitance:
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.4 -j 3`), with the resistors drawn as serpentines and
+the clamps in place:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vcm_err_mv | -0.27 | -1.00 | -0.31 | -0.20 | -0.08 |
-| vcm_swing_mv, 62 mV a side | -0.27 | -1.00 | -0.31 | -0.20 | -0.08 |
-| vcm_swing_fs_mv, 0.25 V a side | -0.29 | -1.02 | -0.32 | -0.22 | -0.16 |
+| vcm_err_mv | -0.28 | -1.00 | -0.38 | -0.20 | -0.20 |
+| vcm_swing_mv, 62 mV a side | -0.28 | -1.01 | -0.39 | -0.21 | -0.20 |
+| vcm_swing_fs_mv, 0.25 V a side | -0.30 | -1.02 | -0.41 | -0.23 | -0.28 |
+| vout_swing_fs (V) | 0.500 | 0.500 | 0.500 | 0.500 | 0.493 |
 | i_cmfb_ua | 0.35 | 0.27 | 0.34 | 0.38 | 0.48 |
-| cm_fc_khz | 62.1 | 65.8 | 59.0 | 63.8 | 55.4 |
-| cm_pm_deg | 82.6 | 81.4 | 81.7 | 83.6 | 84.0 |
-| startup_settle_us | 1087 | 1530 | 1226 | 922 | 612 |
+| cm_fc_khz | 61.5 | 65.5 | 58.5 | 62.8 | 54.4 |
+| cm_pm_deg | 85.0 | 83.9 | 84.2 | 85.9 | 86.4 |
+| startup_settle_us | 1146 | 1595 | 1301 | 967 | 720 |
 
-At each corner's own supply on the extraction (the same command without `--at`) the block draws
-0.449 uA at tt, the error is within -1.00 mV, the 0.25 V swing moves the common mode by at most
-0.03 mV, and the CM loop crosses at 58 to 67 kHz with 81 to 83 deg.
+At each corner's own supply on the same extraction (the same command without `--at`) the block
+draws 0.449 uA at tt, the error is within -1.00 mV, the 0.25 V swing moves the common mode by at
+most 0.04 mV, and the CM loop crosses at 57 to 66 kHz with 84 to 86 deg.
 
 The rows of `signoff/bear_core.toml` on the drawn core:
 
 | Row | Run | Result |
 |---|---|---|
-| cmfb_output_cm, 20 samples, 1.4 V, 0 and 70 C | `signoff sim signoff/bear_core.toml cmfb --corner ss_cold,ff_hot --at vdd=1.4 --samples 20 -j 3` | -10.13 to +10.62 mV, the worst at ff_hot, 70 C, sample 2 (sigma 5.6 to 5.9 mV) |
+| cmfb_output_cm, 20 samples, 1.4 V, 0 and 70 C | `signoff sim signoff/bear_core.toml cmfb --corner ss_cold,ff_hot --at vdd=1.4 --samples 20 -j 3` | -17.41 to +12.39 mV, the worst at ss_cold, 70 C, sample 18 (sigma 7.5 to 7.9 mV) |
 | ota_open_loop_gain, 1.4 and 1.8 V | `signoff sim signoff/bear_core.toml ota --corner tt,ss_cold,ff_hot --at vdd=1.4,1.8 -j 3` | 66.37 dB at ff_hot, 1.4 V, the lowest |
+
+Channel rows that the averager moves, on the same cell (`signoff sim signoff/bear.toml settle
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` and `signoff sim signoff/bear.toml ac --corner
+ss_hot,ff_cold --at iref_na=80,100,120 -j 3`, 50 samples each):
+
+| Row | Limit | Now | Before |
+|---|---|---|---|
+| settle_margin | at least 2 | 2.58 (ss_cold, settled in 1.94 ms) | 3.60 (ss_cold) |
+| lowpass_iref | 7 to 20 kHz | 7.38 kHz (ss_hot, 80 nA, sample 19) | 7.65 kHz (ss_hot, 80 nA) |
+| lowpass_yield (100 nA) | 7 to 20 kHz | 8.98 kHz (ss_hot) | 9.31 kHz (ss_hot) |
 
 ## Kit resistor in ngspice
 

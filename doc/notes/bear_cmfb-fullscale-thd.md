@@ -10,7 +10,11 @@ at most 1 %) is missed on the schematics.
 | first cut, thd_pct | 0.076 | 0.181 | 0.263 | 0.103 | 0.650 |
 | averager, thd_pct | 0.874 | 0.989 | 0.528 | 1.222 | 0.917 |
 
-At 5 mVpp the thd row is still met (0.223 % at ff_cold, 1.4 V, the worst).
+On the extracted core with the segmented resistors (before the clamps), the same run gave 1.149 %
+at ff_cold and 0.939 % at ss_cold. At 5 mVpp the thd row is still met (0.223 % at ff_cold, 1.4 V,
+the worst, on the schematics). thd_eeg at 10 mVpp (10 Hz, hp_sel low) rose to 0.517 % at ss_hot
+and 0.613 % at ff_hot (`signoff sim signoff/bear.toml thd_eeg --corner ss_hot,ff_hot --at
+vin_pp=0.01 -j 2`), against 0.234 % at its worst before, and stays within its 1 % limit.
 
 ## Cause
 

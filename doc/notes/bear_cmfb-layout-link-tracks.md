@@ -16,4 +16,5 @@ second link of the chain and shorted half of its segments in parallel.
 
 Each link paints its own piece of metal2 between its two vias, and only the shields and the
 terminal nets use the shared track drawing. The next extraction matched, with 73 devices and the
-8 ports.
+8 ports. The segmented chains were later replaced by one serpentine a resistor (the
+note "bear_cmfb: false operating point of the averager in the channel"), which has no links.
