@@ -10,8 +10,9 @@ at most 1 %) is missed on the schematics.
 | first cut, thd_pct | 0.076 | 0.181 | 0.263 | 0.103 | 0.650 |
 | averager, thd_pct | 0.874 | 0.989 | 0.528 | 1.222 | 0.917 |
 
-On the extracted core with the segmented resistors (before the clamps), the same run gave 1.149 %
-at ff_cold and 0.939 % at ss_cold. At 5 mVpp the thd row is still met (0.223 % at ff_cold, 1.4 V,
+On the extracted core as drawn now (serpentine resistors and clamps), the same run without
+`--schematic` gives 0.826 % at tt, 0.941 % at ss_cold, 0.499 % at ss_hot, 1.150 % at ff_cold and
+0.913 % at ff_hot. At 5 mVpp the thd row is still met (0.223 % at ff_cold, 1.4 V,
 the worst, on the schematics). thd_eeg at 10 mVpp (10 Hz, hp_sel low) rose to 0.517 % at ss_hot
 and 0.613 % at ff_hot (`signoff sim signoff/bear.toml thd_eeg --corner ss_hot,ff_hot --at
 vin_pp=0.01 -j 2`), against 0.234 % at its worst before, and stays within its 1 % limit.
