@@ -93,10 +93,12 @@ proc strap {x1 x2 y w orient} {
 # Every net that leaves its row runs on a metal2 track of the channel beside the row,
 # and the tracks of one net meet on its metal3 column at the left edge.
 # Nets that stay within the PMOS rows get short columns beside them instead.
-set column_order {sense refarm vcm_ref nbias outp outn vss dummy vsink}
+# outp and outn sit between vss columns with refmid between them, so both see the same
+# neighbours. A net may have two columns, and NET.2 names a second track of NET in a channel.
+set column_order {sense refarm vcm_ref nbias mid vss outp refmid outn vss dummy vsink}
 set index 0
 foreach net $column_order {
-    set column_x($net) [expr {-1.0 - 0.8 * $index}]
+    lappend column_x($net) [expr {-1.0 - 0.8 * $index}]
     incr index
 }
 array set column_x {vdd 0.4 vbn 1.2 vbp 2.0 tail 2.8}
@@ -127,24 +129,27 @@ proc drop {chan net x y {rail ""}} {
 proc draw_tracks {} {
     global track_x track_y column_x column_span
     foreach key [array names track_x] {
-        lassign [split $key ,] chan net
+        lassign [split $key ,] chan name
+        set net [lindex [split $name .] 0]
         set y $track_y($key)
         set xs $track_x($key)
-        if {[info exists column_x($net)]} {lappend xs $column_x($net)}
+        if {[info exists column_x($net)]} {lappend xs {*}$column_x($net)}
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         if {[info exists column_x($net)]} {
-            set cx $column_x($net)
-            rect via2 [expr {$cx - 0.14}] [expr {$y - 0.14}] [expr {$cx + 0.14}] [expr {$y + 0.14}]
+            foreach cx $column_x($net) {
+                rect via2 [expr {$cx - 0.14}] [expr {$y - 0.14}] [expr {$cx + 0.14}] [expr {$y + 0.14}]
+            }
             lappend column_span($net) $y
         }
     }
     foreach net [array names column_span] {
-        set cx $column_x($net)
         set y1 [expr {[tcl::mathfunc::min {*}$column_span($net)] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]
-        rect metal3 [expr {$cx - 0.2}] $y1 [expr {$cx + 0.2}] $y2
+        foreach cx $column_x($net) {
+            rect metal3 [expr {$cx - 0.2}] $y1 [expr {$cx + 0.2}] $y2
+        }
     }
 }
 
@@ -214,15 +219,15 @@ set nwell_top [expr {$row(rail) - 0.6 - 1.4}]
 set cursor [expr {$nwell_top + 0.1}]
 
 # SENSE ROW, BIAS FEED AND TAIL CASCODE
-# One band. On the left the sense row D SP R SN D (each diode tied to its drain strip) over
+# One band. On the left the sense row D S1 R S2 D (each diode tied to its drain strip) over
 # its channel and the bias feed: one diffusion holding vdd, tailrep, vdd, nbias_source1, nbias
 # (MTAIL x2, MBIASS2, MBIASS1). On the right MTAILQ in four 10.25 um fingers, in the same
 # model bin as the OTA pair that it copies. The feed and MTAILQ share the band's channel.
 set y [frame {vcm_ref} 10.25 {tailrep nbias tail}]
 set x_feed [expr {$center_x - 8.405}]
 set y_sense [expr {$y + 10.25 / 2.0 - 1.0}]
-channel sense [expr {$y_sense - 1.6}] {outp sense vcm_ref refarm outn vdd vbp}
-set sense_row {D {} {} {} SP outp sense right R vcm_ref refarm right SN sense outn left D {} {} {}}
+channel sense [expr {$y_sense - 1.6}] {mid sense spare refarm refmid vdd vbp}
+set sense_row {D {} {} {} S1 mid sense right R refmid refarm right S2 sense mid left D {} {} {}}
 set x [expr {$x_feed - 11.16}]
 foreach {unit left right side} $sense_row {
     if {$unit eq "D"} {
@@ -258,34 +263,57 @@ foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$x_tail + $side * 6.615}] $y 10.
 rail n [expr {$center_x - 22.8}] [expr {$center_x + 22.8}] $row(rail) vdd
 
 # ERROR PAIR
-# D S R R S D in one diffusion: dummy, tail, vsink, tail, dummy
+# D S R R S D as six identical 1/5 units on one pitch, each pair of neighbours mirrored
 set y [frame {sense refarm} 1 {dummy tail vsink}]
-place pfet_01v8_lvt $center_x $y 1 5 4 topc 1 botc 0
-foreach j {0 1 2 3} net {sense refarm refarm sense} {
-    drop $row(gate) $net [finger_x $center_x 5 4 $j] [pad_y $y 1 up]
+set pair_pitch 6.58
+foreach k {-2.5 -1.5 -0.5 0.5 1.5 2.5} unit {D S R R S D} left {{} dummy tail vsink tail {}} right {{} tail vsink tail dummy {}} {
+    set x [expr {$center_x + $k * $pair_pitch}]
+    if {$unit eq "D"} {
+        dummy pfet_01v8_lvt $x $y 1 5 up $row(rail)
+        continue
+    }
+    place pfet_01v8_lvt $x $y 1 5 1 topc 1 botc 0
+    drop $row(gate) [expr {$unit eq "S" ? "sense" : "refarm"}] $x [pad_y $y 1 up]
+    drop $row(sd) $left [contact_x $x 5 1 0] $y
+    drop $row(sd) $right [contact_x $x 5 1 1] $y
 }
-foreach i {0 1 2 3 4} net {dummy tail vsink tail dummy} {
-    drop $row(sd) $net [contact_x $center_x 5 4 $i] $y
-}
-foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$center_x + $side * 14.115}] $y 1 5 up $row(rail)}
-rail n [expr {$center_x - 17.0}] [expr {$center_x + 17.0}] $row(rail) vdd
+rail n [expr {$center_x - 20.0}] [expr {$center_x + 20.0}] $row(rail) vdd
 rect nwell [expr {$center_x - 23.4}] $nwell_top [expr {$center_x + 23.4}] [expr {$row(rail) - 0.6}]
 set cursor [expr {$row(rail) - 1.2}]
 
+# junction clamp: an off 2/4 unit, gate and source on the rail, drain on net
+proc clamp {x y net rail_y} {
+    global row
+    place nfet_01v8 $x $y 2 4 1 topc 1 botc 0
+    tie $x $y 2 4 up left
+    stub [contact_x $x 4 1 0] $y $rail_y
+    drop $row(sd) $net [contact_x $x 4 1 1] $y
+}
+
 # SINK STACKS
 # MSINKA, MSINKR, MSINKB right under the error pair: ten fingers in series, drain end on
-# the left. The last channel also carries the capacitor plates.
-foreach top {sense refarm sense} sd_nets {sense refarm {sense refarm outp vcm_ref outn}} {
+# the left. The last channel also carries the capacitor plates. The right-hand end units of
+# the first two rows are the clamps MCLAMPM and MCLAMPR, the same unit as the dummies.
+foreach top {sense refarm sense} sd_nets {{sense mid} {refarm refmid} {sense vss outp refarm outn vss.2 vcm_ref}} clamped {mid refmid {}} {
     set y [frame {nbias} 2 $sd_nets]
     place nfet_01v8 $center_x $y 2 4 10 topc 1 botc 0
     strap [expr {$center_x - 21.2}] [expr {$center_x + 21.2}] $y 2 up
     drop $row(sd) $top [contact_x $center_x 4 10 0] $y
     stub [contact_x $center_x 4 10 10] $y $row(rail)
     drop $row(gate) nbias [finger_x $center_x 4 10 4] [pad_y $y 2 up]
-    foreach side {-1 1} {dummy nfet_01v8 [expr {$center_x + $side * 24.485}] $y 2 4 up $row(rail)}
+    dummy nfet_01v8 [expr {$center_x - 24.485}] $y 2 4 up $row(rail)
+    if {$clamped eq ""} {
+        dummy nfet_01v8 [expr {$center_x + 24.485}] $y 2 4 up $row(rail)
+    } else {
+        clamp [expr {$center_x + 24.485}] $y $clamped $row(rail)
+    }
     rail p [expr {$center_x - 27.2}] [expr {$center_x + 27.2}] $row(rail) vss
 }
 set plates $row(sd)
+foreach shield {vss vss.2} {lappend track_x($plates,$shield) [expr {$center_x + 26.0}]}
+
+# outp runs as far as outn, so both lie beside refarm and the shields for the same length
+lappend track_x($plates,outp) [expr {$center_x + 1.5 * 13.2 - 4.5}]
 
 # BIAS DIODES MBIAS[1:20]
 # two rows of ten fingers, drains tied to the gate strap, sources on the rail
@@ -309,7 +337,7 @@ for {set r 0} {$r < 2} {incr r} {
 # CAPACITORS
 # CSENP CREF1 CREF2 CSENN side by side over the bias diodes, top plates (metal4) and
 # bottom plates (metal3) up to the plate tracks above
-set cap_y [expr {$track_y($plates,outn) - 0.6 - 5.2}]
+set cap_y [expr {$track_y($plates,vcm_ref) - 0.6 - 5.2}]
 foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref outn} {
     set cx [expr {$center_x + ($k - 1.5) * 13.2}]
     place cap_mim_m3_1 $cx $cap_y 10 10 1
@@ -327,12 +355,13 @@ foreach k {0 1 2 3} top {sense refarm refarm sense} bottom {outp vcm_ref vcm_ref
 }
 
 # CASCODES AND LOADS
-# Cascodes D A RR AA RR A D in 8.5 um fingers (the bin of the schematic's 34 um) and beside
-# them the loads D A R D, single 2/4 units like the OTA's sinks, on one shared channel.
+# Cascodes D AA RR RR AA D, two-finger pieces of 8.5 um fingers (the bin of the schematic's
+# 34 um) on one spacing, and beside them the loads D A R D, single 2/4 units like the OTA's
+# sinks, on one shared channel.
 set y [frame {vcm_ref dummy vsink} 8.5 {dummy qdummy vsink qsink}]
-set cascode_row {D 1 {} A 1 {dummy qdummy} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} A 1 {qdummy dummy} D 1 {}}
+set cascode_row {D 1 {} AA 2 {qdummy dummy qdummy} RR 2 {qsink vsink qsink} RR 2 {qsink vsink qsink} AA 2 {qdummy dummy qdummy} D 1 {}}
 set x_cascode [expr {$center_x - 10.115}]
-set x [expr {$x_cascode - 10.265}]
+set x [expr {$x_cascode - 9.82}]
 foreach {unit nf nets} $cascode_row {
     set half [expr {$nf * 1.49 / 2.0 + 0.145}]
     set x [expr {$x + $half}]
@@ -347,7 +376,7 @@ foreach {unit nf nets} $cascode_row {
     set x [expr {$x + $half + 0.6}]
 }
 strap [expr {$x_cascode - 7.5}] [expr {$x_cascode + 7.5}] $y 8.5 up
-drop $row(gate) vcm_ref [expr {$x_cascode - 0.745}] [pad_y $y 8.5 up]
+drop $row(gate) vcm_ref $x_cascode [pad_y $y 8.5 up]
 
 set x_load [expr {$center_x + 10.765}]
 set y_load [expr {$y - 8.5 / 2.0 + 1.0}]
@@ -361,20 +390,104 @@ foreach j {0 1} net {dummy vsink} {
 foreach side {-1 1} {dummy nfet_01v8 [expr {$x_load + $side * 7.325}] $y_load 2 4 up $row(rail)}
 rail p [expr {$center_x - 20.6}] [expr {$center_x + 20.6}] $row(rail) vss
 
+# AVERAGER AND REFERENCE RESISTORS
+# RAVGP, RREF and RAVGN as three serpentines of the kit's generator, A R B side by side on the
+# generator's 0.83 um pitch, with two shorted dummy segments at each end. Each serpentine is one
+# device with no inner nodes, because the kit's model has false solutions of hundreds of volts
+# across a segment and an inner node has no junction to bound it. All ends sit at the bottom.
+set res_pitch 0.83
+set res_l 200.0
+set res_units 100
+set res_x0 [expr {$center_x + 30.0}]
+set res_y [expr {-3.3 - $res_l / 2.0 - 2.16}]
+set head_top [expr {$res_y + $res_l / 2.0 + 1.08}]
+set head_bottom [expr {$res_y - $res_l / 2.0 - 1.08}]
+set snake_end [expr {$res_y - 100.26}]
+
+proc gen_resistor {nx snake} {
+    global res_l
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 scratch w 0.35 l $res_l nx $nx guard 0 snake $snake
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $name
+}
+set segment_cell [gen_resistor 1 0]
+set snake_cell [gen_resistor $res_units 1]
+proc place_cell {cell x} {
+    global res_y
+    getcell $cell child 0 0 parent [um $x] [um $res_y]
+}
+
+# a serpentine's end is a bare contact, so it gets its own li to metal1 via
+proc snake_terminal {x} {
+    global snake_end
+    rect viali [expr {$x - 0.095}] [expr {$snake_end - 0.99}] [expr {$x + 0.095}] [expr {$snake_end + 0.99}]
+    rect metal1 [expr {$x - 0.13}] [expr {$snake_end - 1.05}] [expr {$x + 0.13}] [expr {$snake_end + 1.05}]
+}
+
+# ends channel under the row, outp and outn between a shield and refmid
+channel term [expr {$head_bottom - 1.7}] {mid vss outp refmid outn vss.2 vcm_ref}
+
+set snake_width [expr {$res_units * $res_pitch}]
+set x_first [expr {$res_x0 + 2 * $res_pitch}]
+foreach k {0 1 2} left {outp vcm_ref mid} right {mid refmid outn} {
+    set x_left [expr {$x_first + $k * $snake_width}]
+    set x_right [expr {$x_left + ($res_units - 1) * $res_pitch}]
+    place_cell $snake_cell [expr {($x_left + $x_right) / 2.0}]
+    foreach x [list $x_left $x_right] net [list $left $right] {
+        snake_terminal $x
+        stub $x $snake_end $track_y(term,$net)
+        link term $net $x
+    }
+}
+
+# dummies: pairs tied at the top, both bottoms on vss
+set segments [expr {3 * $res_units + 4}]
+set res_x_end [expr {$res_x0 + ($segments - 1) * $res_pitch}]
+foreach first [list 0 [expr {$segments - 2}]] {
+    set xa [expr {$res_x0 + $first * $res_pitch}]
+    set xb [expr {$xa + $res_pitch}]
+    foreach x [list $xa $xb] {
+        place_cell $segment_cell $x
+        stub $x $head_bottom $track_y(term,vss)
+        link term vss $x
+    }
+    rect metal1 [expr {$xa - 0.13}] [expr {$head_top - 0.5}] [expr {$xb + 0.13}] [expr {$head_top + 0.5}]
+}
+set tap_y [expr {$track_y(term,vcm_ref) - 1.2}]
+rail p [expr {$res_x0 - 0.5}] [expr {$res_x_end + 0.5}] $tap_y
+foreach x [list $res_x0 $res_x_end] {
+    stub $x $tap_y $track_y(term,vss)
+}
+lappend track_x(term,vss.2) $res_x_end
+
+# outp runs as far as outn, so both lie beside refmid and a shield for the same length
+lappend track_x(term,outp) [expr {$x_first + 3 * $snake_width - $res_pitch}]
+
 draw_tracks
 
 # FLATTEN AND LABEL
 flatten bear_cmfb
 load bear_cmfb
-set vbn_x $column_x(vbn)
+set vbn_x [lindex $column_x(vbn) 0]
 set vbn_top [expr {$nwell_top - 0.5}]
 rect metal3 [expr {$vbn_x - 0.2}] [expr {$vbn_top - 2.0}] [expr {$vbn_x + 0.2}] $vbn_top
 foreach net {vdd vss outp outn vbp vbn vcm_ref vsink} {
-    set cx $column_x($net)
+    set cx [lindex $column_x($net) 0]
     if {$net eq "vbn"} {set top $vbn_top} else {set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]}
     box [um [expr {$cx - 0.2}]] [um [expr {$top - 0.4}]] [um [expr {$cx + 0.2}]] [um $top]
     label $net n metal3
     port make
+}
+
+# inner nets that the block bench reads
+foreach net {mid refmid} {
+    set cx [lindex $column_x($net) 0]
+    set top [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]
+    box [um [expr {$cx - 0.2}]] [um [expr {$top - 0.4}]] [um [expr {$cx + 0.2}]] [um $top]
+    label $net n metal3
 }
 save bear_cmfb
 quit -noprompt
