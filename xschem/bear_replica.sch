@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1050 -30 0 1 {name=l27 lab=vgate}
 C {devices/lab_pin.sym} 1050 30 0 1 {name=l28 lab=vss}
 T {wire load estimate} 930 100 0 0 0.2 0.2 {}
 T {R-2R ladder: R is one sink unit, 2R two in series; leg k carries 100 nA / 2^(k+1)} 0 620 0 0 0.2 0.2 {}
-T {legs 6 and 13 are the taps (781 pA and 6.1 pA), the others dump to vdd} 0 640 0 0 0.2 0.2 {}
+T {legs 7 and 13 are the taps (391 pA and 6.1 pA), the others dump to vdd} 0 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MLB0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -217,7 +217,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 920 0 0 {name=MLS5 L=4 W=2 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 890 0 1 {name=l97 lab=nh}
+C {devices/lab_pin.sym} 1020 890 0 1 {name=l97 lab=n6}
 C {devices/lab_pin.sym} 980 920 0 0 {name=l98 lab=vbn}
 C {devices/lab_pin.sym} 1020 950 0 1 {name=l99 lab=n5}
 C {devices/lab_pin.sym} 1020 920 0 1 {name=l100 lab=vss}
@@ -225,41 +225,41 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MLB6 L=4 W=2 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 670 0 1 {name=l101 lab=th}
+C {devices/lab_pin.sym} 1220 670 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l102 lab=vbn}
-C {devices/lab_pin.sym} 1220 730 0 1 {name=l103 lab=lmh}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l103 lab=lm6}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MLA6 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l105 lab=lmh}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l105 lab=lm6}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l106 lab=vbn}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l107 lab=nh}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l107 lab=n6}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 920 0 0 {name=MLS6 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 890 0 1 {name=l109 lab=n7}
+C {devices/lab_pin.sym} 1220 890 0 1 {name=l109 lab=nh}
 C {devices/lab_pin.sym} 1180 920 0 0 {name=l110 lab=vbn}
-C {devices/lab_pin.sym} 1220 950 0 1 {name=l111 lab=nh}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=l111 lab=n6}
 C {devices/lab_pin.sym} 1220 920 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MLB7 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 670 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1420 670 0 1 {name=l113 lab=th}
 C {devices/lab_pin.sym} 1380 700 0 0 {name=l114 lab=vbn}
-C {devices/lab_pin.sym} 1420 730 0 1 {name=l115 lab=lm7}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l115 lab=lmh}
 C {devices/lab_pin.sym} 1420 700 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MLA7 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 770 0 1 {name=l117 lab=lm7}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l117 lab=lmh}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l118 lab=vbn}
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l119 lab=n7}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l119 lab=nh}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l120 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 920 0 0 {name=MLS7 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -267,7 +267,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 890 0 1 {name=l121 lab=n8}
 C {devices/lab_pin.sym} 1380 920 0 0 {name=l122 lab=vbn}
-C {devices/lab_pin.sym} 1420 950 0 1 {name=l123 lab=n7}
+C {devices/lab_pin.sym} 1420 950 0 1 {name=l123 lab=nh}
 C {devices/lab_pin.sym} 1420 920 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MLB8 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
