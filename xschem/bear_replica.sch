@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1050 -30 0 1 {name=l27 lab=vgate}
 C {devices/lab_pin.sym} 1050 30 0 1 {name=l28 lab=vss}
 T {wire load estimate} 930 100 0 0 0.2 0.2 {}
 T {R-2R ladder: R is one sink unit, 2R two in series; leg k carries 100 nA / 2^(k+1)} 0 620 0 0 0.2 0.2 {}
-T {legs 7 and 13 are the taps (391 pA and 6.1 pA), the others dump to vdd} 0 640 0 0 0.2 0.2 {}
+T {legs 7 and 14 are the taps (391 pA and 3.05 pA), the others dump to vdd} 0 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MLB0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -385,7 +385,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 920 0 0 {name=MLS12 L=4 W=2 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 890 0 1 {name=l181 lab=nl}
+C {devices/lab_pin.sym} 2420 890 0 1 {name=l181 lab=n13}
 C {devices/lab_pin.sym} 2380 920 0 0 {name=l182 lab=vbn}
 C {devices/lab_pin.sym} 2420 950 0 1 {name=l183 lab=n12}
 C {devices/lab_pin.sym} 2420 920 0 1 {name=l184 lab=vss}
@@ -393,35 +393,59 @@ C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MLB13 L=4 W=2 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 670 0 1 {name=l185 lab=tl}
+C {devices/lab_pin.sym} 2620 670 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 2580 700 0 0 {name=l186 lab=vbn}
-C {devices/lab_pin.sym} 2620 730 0 1 {name=l187 lab=lml}
+C {devices/lab_pin.sym} 2620 730 0 1 {name=l187 lab=lm13}
 C {devices/lab_pin.sym} 2620 700 0 1 {name=l188 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 800 0 0 {name=MLA13 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 770 0 1 {name=l189 lab=lml}
+C {devices/lab_pin.sym} 2620 770 0 1 {name=l189 lab=lm13}
 C {devices/lab_pin.sym} 2580 800 0 0 {name=l190 lab=vbn}
-C {devices/lab_pin.sym} 2620 830 0 1 {name=l191 lab=nl}
+C {devices/lab_pin.sym} 2620 830 0 1 {name=l191 lab=n13}
 C {devices/lab_pin.sym} 2620 800 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MLBT L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3000 700 0 0 {name=MLBT L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 670 0 1 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 2780 700 0 0 {name=l194 lab=vbn}
-C {devices/lab_pin.sym} 2820 730 0 1 {name=l195 lab=lmt}
-C {devices/lab_pin.sym} 2820 700 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MLAT L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 3020 670 0 1 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 2980 700 0 0 {name=l194 lab=vbn}
+C {devices/lab_pin.sym} 3020 730 0 1 {name=l195 lab=lmt}
+C {devices/lab_pin.sym} 3020 700 0 1 {name=l196 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MLAT L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 770 0 1 {name=l197 lab=lmt}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l198 lab=vbn}
-C {devices/lab_pin.sym} 2820 830 0 1 {name=l199 lab=nl}
-C {devices/lab_pin.sym} 2820 800 0 1 {name=l200 lab=vss}
-T {termination} 2860 800 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3020 770 0 1 {name=l197 lab=lmt}
+C {devices/lab_pin.sym} 2980 800 0 0 {name=l198 lab=vbn}
+C {devices/lab_pin.sym} 3020 830 0 1 {name=l199 lab=nl}
+C {devices/lab_pin.sym} 3020 800 0 1 {name=l200 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 920 0 0 {name=MLS13 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 890 0 1 {name=l901 lab=nl}
+C {devices/lab_pin.sym} 2580 920 0 0 {name=l902 lab=vbn}
+C {devices/lab_pin.sym} 2620 950 0 1 {name=l903 lab=n13}
+C {devices/lab_pin.sym} 2620 920 0 1 {name=l904 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MLB14 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 670 0 1 {name=l905 lab=tl}
+C {devices/lab_pin.sym} 2780 700 0 0 {name=l906 lab=vbn}
+C {devices/lab_pin.sym} 2820 730 0 1 {name=l907 lab=lml}
+C {devices/lab_pin.sym} 2820 700 0 1 {name=l908 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MLA14 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 770 0 1 {name=l909 lab=lml}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l910 lab=vbn}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l911 lab=nl}
+C {devices/lab_pin.sym} 2820 800 0 1 {name=l912 lab=vss}
+T {termination} 3060 800 0 0 0.2 0.2 {}
 T {every ladder device is the mirror unit sink, so the ladder draws exactly one unit current} 0 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=MSH1 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

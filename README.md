@@ -204,7 +204,7 @@ tightest corner.
 | `bear_ota` | current-reuse OTA, cascoded, PMOS tail of 20 units, NMOS sinks on vsink, cascodes of 360/8 um, cascode gates from vcm_ref through PTAT shifts | 2.17 uA | `layout/bear_ota.tcl` |
 | `bear_cmfb` | diode-connected PMOS sensing at 0.28 nA a side with MIM sense capacitors, reference arm on vcm_ref, PMOS-pair error amplifier, vcm_ref divider | 0.45 uA | `layout/bear_cmfb.tcl` |
 | `bear_pseudores` | two series pfet_01v8_lvt units, well on the output side, junction dummy on the input in a well on the other output | none | no |
-| `bear_replica` | 100 folded copies of the PR unit, binary MOS ladder with taps at 1/256 and 1/16384, settle switch | 0.11 uA | no |
+| `bear_replica` | 100 folded copies of the PR unit, binary MOS ladder with taps at 1/256 and 1/32768, settle switch | 0.11 uA | no |
 | `bear_mirror` | cascoded NMOS input from iref, cascoded PMOS diode for vbp | 0.41 uA | no |
 | `bear_settle` | two series pfet_01v8_lvt across outp and outn, each well on its own output, driven from a settle inverter | none | no |
 | `bear_caps` | cap_mim_m3_1 units of 10 x 10 um: 100 for each Cin, 2 for each Cf, 84 dummies, in common centroid | none | `layout/bear_caps.tcl` |

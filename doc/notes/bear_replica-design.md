@@ -4,7 +4,7 @@
 
 The replica sets the PR gate line so that each PR unit carries the forward current of one of 100 copies of that unit. The copies MR[1:100] have their gates on vres and their sources and wells on vcm_ref. Their drains go to x, the diode MN1 of an NMOS mirror, and MN2, MP1 and MP2 fold the same current back into vres. An R-2R ladder of vbn sink units pulls the tap current out of vres, so vres settles where the 100 copies carry exactly the tap. The fold lets vres rise above vcm_ref, which the lvt unit needs at the low setting (the note "bear_replica: the lvt unit needs its gate above its source at the low setting").
 
-Every ladder device is the mirror's unit sink (nfet_01v8 W=2 L=4) with its gate on vbn. R is one unit and 2R two in series, and the ladder's input node is vss, so it draws exactly one unit current and leg k carries 100 nA / 2^(k+1). Legs 7 and 13 are the taps (391 pA and 6.1 pA, ratio 64). The high tap was leg 6 (781 pA) until the note "bear_replica: high tap one leg lower for full-scale distortion", and the other legs and the termination dump to vdd. hp_sel steers each tap leg to vres or to vdd through NMOS switches, with the complement from an inverter in the cell.
+Every ladder device is the mirror's unit sink (nfet_01v8 W=2 L=4) with its gate on vbn. R is one unit and 2R two in series, and the ladder's input node is vss, so it draws exactly one unit current and leg k carries 100 nA / 2^(k+1). Legs 7 and 14 are the taps (391 pA and 3.05 pA, ratio 128). They were legs 6 and 13 (781 pA and 6.1 pA) until the note "bear_replica: both taps one leg lower for full-scale distortion", and the other legs and the termination dump to vdd. hp_sel steers each tap leg to vres or to vdd through NMOS switches, with the complement from an inverter in the cell.
 
 While settle is high the lvt pass device MS is off and the stack MT1 and MT2 ties vgate to vss. vres is never discharged, and the loop keeps regulating it. While settle is low MS joins vgate to vres, and MT3 lifts the middle of the stack to vdd, so MT1 sees a negative Vgs and takes no leakage from the gate line.
 
