@@ -4,10 +4,11 @@ xdut vdd 0 inp inn outp outn iref hp_sel settle bear_channel
 
 vdd vdd 0 {vdd}
 vhp hp_drive 0 0
-vsettle settle_drive 0 dc 0 pwl(0 0 11.02m 0 11.03m {vdd} 12.03m {vdd} 12.04m 0)
+.param settle_after=1
+vsettle settle_drive 0 dc 0 pwl(0 0 11.02m 0 11.03m {vdd * settle_after} 12.03m {vdd * settle_after} 12.04m 0)
 
 * A 200 mV differential step for 10 ms saturates the channel, and settle is held for 1 ms
-* after it ends.
+* after it ends (settle_after=0 leaves it low).
 vbody src_n 0 {vdd/2}
 vsig src_p src_n dc 0.3 pwl(0 0.3 1m 0.3 1.01m 0.5 11m 0.5 11.01m 0.3)
 

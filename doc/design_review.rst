@@ -8,6 +8,10 @@ copies whose gate line can sit above VDD/2), the mirror (iref and vbn on one net
 cascode bias (from vcm_ref), so it was reviewed again in the same way, with short simulations
 (C1 onward). The landed channel was then rerun and read as a designer would, at the five
 corners and at crossings outside them, and each fault found was shown with a run (L1 onward).
+The drawn core, the model and the datasheet were later rerun and read the same way on the
+extracted core (L7 onward), and the plan's section for work beyond the specification was read
+for faults between its parts (B1 and B2 bear on the core, B3 to B5 on the drawn channel and its
+modes, which are not built yet).
 Severity names the row of the specification that the case blocks, or what it costs.
 
 The runs named here are ``signoff run signoff/bear.toml`` (every row at every corner it names,
@@ -242,6 +246,96 @@ and the design runs recorded under ``doc/notes/``.
        (the note "Channel: low phase margin of the differential loop while settle is high").
      - Project rows ``stability_dm_settle`` and ``stability_cm_settle`` (at least 45 degrees,
        every corner and crossing).
+   * - L7
+     - A held 10 mV differential electrode step (the full scale) with no settle pulse moved the
+       output common mode to -154 to -199 mV at every corner at 1.4 V, and the gain to 30.3 dB
+       at ff_hot, because the CMFB's weak-inversion sense diodes followed the higher output.
+     - High in use. Motion and electrode artefacts of that size are ordinary in a wearable.
+     - The CMFB senses the output mean through two matched 114 MOhm xhigh poly resistors ahead
+       of one diode-connected sense device, with a matching resistor in the reference arm (the
+       note "bear_cmfb: resistive averager"). The shift at 0.25 V a side held is under 0.1 mV
+       in the block bench. Settle is still needed after an artefact that saturates an output.
+     - Project rows ``step_cm`` and ``step_gain`` (every corner at 1.4 V), the planted fault
+       ``cmfb_one_leg``, and the note "Channel: output common mode under a held full-scale step".
+   * - L8
+     - The iref pin sat at up to 0.594 V while the port table asked for a source reaching 0.6 V.
+       With such a source ss_cold delivered 53 nA for 80 nA set and the low-pass corner fell to
+       6.33 kHz.
+     - Medium. Blocks lowpass with a compliant but weak bias source.
+     - The port table states the pin at 0.48 to 0.60 V (every corner, 80 and 120 nA) and asks
+       for a compliance of at least 0.8 V. The testbench source stops at exactly 0.8 V, in every
+       channel and core bench (the note "Channel: iref pin voltage and source compliance").
+     - Project row ``iref_pin``, and every row, which now runs with the limited source.
+   * - L9
+     - The PMOS input pair is in moderate inversion (gm/Id 19.9 of its 28.7 /V plateau at tt),
+       not weak, and the 0.5 to 150 Hz band held 2.4 uVrms, nearly all NMOS flicker.
+     - Low. The noise rows hold, the documents were wrong.
+     - The documents and the gm note give the measured levels. B2 keeps the PMOS pair as it is.
+       The NMOS pair grew from 340/1.2 to 453/1.6 (same W/L, 1.78 times the area), the most that
+       keeps (Cin + Cf + Cp)/Cin under 1.2 with the OTA's own Cp (1.195 on the drawn cell). The
+       EEG-band stretch of 1.5 uVrms is not reached (the note "bear_ota: NMOS pair area against
+       flicker noise").
+     - ``blk_ota`` prints each pair's gm/Id, stretch rows ``noise_eeg`` and
+       ``noise_stretch_model``, and the noise rows.
+   * - L10
+     - The stated input common-mode range (-35 to +100 mV) was stale, and no row ran the mains
+       record at 1.4 V.
+     - Low. The mains limit rested on the old figure.
+     - Rerun on the final drawn core with the design bench ``icmr``: the open-loop gain stays at
+       60 dB or more from about -64 mV (ff_hot) to +110 mV (ff_cold) at 1.4 V. The body must
+       still be driven to VDD/2 with mains within 100 mVpp. An input servo stays listed.
+     - Project row ``function_low_supply`` (the function record at every corner at 1.4 V).
+   * - L11
+     - The 'tool:' row blk_caps_supply was not a fault of signoff, two pending rows recorded
+       traps rather than open figures, and three small claims were wrong (the supply_step row's
+       settle hold, the model's slope factor from the whole OTA supply current, MTAILQ's comment).
+     - Low.
+     - The row was deleted and the traps live in the leakage note. The supply_step text gives
+       5 ms. The model takes nUt from the PMOS input pair's own current (44.0 against 48.5 mV at
+       tt). MTAILQ's comment gives 0.8 of the pair's density.
+     - The model bench at every corner in the full run, ``model_noise``.
+   * - L12
+     - Differential nets in the drawn core had different neighbours (xp 1.04 fF over xn, ndrain
+       5.01 fF, xp beside a vdd shield and xn beside vss, outn crossing the bias strings, the
+       CMFB's outputs 31.7 against 38.3 fF).
+     - Medium. Supply ripple and layout asymmetry become differential.
+     - The OTA was redrawn with ABBABAAB input rows, a matching cascode order, vss shields on
+       both inputs and the bias strings below the cascodes. The CMFB was redrawn with a
+       symmetric track order. Each layout note tabulates every differential pair of nets from
+       ``signoff extract`` (OTA pairs within 0.32 fF).
+     - Project rows ``psrr_50hz`` and ``psrr_1khz`` (20 samples at ss_cold and ff_hot, 1.4 V),
+       and the layout notes.
+   * - L13
+     - Diffusion edges differed inside matched devices (dummies 0.645 against 0.500 um, the
+       CMFB's sense device on both end fingers, cascodes split differently).
+     - Low. The kit's models do not carry the effect, so no bench sees it.
+     - Dummies in the same diffusion or identical separate units, equal spacing, equal finger
+       splits. The layout notes say that the extraction writes sa = sb = 0, so the stress terms
+       of the models take no effect and the matching is by drawing.
+     - LVS and DRC in ``signoff run signoff/bear_core.toml``, and the layout notes.
+   * - L14
+     - Neither input pair had a guard ring, and the pshift well sat 4.5 um from the NMOS input
+       row.
+     - Medium for the array, where a multiplexed ADC shares the substrate.
+     - A contacted ring strapped in metal 1 around each input pair, with taps at the row ends,
+       and the bias strings moved about 50 um away (the note "bear_ota: layout").
+     - DRC and LVS in ``signoff run signoff/bear_core.toml``, and the ring in the layout picture.
+   * - B1
+     - Three of the sense options for L7 cannot work at ss_cold and 1.4 V (strong-inversion
+       diodes, degenerated diodes, pseudo-resistors on a fixed gate line).
+     - High, had one been chosen.
+     - An odd-symmetric averager of poly resistors was chosen. Balanced pseudo-resistors with
+       their gates on the midpoint were also set aside, because they saturate at about 2 Ut and
+       cannot carry the sense current at 0.25 V of swing.
+     - ``step_cm`` and ``step_gain`` at every corner.
+   * - B2
+     - Weak inversion for the PMOS pair would take the headroom that its own Vsg gives the pair
+       and its cascode (0.252 V at fs, 1.4 V, 70 C).
+     - Medium, had it been done.
+     - The PMOS pair stays at W/L 82. Each pair's |Vgs| at its smallest corner covers the least
+       Vds of the pair and its cascode, at every process at 1.4 V and 70 C (the note "bear_ota:
+       stack headroom at every process"). The flicker was lowered with the NMOS pair's area.
+     - ``ota_gain`` and the drawn OTA's open-loop gain row, and the noise rows.
 
 The second review also worked these cases and found them sound: the replica's own loop (phase
 margin 63 to 78 degrees at every corner, both settings, settle high or low), hp_sel toggled

@@ -182,8 +182,10 @@ values, again for 5 ms after any later supply step, and for 5 ms after an artefa
 saturated an output. At sf and 0 C the outputs and the OTA inputs need 1.4 ms to come within
 1 mV with settle held, so 5 ms leaves a margin of 3.5. If settle falls before iref is valid,
 the inputs recover through the low-setting pseudo-resistors for minutes, and the same holds
-without the pulse after a supply step. Without it after an artefact, the output common mode
-stays 0.17 to 0.3 V low for tens of ms.
+without the pulse after a supply step. A held step up to full scale needs no settle, since the
+CMFB senses the output mean (rows step_cm and step_gain). After an artefact that saturates an
+output, the OTA inputs are left 45 to 91 mV off their operating point for seconds without the
+pulse (note "Channel: output common mode after a saturating artefact").
 
 The full scale is 10 mVpp differential at the input (0.5 Vpp at the output), at 1 kHz and also at
 10 Hz with hp_sel low. At 10 Hz THD stays at or under 0.234 % at every corner at its own supply

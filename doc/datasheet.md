@@ -31,7 +31,8 @@ artefact has saturated an output.
 |---|---|---|
 | power-up | until 5 ms after both vdd and iref are valid | if settle falls before iref is valid, the inputs recover through the low-setting pseudo-resistors for minutes |
 | supply step | 5 ms after the step | the same slow recovery |
-| artefact that saturates an output | 5 ms after the artefact | the output common mode stays 0.17 to 0.3 V low for tens of ms |
+| artefact that saturates an output | 5 ms after the artefact | the OTA inputs stay 45 to 91 mV off their operating point for seconds |
+| held differential step up to full scale | not needed | the output common mode holds within 3 mV (rows step_cm and step_gain) |
 
 With settle held, the outputs and the OTA inputs need at most 1.4 ms (sf at 0 C, the slowest
 case) to come within 1 mV, so the 5 ms hold leaves a margin of at least 3.5 (row settle_margin

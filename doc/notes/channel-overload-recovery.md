@@ -50,3 +50,23 @@ assert settle for at least 1 ms once an output has saturated. Without it the out
 stays 0.17 to 0.3 V low for tens of ms at the low setting. The same sensing makes the output
 common mode fall with a large differential signal (about 39 mV for 62 mV a side held at DC, see
 the note "bear_cmfb: output common mode falls with a large differential swing"), which is listed as open in `signoff/pending`.
+
+## With the resistive averager
+
+The CMFB now senses the output mean through its averager (the note "bear_cmfb: resistive
+averager"), and the deck takes settle_after=0 to leave settle low. `signoff sim
+signoff/bear.toml overload --corner tt,ss_cold,ss_hot,ff_hot --at settle_after=0,1 --samples 0`
+on 2026-12-25, on the drawn OTA, CMFB and array:
+
+| Corner | output CM, 2 ms after, no settle (mV) | 25 ms after, no settle (mV) | OTA input CM, 2 ms after, no settle (mV) | 25 ms after, no settle (mV) | output and input CM, 2 ms after, with settle (mV) |
+|---|---|---|---|---|---|
+| tt | -1.4 | -1.6 | +45.1 | +54.4 | -0.4, -0.3 |
+| ss_cold | -16.3 | -17.3 | +85.3 | +89.4 | -1.5, -1.5 |
+| ss_hot | +0.4 | +1.1 | -91.1 | -65.9 | -0.7, -0.7 |
+| ff_hot | 0.0 | +0.2 | -84.5 | -77.9 | -0.5, -0.4 |
+
+The output common mode no longer sags after the artefact. The charge that the pseudo-resistors
+moved during it still shifts the OTA inputs by 45 to 91 mV, and at the low setting that decays
+over seconds. At 70 C that is beyond the lower edge of the input common-mode range (about
+-64 mV at ff_hot and 1.4 V), so settle is still needed after an artefact that saturates an
+output. With it the inputs are back within 1.5 mV in 2 ms.
