@@ -89,7 +89,7 @@ datasheet: netlists layout
 	signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet
 	signoff sim signoff/bear.toml hpf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet_response
 	signoff sim signoff/bear.toml thd --corner ff_hot --at vdd=1.4 --at vin_pp=0.01 -j 2 --out build/datasheet_thd
-	signoff sim signoff/bear.toml thd_eeg --corner ss_hot --at vin_pp=0.01 -j 2 --out build/datasheet_thd_eeg
+	signoff sim signoff/bear.toml thd_eeg --corner ff_cold --at vin_pp=0.01 -j 2 --out build/datasheet_thd_eeg
 	signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 -j 2 --out build/datasheet_cmrr
 	$(PYTHON) doc/datasheet_plots.py
 	$(PYTHON) doc/datasheet_table.py

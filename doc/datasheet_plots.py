@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CMRR_CORNERS = ("ss_cold", "ff_hot")
 CMRR_LIMIT_DB = 50.0
 THD_TONES = (("thd", "thd.txt", "ff_hot_vdd_1.4_vin_pp_0.01", 1e3, 10, "1 kHz, hp_sel high, ff_hot at 1.4 V"),
-             ("thd_eeg", "thd_eeg.txt", "ss_hot_vin_pp_0.01", 10.0, 5, "10 Hz, hp_sel low, ss_hot"))
+             ("thd_eeg", "thd_eeg.txt", "ff_cold_vin_pp_0.01", 10.0, 5, "10 Hz, hp_sel low, ff_cold"))
 
 # The Makefile runs exactly these commands, and the captions quote them.
 SIMULATIONS = {
@@ -23,7 +23,7 @@ SIMULATIONS = {
                 "-j 2 --out build/datasheet_response",
     "thd": "signoff sim signoff/bear.toml thd --corner ff_hot --at vdd=1.4 --at vin_pp=0.01 "
            "-j 2 --out build/datasheet_thd",
-    "thd_eeg": "signoff sim signoff/bear.toml thd_eeg --corner ss_hot --at vin_pp=0.01 "
+    "thd_eeg": "signoff sim signoff/bear.toml thd_eeg --corner ff_cold --at vin_pp=0.01 "
                "-j 2 --out build/datasheet_thd_eeg",
     "cmrr": "signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 "
             "-j 2 --out build/datasheet_cmrr",
@@ -290,7 +290,7 @@ CAPTIONS = {
              "model (dotted), every corner of the specification.",
     "thd": "Output spectrum of the 10 mVpp full-scale tone at 1 kHz (hp_sel high, 1.4 V) and "
            "at 10 Hz (hp_sel low), each at the corner that gave the highest THD of its row "
-           "(thd_fullscale and thd_eeg) in the signoff run of 2026-12-24.",
+           "(thd_fullscale and thd_eeg) in the signoff run of 2026-12-25.",
     "cmrr": "CMRR at 50 Hz of every mismatch sample, from the model and from the transistors, "
             "labelled by corner and condition, with the 50 dB limit.",
 }

@@ -30,68 +30,98 @@ and the channel's rows run on their extraction.
 
 ## Results
 
-Every row of the specification and every project row, from `signoff run signoff/bear.toml` on
-2026-12-24 (verdict SIGNOFF OPEN, because the listed miss tail_ratio is the only failing item). The OTA, the CMFB and the Cin/Cf
-array are simulated from their extracted layouts (capacitance only); the mirror, the
-pseudo-resistors, the replica and the settle switch from their schematics, with junction areas
-and estimated wire loads. signoff labels each row "met on the schematic" because those four
-blocks are not drawn. "Worst" is the worst figure over the corners that the row names, "tt" the
-figure at the typical corner. The model rows compare the model with the transistors at the same
-corner (the note "BEAR model: four effects fitted from block simulations").
+Every row of the specification and every project row, from `make check` on 2026-12-25
+(`signoff run signoff/bear.toml`), with the redrawn OTA and CMFB. The OTA, the CMFB and the
+Cin/Cf array are simulated from their extracted layouts (capacitance only). The mirror, the
+pseudo-resistors, the replica and the settle switch are simulated from their schematics, with
+junction areas and estimated wire loads. signoff labels each row "met on the schematic" because
+those four blocks are not drawn. "Worst" is the worst figure over the corners that the row
+names, "tt" the figure at the typical corner. The model rows compare the model with the
+transistors at the same corner (the note "BEAR model: four effects fitted from block
+simulations").
 
 | Row | Limit | Worst (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
-| gain, midband at 1 kHz | 32 to 36 dB | 33.70 dB (ff_hot) | 33.75 dB | extracted core | met |
-| lowpass, -3 dB | 7 to 20 kHz | 9.93 kHz (ss_hot) | 12.06 kHz | extracted core | met |
-| noise, 1 Hz to 10 kHz, input referred | at most 8 uVrms | 5.27 uVrms (ff_hot) | 4.89 uVrms | extracted core | met |
-| highpass_low, hp_sel low | at most 1 Hz | 0.392 Hz (ff_hot) | 0.305 Hz | extracted core | met |
-| highpass_high, hp_sel high | at least 10 Hz | 38.3 Hz (ss_hot) | 43.5 Hz | extracted core | met |
+| gain, midband at 1 kHz | 32 to 36 dB | 33.69 dB (ff_hot) | 33.76 dB | extracted core | met |
+| lowpass, -3 dB | 7 to 20 kHz | 9.87 kHz (ss_hot) | 11.94 kHz | extracted core | met |
+| noise, 1 Hz to 10 kHz, input referred | at most 8 uVrms | 4.87 uVrms (ff_hot) | 4.47 uVrms | extracted core | met |
+| highpass_low, hp_sel low | at most 1 Hz | 0.214 Hz (ff_hot) | 0.148 Hz | extracted core | met |
+| highpass_high, hp_sel high | at least 10 Hz | 18.9 Hz (ss_hot) | 21.4 Hz | extracted core | met |
 | cmrr_yield, CMRR of 50 dB at 50 Hz and CM within 100 mV, 1.4 V | at least 48 of 50 | 50 of 50 (ss and ff, 0 and 70 C) | not run at tt | extracted core | met |
-| thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.148 % (ff_hot) | 0.106 % | extracted core | met |
+| thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.113 % (ff_cold) | 0.082 % | extracted core | met |
 | power, 1.6 V, 27 C | at most 10 uW | | 5.59 uW | extracted core | met |
 | function_typical, 10 Hz record | 32 to 36 dB | | 33.77 dB | extracted core | met |
-| function, 1 kHz record | 32 to 36 dB | 33.69 dB (ff_hot) | 33.74 dB | extracted core | met |
-| stability_dm, phase margin | at least 60 deg | 92.5 deg (ss_hot) | 92.5 deg | extracted core | met |
-| stability_cm, phase margin | at least 45 deg | 70.3 deg (ff_hot) | 72.9 deg | extracted core | met |
-| startup, settle as the port table gives | at most 50 ms | 8.00 ms (ff_hot) | 7.46 ms | extracted core | met |
-| model_noise, model against transistors | at most 15 % | 5.45 % (ff_hot) | 3.93 % | model | met |
-| noise_stretch (stretch) | at most 5 uVrms | | 4.89 uVrms (.noise), 5.09 uVrms (model) | extracted core | met on .noise |
+| function, 1 kHz record | 32 to 36 dB | 33.67 dB (ff_hot) | 33.74 dB | extracted core | met |
+| stability_dm, phase margin | at least 60 deg | 92.3 deg (ss_hot) | 92.4 deg | extracted core | met |
+| stability_cm, phase margin | at least 45 deg | 74.0 deg (ff_hot) | 75.9 deg | extracted core | met |
+| startup, settle as the port table gives | at most 50 ms | 11.2 ms (ff_hot) | 10.1 ms | extracted core | met |
+| model_noise, model against transistors | at most 15 % | 4.14 % (ff_hot) | 2.91 % | model | met |
+| noise_stretch (stretch) | at most 5 uVrms | | 4.47 uVrms | extracted core | met |
 | model_cmrr_yield (stretch), 2000 samples at 1.4 V | at least 99 % | 100 % (ss and ff, 0 and 70 C) | not run at tt | model | met |
-| ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 67.9 dB (ff_hot) | 69.8 dB | extracted core | met |
-| thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.122 % (ff_hot) | 0.103 % | extracted core | met |
-| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 8.00 ms (ff_hot) | 7.59 ms | extracted core | met |
-| lowpass_yield, 50 mismatch samples (project row) | 7 to 20 kHz | 9.31 kHz (ss_hot) | not run at tt | extracted core | met |
-| thd_fullscale, 10 mVpp at 1.4 V (project row) | at most 1 % | 0.668 % (ff_hot) | 0.072 % | extracted core | met |
-| settle_margin, settle length over settling time (project row) | at least 2 | 3.60 (ss_cold) | 5.21 | extracted core | met |
-| startup_late_iref, iref 2 ms after the supply (project row) | at most 50 ms | 9.99 ms (ff_hot) | 9.45 ms | extracted core | met |
-| lowpass_iref, 50 samples at 80 and 120 nA (project row) | 7 to 20 kHz | 7.65 kHz (ss_hot, 80 nA) | not run at tt | extracted core | met |
-| noise_iref, at 80 and 120 nA (project row) | at most 8 uVrms | 5.48 uVrms (ff_hot, 80 nA) | not run at tt | extracted core | met |
-| highpass_low_iref, at 80 and 120 nA (project row) | at most 1 Hz | 0.458 Hz (ff_hot, 120 nA) | 0.363 Hz (120 nA) | extracted core | met |
-| highpass_high_iref, at 80 and 120 nA (project row) | at least 10 Hz | 30.9 Hz (ss_hot, 80 nA) | 35.1 Hz (80 nA) | extracted core | met |
-| stability_dm_settle, settle high (project row) | at least 45 deg | 92.0 deg (ss_cold) | 110.6 deg | extracted core | met |
-| stability_cm_settle, settle high (project row) | at least 45 deg | 78.3 deg (ss_cold) | 91.7 deg | extracted core | met |
-| thd_eeg, 10 Hz at 5 and 10 mVpp, hp_sel low (project row) | at most 1 % | 0.234 % (ss_hot, 10 mVpp) | 0.152 % (10 mVpp) | extracted core | met |
+| ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 68.2 dB (ff_hot) | 71.1 dB | extracted core | met |
+| thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.101 % (ff_cold) | 0.078 % | extracted core | met |
+| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 11.2 ms (ff_hot) | 10.3 ms | extracted core | met |
+| lowpass_yield, 50 mismatch samples (project row) | 7 to 20 kHz | 9.16 kHz (ss_hot) | not run at tt | extracted core | met |
+| thd_fullscale, 10 mVpp at 1.4 V (project row) | at most 1 % | 0.833 % (ff_hot) | 0.441 % | extracted core | met |
+| settle_margin, settle length over settling time (project row) | at least 2 | 2.57 (ss_cold) | 3.63 | extracted core | met |
+| startup_late_iref, iref 2 ms after the supply (project row) | at most 50 ms | 13.2 ms (ff_hot) | 12.1 ms | extracted core | met |
+| lowpass_iref, 50 samples at 80 and 120 nA (project row) | 7 to 20 kHz | 7.53 kHz (ss_hot, 80 nA) | not run at tt | extracted core | met |
+| noise_iref, at 80 and 120 nA (project row) | at most 8 uVrms | 5.13 uVrms (ff_hot, 80 nA) | not run at tt | extracted core | met |
+| highpass_low_iref, at 80 and 120 nA (project row) | at most 1 Hz | 0.247 Hz (ff_hot, 120 nA) | 0.177 Hz (120 nA) | extracted core | met |
+| highpass_high_iref, at 80 and 120 nA (project row) | at least 10 Hz | 15.3 Hz (ss_hot, 80 nA) | 17.2 Hz (80 nA) | extracted core | met |
+| stability_dm_settle, settle high (project row) | at least 45 deg | 92.4 deg (ss_cold) | 110.6 deg | extracted core | met |
+| stability_cm_settle, settle high (project row) | at least 45 deg | 81.8 deg (ss_cold) | 95.6 deg | extracted core | met |
+| thd_eeg, 10 Hz at 5 and 10 mVpp, hp_sel low (project row) | at most 1 % | 0.523 % (ff_cold, 10 mVpp) | 0.374 % (10 mVpp) | extracted core | met |
+| step_cm, output CM after a held 10 mV step, 1.4 V (project row) | within 100 mV | -2.17 mV (ss_cold) | -0.79 mV | extracted core | met |
+| step_gain, gain with the step held, 1.4 V (project row) | 32 to 36 dB | 32.29 dB (ff_hot) | 33.82 dB | extracted core | met |
+| iref_pin, pin voltage at 80 and 120 nA (project row) | 0.48 to 0.60 V | 0.594 V (ss_cold, 120 nA) | 0.538 to 0.556 V | extracted core | met |
+| function_low_supply, 1 kHz record at 1.4 V (project row) | 32 to 36 dB | 33.60 dB (ff_hot) | 33.73 dB | extracted core | met |
+| psrr_50hz, 20 samples at 1.4 V (project row) | at least 60 dB | 68.3 dB (ff_hot, sample 17) | not run at tt | extracted core | met |
+| psrr_1khz, 20 samples at 1.4 V (project row) | at least 60 dB | 68.1 dB (ff_hot, sample 17) | not run at tt | extracted core | met |
+| noise_eeg, 0.5 to 150 Hz (project row, stretch) | at most 1.5 uVrms | | 2.04 uVrms | extracted core | not met |
+| noise_stretch_model, the model's noise (project row, stretch) | at most 5 uVrms | | 4.60 uVrms | model | met |
 
 The corners are tt (1.6 V, 27 C), ss_cold and ss_hot (1.4 V, 0 and 70 C, high R and C) and
 ff_cold and ff_hot (1.8 V, 0 and 70 C, low R and C). Rows that name a supply run at it at every
-corner. The planted fault dummy_well is caught by thd_eeg, and cin_cut, two rows of Cin units
-typed as dummies in the array (with the schematic cut to match), by the gain row. The model's
-gain falls with it by the same 1.9 dB. The planted fault tail_ratio, a slip in
-the OTA's schematic, no longer reaches the channel's rows now that the OTA is simulated from its
-layout. It is a listed miss in `signoff/pending`, and LVS catches the same patch in bear_core.
-What is not met or not built yet is listed in `signoff/pending`, which `make check` prints.
+corner. step_gain has the least margin of the project rows: at ff_hot and 1.4 V the held step
+leaves about 0.23 V a side at the outputs, where the OTA starts to compress.
+
+The noise_eeg stretch row is not met. The NMOS input pair carries most of the flicker, and its
+area stops at 1.78 times the first cut's, where the noise gain (Cin + Cf + Cp)/Cin with the
+OTA's own input capacitance reaches 1.195 (the note "bear_ota: NMOS pair area against flicker
+noise"). Counted with every capacitance at the OTA inputs, as the model does, it is 1.224 at tt.
+With the power row's 3.49 uA at 1.6 V and the noise row's 4.47 uVrms over 1 Hz to 10 kHz at tt,
+both from the run above, the noise efficiency factor is 3.2 (NEF = Vrms sqrt(2 I / (pi Ut 4kT
+BW)), with BW the 10 kHz band).
+
+Planted faults: cin_cut, two rows of Cin units typed as dummies in the array (with the schematic
+cut to match), is caught by the gain row, and the model's gain falls with it by the same 1.9 dB.
+cmfb_one_leg, the averager's outn leg wired to outp in the CMFB's layout and schematic alike, is
+caught by step_cm. Two are listed misses in `signoff/pending`. tail_ratio, a slip in the OTA's
+schematic, no longer reaches the channel's rows now that the OTA is simulated from its layout,
+and LVS catches the same patch in bear_core. dummy_well, a junction dummy in the wrong well,
+now only doubles thd_eeg at 70 C (0.77 % at ff_hot), because the CMFB no longer lets the lower
+output sag onto the input junctions. What is not met or not built yet is listed in
+`signoff/pending`, which `make check` prints.
 
 ### Drawn core
 
-`signoff run signoff/bear_core.toml` on 2026-12-24 ends in SIGNOFF PASS. DRC finds nothing in
+`signoff run signoff/bear_core.toml` on 2026-12-25 ends in SIGNOFF PASS. DRC finds nothing in
 the kit's KLayout deck or in Magic's full rules, LVS matches each cell, and its rows run on the
 extracted cells, with the rest of the channel as schematic around them.
 
 | Cell | Area | Wiring | Row | Limit | Worst (corner) |
 |---|---|---|---|---|---|
-| `bear_ota` | 18533 um2 (90 x 206 um) | 2693 fF | open-loop gain at 10 Hz, 1.4 and 1.8 V | at least 60 dB | 66.1 dB (ff_hot, 1.4 V) |
-| `bear_cmfb` | 4241 um2 (62 x 69 um) | 512 fF | output common mode less VDD/2, 20 samples, 1.4 V | within 100 mV | +12.8 mV (ff_hot, 70 C, sample 16) |
+| `bear_ota` | 24077 um2 (90 x 268 um) | 2952 fF | open-loop gain at 10 Hz, 1.4 and 1.8 V | at least 60 dB | 66.3 dB (ff_hot, 1.4 V) |
+| `bear_cmfb` | 68079 um2 (319 x 213 um) | 802 fF | output common mode less VDD/2, 20 samples, 1.4 V | within 100 mV | +15.4 mV (ff_hot, 0 C, sample 4) |
 | `bear_caps` | 52096 um2 (328 x 159 um) | 4269 fF | midband gain around a virtual ground, each side | 32 to 36 dB | 33.99 dB (ss_cold) |
+
+The OTA's input pairs and cascodes are drawn in ABBABAAB-type orders with vss shields on both
+inputs and a contacted guard ring around each input pair. Its differential nets agree within
+0.32 fF in the extraction (the note "bear_ota: layout"). Most of the CMFB's area is its three
+114 MOhm xhigh poly resistors, each drawn as one serpentine (the note "bear_cmfb: layout").
+Neither the kit's MOS models nor the extraction carry stress or well-proximity effects (the
+extraction writes sa = sb = 0), so matched diffusion edges are kept by drawing alone.
 
 Its two planted faults are caught by LVS: a Cf unit typed on the wrong side of the array's
 floorplan (cf_wrong_side) and the tail slip in the OTA's schematic (tail_ratio_lvs).
@@ -106,8 +136,12 @@ extract` writes).
 ### Crossings
 
 `make crossings` runs the channel's rows and each block's shortest bench at the skewed processes
-and with the passives against the transistors, all at 1.4 V, outside CI. Every row is met at
-every crossing, on the schematic netlists. The table is in the note "Channel and blocks at the crossing corners".
+and with the passives against the transistors, all at 1.4 V, outside CI. Every row was met at
+every crossing, on the schematic netlists, with the OTA, CMFB and replica of the previous
+revision. The table is in the note "Channel and blocks at the crossing corners". The crossing
+run has not been repeated on this revision. Of it, only the OTA block was rerun at sf and fs
+(the note "bear_ota: stack headroom at every process"), where the open-loop gain at fs, 1.4 V
+and 70 C is 61.25 dB.
 
 ### Model
 
@@ -118,16 +152,24 @@ common-mode response, input capacitance and .noise), the pseudo-resistor's condu
 its gate line, the MIM unit, and 20 mismatch samples of the OTA block. It reads the capacitors
 from the extracted array and OTA, fits the model, and runs the channel's ac and .noise beside it.
 
-- Noise: the OTA's white floor and flicker term with a fitted exponent (0.844), referred
-  through the divider, plus each pseudo-resistor's 4kTg. model_noise is met at every corner.
-- Gain, low-pass and high-pass corners agree with the transistors within 0.03 dB, 1 % and
-  7.4 %.
+- Noise: the OTA's white floor and flicker term with a fitted exponent (0.847), referred
+  through the divider, plus each pseudo-resistor's 4kTg. model_noise is met at every corner,
+  with errors of 2.5 to 4.1 %.
+- Gain, low-pass and high-pass corners agree with the transistors within 0.031 dB, 1 % and
+  6.4 % at every corner.
 - ngspice gives the pseudo-resistors about 0.1 % of their 4kTg channel noise (`blk_pr_noise`),
-  so the .noise figures of the noise rows leave out 1.1 to 1.6 uVrms in quadrature. The model
-  keeps it, and reads 0.15 to 0.3 uVrms above the transistors. noise_stretch is met on .noise
-  (4.89 uVrms at tt) but the model gives 5.09 uVrms there. The trap is listed as kit_pr_noise.
-- CMRR over 2000 samples: the model's medians are within 2 dB of the transistors' at 1.4 V,
-  while its low tail is about 10 dB optimistic. The binding row is the transistor one.
+  so the .noise figures of the noise rows leave out 0.76 to 1.19 uVrms in quadrature at the low
+  setting. The model keeps it, and reads 0.10 to 0.20 uVrms above the transistors.
+  noise_stretch is met on .noise (4.47 uVrms at tt) and on the model (4.60 uVrms, row
+  noise_stretch_model). The trap is listed as kit_pr_noise.
+- The pair split of the CMRR model takes nUt from the PMOS input pair's own current (44.1 mV at
+  tt), no longer from the OTA's whole supply current.
+- CMRR at the four conditions of cmrr_yield (ss and ff at 1.4 V, 0 and 70 C): over 2000 model
+  samples a condition, the median is 76.3 to 78.1 dB and the least 60.9 to 62.7 dB. The 200
+  transistor samples of cmrr_yield in the same run have a median of 75.0 dB and a least of
+  62.1 dB (ff_hot, 70 C). In the earlier revision the model's tail was about 10 dB optimistic
+  (the note "BEAR model: four effects fitted from block simulations"). The binding row is the
+  transistor one.
 
 `make spectra` evaluates the fitted model over long bands (0.05 Hz to 20 kHz), which a
 transient cannot reach. The figures and their runs are in the notes "BEAR model: four effects
@@ -188,31 +230,37 @@ output, the OTA inputs are left 45 to 91 mV off their operating point for second
 pulse (note "Channel: output common mode after a saturating artefact").
 
 The full scale is 10 mVpp differential at the input (0.5 Vpp at the output), at 1 kHz and also at
-10 Hz with hp_sel low. At 10 Hz THD stays at or under 0.234 % at every corner at its own supply
-on the extracted core (`thd_eeg`), 0.526 % at ff_hot with 1.4 V (`make linearity`), and 0.871 % at
-every crossing on the schematic. Beyond the full scale the CMFB's weak-inversion sensing pulls
-the output common mode down and the gain falls, and at 15 mVpp THD passes 1 % at most corners.
-The sweep against amplitude and frequency is in the note "Channel: linearity against amplitude
-and frequency", and records of up to 20 s at full scale in "Channel: full-scale records of 5 to
-20 s at every corner". The body
+10 Hz with hp_sel low. At 10 Hz THD stays at or under 0.523 % at every corner at its own supply
+(`thd_eeg`), and reads 0.97 % over the last periods of a 5 s record at ff_hot with 1.4 V (drift
+bench, 2026-12-25). At 1 kHz with hp_sel high it stays at or under 0.833 % at 1.4 V
+(`thd_fullscale`). A 10 mV step held at the input moves the output common mode by at most
+2.2 mV (`step_cm`). At full scale the pseudo-resistors' own conduction sets most of the
+distortion, which is why both replica taps sit one ladder stage lower than in the first cut
+(the note "bear_replica: both taps one leg lower for full-scale distortion"). The sweeps of
+`make linearity` (note "Channel: linearity against amplitude and frequency") and the records of
+`make longrecord` (note "Channel: full-scale records of 5 to 20 s at every corner") were made on
+the previous revision, with the old CMFB sense, and have not been repeated. The body
 (reference) electrode must be driven to VDD/2, and mains common mode at the inputs must stay
-within 100 mVpp, because the OTA's input common-mode range is about -35 to +100 mV at its
-tightest corner.
+within 100 mVpp. The OTA's input common-mode range, where its open-loop gain at 10 Hz stays at
+60 dB or more, is about -64 to +110 mV at 1.4 V (lower edge at ff_hot, upper at ff_cold, from
+the design bench `icmr` on the drawn core), so 100 mVpp of mains keeps the gain above 60 dB on
+its peaks. Row function_low_supply runs the mains record at every corner at 1.4 V.
 
 ## Blocks
 
 | Cell | Topology | Current at tt | Drawn |
 |---|---|---|---|
-| `bear_ota` | current-reuse OTA, cascoded, PMOS tail of 20 units, NMOS sinks on vsink, cascodes of 360/8 um, cascode gates from vcm_ref through PTAT shifts | 2.17 uA | `layout/bear_ota.tcl` |
-| `bear_cmfb` | diode-connected PMOS sensing at 0.28 nA a side with MIM sense capacitors, reference arm on vcm_ref, PMOS-pair error amplifier, vcm_ref divider | 0.45 uA | `layout/bear_cmfb.tcl` |
+| `bear_ota` | current-reuse OTA, PMOS pair 164/2 um and NMOS pair 453/1.6 um a side, cascoded, PMOS tail of 20 units, NMOS sinks on vsink, cascodes of 360/8 um, cascode gates from vcm_ref through PTAT shifts | 2.17 uA | `layout/bear_ota.tcl` |
+| `bear_cmfb` | averager of two 114 MOhm xhigh poly resistors from outp and outn ahead of one diode-connected PMOS sense device at 0.56 nA, MIM sense capacitors, reference arm on vcm_ref with a matching resistor, PMOS-pair error amplifier, vcm_ref divider | 0.45 uA | `layout/bear_cmfb.tcl` |
 | `bear_pseudores` | two series pfet_01v8_lvt units, well on the output side, junction dummy on the input in a well on the other output | none | no |
 | `bear_replica` | 100 folded copies of the PR unit, binary MOS ladder with taps at 1/256 and 1/32768, settle switch | 0.11 uA | no |
 | `bear_mirror` | cascoded NMOS input from iref, cascoded PMOS diode for vbp | 0.41 uA | no |
 | `bear_settle` | two series pfet_01v8_lvt across outp and outn, each well on its own output, driven from a settle inverter | none | no |
 | `bear_caps` | cap_mim_m3_1 units of 10 x 10 um: 100 for each Cin, 2 for each Cf, 84 dummies, in common centroid | none | `layout/bear_caps.tcl` |
 
-The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 10
-cap_mim_m3_1 units of 20 x 20 um a side (8.1 pF nominal). The leaves are xschem schematics
+The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 9
+cap_mim_m3_1 units of 20 x 20 um a side (7.3 pF nominal). It was cut from 10 units to re-centre
+the low-pass band after the larger NMOS input pair and the CMFB's resistors added load. The leaves are xschem schematics
 under `xschem/`, and `make netlists` writes their SPICE into `build/netlists/`. The design notes
 under `doc/notes/` give each block's sizes, figures and the failures met while designing it.
 `doc/design_review.rst` holds the review of the plan, of the first cut and of the landed

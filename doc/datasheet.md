@@ -52,9 +52,10 @@ below).
 | mains common mode at the inputs | within 100 mVpp |
 | full scale | 10 mVpp differential at the input (0.5 Vpp at the output) |
 
-The body must be driven to VDD/2 because the OTA's input common-mode range is only about -35 to
-+100 mV at its tightest corner (ff_hot at 1.4 V). Beyond full scale the CMFB's weak-inversion
-sensing pulls the output common mode down and the gain falls.
+The body must be driven to VDD/2 because the OTA's input common-mode range, where its open-loop
+gain at 10 Hz stays at 60 dB or more, is about -64 to +110 mV at 1.4 V (lower edge at ff_hot,
+upper at ff_cold). A 10 mV differential step held at the inputs moves the output common mode by
+at most 2.2 mV, because the CMFB senses the mean of the outputs through matched poly resistors.
 
 ## Figures
 
@@ -158,8 +159,9 @@ Input-referred noise density of the channel from .noise (solid) and from the mod
 
 The two agree above a few hertz. Below it the model lies higher, because it carries each
 pseudo-resistor's 4kTg, which ngspice with the kit's models gives at about 0.1 % of its value
-(`blk_pr_noise`). Integrated from 1 Hz to 10 kHz that term adds 1.1 to 1.6 uVrms in quadrature,
-so the model reads 4.84 to 5.56 uVrms where .noise reads 4.69 to 5.27 uVrms. A channel at
+(`blk_pr_noise`). Integrated from 1 Hz to 10 kHz that term adds 0.76 to 1.19 uVrms in
+quadrature, so the model reads 4.35 to 5.07 uVrms where .noise reads 4.25 to 4.87 uVrms (`make
+check`, 2026-12-25). From 0.5 to 150 Hz .noise gives 2.04 uVrms at tt. A channel at
 equilibrium carries 4kTg whatever its model, so the model's figure is the safer one to plan
 with. The long spectra, down to 0.05 Hz, are in the note "Channel: long spectra from the model".
 
@@ -179,21 +181,27 @@ Output spectrum of the 10 mVpp full-scale tone at 1 kHz (hp_sel high, 1.4 V) and
 CMRR at 50 Hz of every mismatch sample, from the model and from the transistors, labelled by corner and condition, with the 50 dB limit. From `signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/datasheet` and `signoff sim signoff/bear.toml cmrr --corner ss_cold,ff_hot --at vdd=1.4 --samples 50 -j 2 --out build/datasheet_cmrr` (model bench, transistors on the extracted core, 2026-12-24).
 <!-- END FIGURE cmrr -->
 
-The medians of the model and of the transistors agree within 2 dB. The transistors' low tail is
-heavier (least 58.3 dB in 50 samples at ff_hot and 70 C, against a model 2nd percentile of
-68.3 dB), so the model's yield of 100 % is optimistic at the tail. The transistor row cmrr_yield
-is the binding one, and every transistor sample meets 50 dB.
+In the signoff run of 2026-12-25 the 200 transistor samples of cmrr_yield have a median of
+75.0 dB and a least of 62.1 dB (ff_hot, 70 C), and the model's 2000 samples at each of the same
+four conditions a median of 76.3 to 78.1 dB and a least of 60.9 to 62.7 dB. The transistor row
+cmrr_yield is the binding one, and every transistor sample meets 50 dB.
 
 ### Layout
 
 The OTA, the CMFB and the Cin/Cf array are drawn. DRC is clean in the kit's KLayout deck and in
-Magic's full rules, and LVS matches each cell (`signoff run signoff/bear_core.toml`, 2026-12-24).
+Magic's full rules, and LVS matches each cell (`signoff run signoff/bear_core.toml`, 2026-12-25).
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `bear_ota` | 18533 um2 (90 x 206 um) | 2693 fF |
-| `bear_cmfb` | 4241 um2 (62 x 69 um) | 512 fF |
+| `bear_ota` | 24077 um2 (90 x 268 um) | 2952 fF |
+| `bear_cmfb` | 68079 um2 (319 x 213 um) | 802 fF |
 | `bear_caps` | 52096 um2 (328 x 159 um) | 4269 fF |
+
+Each input pair of the OTA sits in a contacted guard ring, and the differential nets of both
+the OTA and the CMFB see like neighbours (the layout notes tabulate them). The kit's MOS models
+and the extraction carry no stress or well-proximity effect, so like diffusion edges inside
+matched devices are kept by drawing. Most of the CMFB's area is its three 114 MOhm poly
+resistors.
 
 ![bear_ota](bear_ota.png) ![bear_cmfb](bear_cmfb.png)
 
@@ -217,7 +225,7 @@ kept the topology and changed the following for sky130A, the wider supply and th
 | Cin and Cf | capacitors setting the gain by Cin/Cf (section II.A) | cap_mim_m3_1 units of 10 x 10 um (206 fF at tt): 100 for each Cin, 2 for each Cf, in the common-centroid array bear_caps with 84 dummies | MIM is the densest linear capacitor in the kit (about 2 fF/um2). The ratio is set by unit count, so it holds at 50.00 while the unit moves from -12.6 to +13.6 % over the corners, and the Cin/Cf difference between the sides has a sigma of 0.049 % (20 samples). The top plates sit on the OTA inputs and the bottom plates on driven nodes. |
 | Supply | 1.2 V | 1.4 to 1.8 V, 1.6 V nominal | At 1.4 V and 70 C the NMOS pair alone takes 0.39 to 0.44 V of Vgs and the PMOS pair 0.25 to 0.48 V of Vsg over the processes, so the stack with its tail, cascodes and sinks does not fit in 1.2 V. At 1.4 V each half of the stack has 0.7 V. At ss_cold the PMOS half gives the tail 0.15 V, where it still delivers 92 % of its current, and at fs and 70 C the PMOS pair and cascode run at about 4 Ut with 61.4 dB of open-loop gain left. |
 | Pseudo-resistors | subthreshold PMOS pseudo-resistors whose gate voltage (V_res) tunes the high-pass corner (section II.A) | two pfet_01v8_lvt units of 0.42/2 um in series a side, balanced about their middle node, well on the output, with a junction dummy on the input in a well on the other output. The gate line comes from bear_replica, where 100 copies of the unit carry a ladder tap current (391 pA or 3.05 pA) picked by hp_sel | A fixed gate voltage would move the subthreshold resistance exponentially with the threshold and the temperature, so a replica sets the gate line instead of a pin. The balanced pair keeps the resistance even for either sign of the signal, and the dummy cancels the input junction current at 70 C. The corners then stay within 0.28 to 0.39 Hz (low) and 38 to 49 Hz (high). |
-| CMFB | diode-connected PMOS resistive sensing with NMOS devices setting the output level (section III.A) | diode-connected pfet_01v8_lvt sensing at 0.28 nA a side with MIM sense capacitors, a reference arm on vcm_ref (VDD/2 from a matched lvt divider) and a PMOS-pair error amplifier driving the OTA's 20 NMOS sink units | A reference arm at the sense current removes the systematic error of the sense devices, so the output common mode stays within 13 mV of VDD/2 over 20 mismatch samples at 1.4 V. The sense capacitors give the CM loop 70 deg of phase margin or more. |
+| CMFB | diode-connected PMOS resistive sensing with NMOS devices setting the output level (section III.A) | two matched 114 MOhm res_xhigh_po resistors from outp and outn to a midpoint, one diode-connected pfet_01v8_lvt sense device on it at 0.56 nA, MIM sense capacitors, a reference arm on vcm_ref (VDD/2 from a matched lvt divider) with a matching resistor, and a PMOS-pair error amplifier driving the OTA's 20 NMOS sink units | Weak-inversion sense diodes on each output follow the higher output, so a held full-scale step pulled the output common mode down by up to 0.2 V. The resistors average linearly and load each output with 8.8 nS. The reference arm cancels the resistor drop and the diode's Vsg, so the output common mode stays within 16 mV of VDD/2 over 20 mismatch samples at 1.4 V. The sense capacitors give the CM loop 74 deg of phase margin or more. |
 | Bias | not given in section III.A | cascoded mirror from the 100 nA iref pin, unit lines vbp and vbn shared by every block | The channel is untrimmed across 1.4 to 1.8 V, so every bias current follows one pin, and the cascodes hold unit errors within 4.4 % for output voltages from 0.2 to 0.7 V. |
 | Start-up | not given | settle switch (bear_settle) across the pseudo-resistors and the outputs | The low-setting pseudo-resistors take minutes to charge the inputs, and settle brings the channel up within 10 ms. |
 
@@ -225,20 +233,20 @@ kept the topology and changed the following for sky130A, the wider supply and th
 
 The published figures are typed in from Table I, row "Optimized for [4]" (differential output).
 They are simulated at a typical corner only. BEAR's are from `signoff run signoff/bear.toml` on
-2026-12-24 on the extracted core, at tt and over the five corners of the specification. The
+2026-12-25 on the extracted core, at tt and over the five corners of the specification. The
 noise density at 1 kHz is read from the same run's .noise at tt.
 
 | Figure | Published, typical | BEAR at tt | BEAR over the corners |
 |---|---|---|---|
-| midband gain | 33 dB | 33.75 dB | 33.70 to 33.76 dB |
-| high-pass corner | 5.7 Hz | 0.305 Hz (hp_sel low), 43.5 Hz (hp_sel high) | 0.279 to 0.392 Hz, 38.3 to 48.6 Hz |
-| low-pass corner | 10.5 kHz | 12.06 kHz | 9.93 to 14.31 kHz |
-| input-referred noise | 2.34, unit printed as uV/rtHz | 4.89 uVrms (1 Hz to 10 kHz), 55 nV/rtHz at 1 kHz | 4.69 to 5.27 uVrms |
+| midband gain | 33 dB | 33.76 dB | 33.69 to 33.77 dB |
+| high-pass corner | 5.7 Hz | 0.148 Hz (hp_sel low), 21.4 Hz (hp_sel high) | 0.136 to 0.214 Hz, 18.9 to 23.7 Hz |
+| low-pass corner | 10.5 kHz | 11.94 kHz | 9.86 to 14.13 kHz |
+| input-referred noise | 2.34, unit printed as uV/rtHz | 4.47 uVrms (1 Hz to 10 kHz), 49 nV/rtHz at 1 kHz | 4.25 to 4.87 uVrms |
 | power | 0.1953 uW at 1.2 V | 5.59 uW at 1.6 V | tt only |
 
 The published noise figure is printed with the unit uV/rtHz in the table's header, and the paper
 gives neither the frequency of a density nor the band of an integral. As a density it would be
-about 40 times ours at 1 kHz, and as an RMS figure its band is unknown, so we take it as
+about 50 times ours at 1 kHz, and as an RMS figure its band is unknown, so we take it as
 ambiguous and draw no conclusion from it.
 
 The other differences come from the conditions. Our power covers the whole channel at 1.6 V
@@ -246,7 +254,7 @@ The other differences come from the conditions. Our power covers the whole chann
 corner. The published figure is at 1.2 V and a typical corner, and the paper does not say
 which blocks it includes. The specification
 asks for two high-pass settings, one at or below 1 Hz and one at or above 10 Hz, in place of a
-single corner. The low-pass corner is placed by Cband (8.1 pF a side) so that it stays within 7
-to 20 kHz at every corner, which puts it near 12 kHz at tt. The gain sits 0.25 dB under the
+single corner. The low-pass corner is placed by Cband (7.3 pF a side) so that it stays within 7
+to 20 kHz at every corner, which puts it near 12 kHz at tt. The gain sits 0.24 dB under the
 34 dB of Cin/Cf because of the finite loop gain, whose feedback factor the input pair's
 capacitance lowers.
