@@ -133,20 +133,24 @@ and the design runs recorded under ``doc/notes/``.
        there.
      - High in use. No locked row covers it.
      - The full scale is stated as 10 mVpp differential at the input (0.5 Vpp at the output),
-       and settle is held for 1 ms after an output saturates. A sense with a wider linear range
-       is open and listed in ``signoff/pending``.
-     - Project row ``thd_fullscale`` (10 mVpp at 1.4 V, every corner). Overload run in the note
-       "Channel: output common mode after a saturating artefact".
+       and settle is held after an output saturates. The sense was later made linear with a
+       resistive averager (L7).
+     - Project rows ``thd_fullscale`` (10 mVpp at 1.4 V, every corner), ``step_cm`` and
+       ``step_gain``. Overload run in the note "Channel: output common mode after a saturating
+       artefact".
    * - C2
-     - The OTA's input common-mode range is about -35 to +100 mV at ff_hot and 1.4 V, because
-       the cascode gates follow vcm_ref. 100 mVpp of mains on the body takes the open-loop gain
-       from 63 to about 58 dB on each negative peak, 300 mVpp pulls the gain to 31.5 dB, and a lasting
-       common-mode step is not recovered for minutes at the low setting.
+     - The OTA's input common-mode range was about -35 to +100 mV at ff_hot and 1.4 V, because
+       the cascode gates follow vcm_ref. 100 mVpp of mains on the body took the open-loop gain
+       from 63 to about 58 dB on each negative peak, 300 mVpp pulled the gain to 31.5 dB, and a
+       lasting common-mode step is not recovered for minutes at the low setting. On the redrawn
+       core the range where the open-loop gain at 10 Hz stays at 60 dB or more is about -64 to
+       +110 mV at 1.4 V (design bench ``icmr``, L10), so 100 mVpp of mains now stays inside it.
      - Medium. Blocks ota_gain under large mains and gain at 300 mVpp.
      - The body electrode must be driven to VDD/2 and the mains at the inputs kept within
        100 mVpp, as the README states, with settle after a common-mode step. An input
        common-mode servo is open and listed.
-     - ``function`` row, whose record carries 100 mVpp of mains at every corner.
+     - ``function`` row, whose record carries 100 mVpp of mains at every corner, and
+       ``function_low_supply``, the same record at 1.4 V.
    * - C3
      - The low-pass corner at ss_hot is 7.52 kHz nominal with a mismatch sigma of 0.38 kHz, so
        6 of 50 samples fall below 7 kHz. The shared vbp line moves all 20 tail units together.
