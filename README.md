@@ -120,8 +120,9 @@ The OTA's input pairs and cascodes are drawn in ABBABAAB-type orders with vss sh
 inputs and a contacted guard ring around each input pair. Its differential nets agree within
 0.32 fF in the extraction (the note "bear_ota: layout"). Most of the CMFB's area is its three
 114 MOhm xhigh poly resistors, each drawn as one serpentine (the note "bear_cmfb: layout").
-Neither the kit's MOS models nor the extraction carry stress or well-proximity effects (the
-extraction writes sa = sb = 0), so matched diffusion edges are kept by drawing alone.
+The kit's MOS models carry stress parameters, but BSIM4 applies them only for sa and sb above
+zero, and the extraction writes sa = sb = 0. They carry no well-proximity effect. So no bench
+sees unlike diffusion edges, and matched edges are kept by drawing alone.
 
 Its two planted faults are caught by LVS: a Cf unit typed on the wrong side of the array's
 floorplan (cf_wrong_side) and the tail slip in the OTA's schematic (tail_ratio_lvs).

@@ -199,8 +199,9 @@ Magic's full rules, and LVS matches each cell (`signoff run signoff/bear_core.to
 
 Each input pair of the OTA sits in a contacted guard ring, and the differential nets of both
 the OTA and the CMFB see like neighbours (the layout notes tabulate them). The kit's MOS models
-and the extraction carry no stress or well-proximity effect, so like diffusion edges inside
-matched devices are kept by drawing. Most of the CMFB's area is its three 114 MOhm poly
+apply their stress parameters only for sa and sb above zero, which the extraction does not
+write, and carry no well-proximity effect, so like diffusion edges inside matched devices are
+kept by drawing. Most of the CMFB's area is its three 114 MOhm poly
 resistors.
 
 ![bear_ota](bear_ota.png) ![bear_cmfb](bear_cmfb.png)

@@ -46,8 +46,9 @@ The pshift island is now about 50 um from the nearest NMOS input row, against 4.
 - The PMOS cascode rows are unchanged: each row is a common centroid and the four rows
   alternate, so each side has the row ends and the centre slots equally often.
 
-The kit's MOS models carry no stress (LOD) or well-proximity effect, and the extraction writes
-sa = sb = 0, so no bench sees unlike diffusion edges or well distances inside a matched device.
+The kit's MOS models carry no well-proximity effect, and their stress (LOD) parameters take
+effect only for sa and sb above zero, while the extraction writes sa = sb = 0, so no bench sees
+unlike diffusion edges or well distances inside a matched device.
 They are matched by drawing only.
 
 ## Routing
