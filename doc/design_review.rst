@@ -312,7 +312,7 @@ and the design runs recorded under ``doc/notes/``.
    * - L13
      - Diffusion edges differed inside matched devices (dummies 0.645 against 0.500 um, the
        CMFB's sense device on both end fingers, cascodes split differently).
-     - Low. The kit's models do not carry the effect, so no bench sees it.
+     - Low. The kit's models apply no stress term at sa = sb = 0, so no bench sees it.
      - Dummies in the same diffusion or identical separate units, equal spacing, equal finger
        splits. The layout notes say that the extraction writes sa = sb = 0, so the stress terms
        of the models take no effect and the matching is by drawing.
