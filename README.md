@@ -139,10 +139,10 @@ extract` writes).
 `make crossings` runs the channel's rows and each block's shortest bench at the skewed processes
 and with the passives against the transistors, all at 1.4 V, outside CI. Every row was met at
 every crossing, on the schematic netlists, with the OTA, CMFB and replica of the previous
-revision. The table is in the note "Channel and blocks at the crossing corners". The crossing
-run has not been repeated on this revision. Of it, only the OTA block was rerun at sf and fs
-(the note "bear_ota: stack headroom at every process"), where the open-loop gain at fs, 1.4 V
-and 70 C is 61.25 dB.
+revision. Rerun on this revision (2026-12-25), 13 of its 14 rows are met at every crossing.
+thd_eeg fails at fs, 1.4 V and 70 C with the 10 mVpp full scale (2.95 %), because the upper
+output's swing takes the PMOS cascode into triode there. It is listed as fullscale_fs_hot. The
+tables are in the note "Channel and blocks at the crossing corners".
 
 ### Model
 
@@ -235,7 +235,10 @@ The full scale is 10 mVpp differential at the input (0.5 Vpp at the output), at 
 (`thd_eeg`), and reads 0.97 % over the last periods of a 5 s record at ff_hot with 1.4 V (drift
 bench, 2026-12-25). At 1 kHz with hp_sel high it stays at or under 0.833 % at 1.4 V
 (`thd_fullscale`). A 10 mV step held at the input moves the output common mode by at most
-2.2 mV (`step_cm`). At full scale the pseudo-resistors' own conduction sets most of the
+2.2 mV (`step_cm`). At the crossing fs, 1.4 V and 70 C, outside the five corners, the full
+scale is not met: THD reaches 1 % at about 6.5 mVpp, because the PMOS pair's own Vsg must hold
+the pair and its cascode (note "Channel and blocks at the crossing corners", listed as
+fullscale_fs_hot). At full scale the pseudo-resistors' own conduction sets most of the
 distortion, which is why both replica taps sit one ladder stage lower than in the first cut
 (the note "bear_replica: both taps one leg lower for full-scale distortion"). The sweeps of
 `make linearity` (note "Channel: linearity against amplitude and frequency") and the records of

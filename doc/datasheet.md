@@ -50,7 +50,7 @@ below).
 | load | 1 pF ADC sampling capacitor on each output |
 | body (reference) electrode | driven to VDD/2 |
 | mains common mode at the inputs | within 100 mVpp |
-| full scale | 10 mVpp differential at the input (0.5 Vpp at the output) |
+| full scale | 10 mVpp differential at the input (0.5 Vpp at the output), about 6.5 mVpp at fs, 1.4 V and 70 C |
 
 The body must be driven to VDD/2 because the OTA's input common-mode range, where its open-loop
 gain at 10 Hz stays at 60 dB or more, is about -64 to +110 mV at 1.4 V (lower edge at ff_hot,

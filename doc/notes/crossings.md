@@ -75,3 +75,46 @@ Every block works at every crossing. Three figures sit at an edge and are alread
 - The mirror's PMOS loads run 5.5 % high at fs_hot, where the PMOS cascode MP2 has 0.076 V (the
   note "bear_mirror: PMOS cascode bias left MP1 in triode at ff_hot"). The lowpass rows at 80 and 120 nA of iref cover a
   larger shift.
+
+## Rerun with the redrawn core
+
+`make crossings` on 2026-12-25, schematic netlists of every block, with the larger NMOS input
+pair, the CMFB's resistive averager and both replica taps one ladder stage lower. The block
+benches and `signoff run crossings/bear_crossings.toml -j 4` took 3 min 33 s. 13 of the 14 rows
+are met at every crossing.
+
+| Row | Limit | Worst | Where | Best |
+|---|---|---|---|---|
+| gain | 32 to 36 dB | 33.54 dB | fs_hot | 33.79 dB |
+| lowpass | 7 to 20 kHz | 10.92 kHz | ff_hot_high | 14.70 kHz |
+| noise | at most 8 uVrms | 4.78 uVrms | sf_hot | 4.16 uVrms |
+| highpass_low | at most 1 Hz | 0.262 Hz | ff_hot_low | 0.136 Hz |
+| highpass_high | at least 10 Hz | 19.8 Hz | sf_cold | 28.9 Hz |
+| thd, 5 mVpp at 1 kHz | at most 1 % | 0.491 % | fs_hot | 0.071 % |
+| ota_gain | at least 60 dB | 62.10 dB | fs_hot | 71.75 dB |
+| stability_dm | at least 60 deg | 92.4 deg | sf_cold | 94.1 deg |
+| stability_cm | at least 45 deg | 72.6 deg | ss_cold_low | 78.0 deg |
+| startup | at most 50 ms | 10.58 ms | sf_hot | 7.82 ms |
+| settle_margin | at least 2 | 2.66 | sf_cold | 6.46 |
+| stability_dm_settle | at least 45 deg | 85.3 deg | sf_cold | 115.6 deg |
+| stability_cm_settle | at least 45 deg | 77.8 deg | ss_cold_low | 98.1 deg |
+| thd_eeg, 10 Hz at 5 and 10 mVpp | at most 1 % | 2.95 % | fs_hot, 10 mVpp | 0.066 % |
+
+thd_eeg fails at fs_hot with 10 mVpp (0.52 % with 5 mVpp), with the gain compressed to
+32.88 dB. The same corner gives 2.73 % at 1 kHz with 10 mVpp (`signoff sim
+crossings/bear_crossings.toml thd --corner fs_hot --at vin_pp=0.01`), THD reaches 1 % at about
+6.5 mVpp at both tones (0.78 and 0.83 % at 6 mVpp, 1.16 and 1.23 % at 7 mVpp), and the step
+bench leaves 28.3 dB of gain with the 10 mV step held. The cause is the PMOS half of the stack.
+The outputs and the OTA inputs share one DC level, so the PMOS pair's Vsg, 0.252 V at fs, 1.4 V
+and 70 C, holds both the pair (0.118 V) and its cascode (0.134 V). At full scale the upper
+output rises 0.125 V, which leaves the cascode almost no Vsd. The first CMFB let the output
+common mode sag by about 60 mV at full scale, faster than the inputs follow at the low setting,
+and that sag gave the PMOS cascodes room. The previous run's worst thd_eeg, 0.871 % at sf_hot,
+came with that sag. The full scale at this crossing is listed as fullscale_fs_hot in
+`signoff/pending` and is not mended in this revision. A smaller PMOS W/L would buy Vsg at a cost
+in gm, noise and bandwidth.
+
+The blocks' benches in the same run give the same OTA operating points as the note "bear_ota:
+stack headroom at every process". With the low tap halved, the replica's vres takes up to
+7.6 ms to settle at sf_cold after settle is released, longer than the 5 ms that settle is held.
+The startup row, which also waits for vres, still holds at every crossing.
