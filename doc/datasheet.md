@@ -161,7 +161,9 @@ The two agree above a few hertz. Below it the model lies higher, because it carr
 pseudo-resistor's 4kTg, which ngspice with the kit's models gives at about 0.1 % of its value
 (`blk_pr_noise`). Integrated from 1 Hz to 10 kHz that term adds 0.76 to 1.19 uVrms in
 quadrature, so the model reads 4.35 to 5.07 uVrms where .noise reads 4.25 to 4.87 uVrms (`make
-check`, 2026-12-25). From 0.5 to 150 Hz .noise gives 2.04 uVrms at tt. A channel at
+check`, 2026-12-25). From 0.5 to 150 Hz .noise gives 2.04 uVrms at tt. With the power row's
+3.49 uA at 1.6 V in the same run, the 4.47 uVrms at tt give a noise efficiency factor of 3.2
+(NEF = Vrms sqrt(2 I / (pi Ut 4kT BW)), BW the 10 kHz band). A channel at
 equilibrium carries 4kTg whatever its model, so the model's figure is the safer one to plan
 with. The long spectra, down to 0.05 Hz, are in the note "Channel: long spectra from the model".
 
