@@ -204,6 +204,10 @@ calls `make check`. On a clean clone with an empty HOME, `.ci/run` took 22 min 3
 (2026-12-24, with the model bench and the cin_cut fault), ending in SIGNOFF OPEN for
 `signoff/bear.toml` and SIGNOFF PASS for `signoff/bear_core.toml`.
 
+`make table` builds the netlists and the drawn cells first, so it runs from a fresh clone. On a
+fresh clone with an empty HOME it took 5 min 18 s on 8 cores (2026-12-25), with its mismatch
+samples at tt.
+
 While designing, one bench runs at one corner with
 `signoff sim signoff/bear.toml BENCH --corner tt`. The block benches under `benches/blocks/` and
 the overload bench are registered without a row, so `signoff run` leaves them out. Note that
