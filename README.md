@@ -226,8 +226,10 @@ the overload bench are registered without a row, so `signoff run` leaves them ou
 
 settle must be held high until 5 ms after both the supply and iref have reached their final
 values, again for 5 ms after any later supply step, and for 5 ms after an artefact has
-saturated an output. At sf and 0 C the outputs and the OTA inputs need 1.4 ms to come within
-1 mV with settle held, so 5 ms leaves a margin of 3.5. If settle falls before iref is valid,
+saturated an output. At ss_cold the outputs and the OTA inputs need 1.95 ms to come within
+1 mV with settle held, so 5 ms leaves a margin of 2.57 (row settle_margin, 2.66 at the sf_cold
+crossing). vres at the low setting can take up to 7.6 ms (sf_cold crossing) after settle falls,
+which moves only the high-pass corner for that time. If settle falls before iref is valid,
 the inputs recover through the low-setting pseudo-resistors for minutes, and the same holds
 without the pulse after a supply step. A held step up to full scale needs no settle, since the
 CMFB senses the output mean (rows step_cm and step_gain). After an artefact that saturates an

@@ -34,9 +34,9 @@ artefact has saturated an output.
 | artefact that saturates an output | 5 ms after the artefact | the OTA inputs stay 45 to 91 mV off their operating point for seconds |
 | held differential step up to full scale | not needed | the output common mode holds within 3 mV (rows step_cm and step_gain) |
 
-With settle held, the outputs and the OTA inputs need at most 1.4 ms (sf at 0 C, the slowest
-case) to come within 1 mV, so the 5 ms hold leaves a margin of at least 3.5 (row settle_margin
-below).
+With settle held, the outputs and the OTA inputs need at most 1.95 ms (ss_cold, the slowest
+corner) to come within 1 mV, so the 5 ms hold leaves a margin of at least 2.57 (row
+settle_margin below).
 
 ## Operating conditions
 

@@ -155,3 +155,23 @@ the fault is cin_cut, caught by the gain row.
   sense devices, beyond their share of the two-port.
 - Distortion. The model is linear, so the linearity sweep and the long records are transistor
   runs (`make linearity`, `make longrecord`).
+
+## Rerun on the redrawn core
+
+The model bench in `make check` on 2026-12-25, with the larger NMOS input pair, the CMFB's
+averager, Cband at 9 units and both replica taps one stage lower. Model less transistors at
+each corner:
+
+| Corner | gain (dB) | flp (%) | fhp low (%) | fhp high (%) | noise model / .noise (uVrms) | PR noise (uVrms) | noise gain |
+|---|---|---|---|---|---|---|---|
+| tt | +0.024 | -0.46 | +1.56 | +1.95 | 4.60 / 4.47 | 0.87 | 1.224 |
+| ss_cold | +0.021 | -0.07 | +4.87 | +6.43 | 4.35 / 4.25 | 0.76 | 1.205 |
+| ss_hot | +0.023 | -0.54 | +1.83 | +2.94 | 4.90 / 4.76 | 0.98 | 1.199 |
+| ff_cold | +0.027 | -0.33 | +0.94 | +1.50 | 4.47 / 4.33 | 0.90 | 1.254 |
+| ff_hot | +0.031 | -0.96 | +1.14 | +1.98 | 5.07 / 4.87 | 1.19 | 1.246 |
+
+The fitted flicker exponent is 0.847 at every corner. nUt for the pair split is 44.1 mV at tt,
+now from the input pair's own current. At the four conditions of cmrr_yield the model's 2000
+samples give a median of 76.3 to 78.1 dB and a least of 60.9 to 62.7 dB, and the 200 transistor
+samples of the same run a median of 75.0 dB and a least of 62.1 dB. `make spectra` was not
+rerun on this revision.
