@@ -25,8 +25,7 @@ With one weak-inversion sense diode a side, the CMFB's sense node followed the h
 | ff_cold | -188.4 | 33.85 |
 | ff_hot | -154.6 | 30.27 |
 
-Both rows failed. At 70 C the sag also took the OTA's sinks out of saturation, which cost the
-gain.
+Both rows failed. The gain also fell at 70 C, where the cause was not traced further.
 
 ## With the averager
 
