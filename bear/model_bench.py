@@ -189,7 +189,7 @@ def pair_current_line(cell):
     return f"let pair_a = {terms}"
 
 
-def ota_deck(header, netlist, band_lines, iref, control=None, pair_line=None):
+def ota_deck(header, netlist, band_lines, iref, control):
     load = "\n".join(band_lines)
     return f"""BEAR model: OTA with its CMFB and the channel's output load
 .include {header}
@@ -197,11 +197,10 @@ def ota_deck(header, netlist, band_lines, iref, control=None, pair_line=None):
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vtail vdd vdd_ota 0
 iiref vdd iref {iref:g}
 
 xmirror vdd vss iref vbp vbn bear_mirror
-xota vdd_ota vss xp xn outp outn vbp vbn vcm_ref vsink bear_ota
+xota vdd vss xp xn outp outn vbp vbn vcm_ref vsink bear_ota
 xcmfb vdd vss outp outn vbp vbn vcm_ref vsink bear_cmfb
 xsettle vdd vss vss outp outn bear_settle
 
@@ -230,7 +229,7 @@ iinj_cn vss outn dc 0 ac 0
 cshort_p outp vss 1e-21
 cshort_n outn vss 1e-21
 
-{control or OTA_CONTROL.replace("PAIR_CURRENT", pair_line or "let pair_a = 0")}
+{control}
 .end
 """
 
@@ -239,11 +238,10 @@ OTA_CONTROL = """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save all vtail#branch vmeter#branch
+save all vmeter#branch
 op
-let tail_a = i(vtail)
 PAIR_CURRENT
-print tail_a pair_a > ota_op.txt
+print pair_a > ota_op.txt
 
 noise v(outp, outn) vsig dec 10 0.5 20k
 setplot noise1
@@ -473,8 +471,8 @@ def main():
         + ADC_LOAD
 
     # blocks
-    run_deck(folder, "ota", ota_deck(header, netlist, band_lines, iref,
-                                     pair_line=pair_current_line(cells["bear_ota"])))
+    ota_control = OTA_CONTROL.replace("PAIR_CURRENT", pair_current_line(cells["bear_ota"]))
+    run_deck(folder, "ota", ota_deck(header, netlist, band_lines, iref, ota_control))
     run_deck(folder, "pr", pr_deck(header, netlist, vdd))
     run_deck(folder, "channel", channel_deck(header, netlist))
 
