@@ -42,6 +42,12 @@ def noise(folder):
     return figures
 
 
+def _require(data, file, *names):
+    missing = set(names) - set(data)
+    if missing:
+        raise measure.MeasureError(f"{file} lacks {', '.join(sorted(missing))}")
+
+
 def _tone_hz(path):
     values = read_print(path)
     if values.get("tone_hz", 0) <= 0:
@@ -59,9 +65,7 @@ def _tone_figures(data, frequency, periods):
 
 def _distortion(folder, file, tone_file, periods):
     data = measure.read_wrdata(folder / file)
-    missing = {"time", "vout", "vin"} - set(data)
-    if missing:
-        raise measure.MeasureError(f"{file} lacks {', '.join(sorted(missing))}")
+    _require(data, file, "time", "vout", "vin")
     return _tone_figures(data, _tone_hz(folder / tone_file), periods)
 
 
@@ -93,9 +97,7 @@ def _time_label(seconds):
 
 def drift(folder):
     data = measure.read_wrdata(folder / "drift.txt")
-    missing = {"time", "in_cm", "out_cm", "vout", "vin"} - set(data)
-    if missing:
-        raise measure.MeasureError(f"drift.txt lacks {', '.join(sorted(missing))}")
+    _require(data, "drift.txt", "time", "in_cm", "out_cm", "vout", "vin")
     length = read_print(folder / "drift_length.txt").get("record_s")
     if length is None:
         raise measure.MeasureError("drift_length.txt lacks record_s")
@@ -125,9 +127,7 @@ STEP_PERIODS = 10
 
 def step(folder):
     data = measure.read_wrdata(folder / "step.txt")
-    missing = {"time", "vout", "vin", "vcm"} - set(data)
-    if missing:
-        raise measure.MeasureError(f"step.txt lacks {', '.join(sorted(missing))}")
+    _require(data, "step.txt", "time", "vout", "vin", "vcm")
     info = read_print(folder / "step_info.txt")
     if "vdd_v" not in info or "step_s" not in info:
         raise measure.MeasureError("step_info.txt lacks vdd_v or step_s")
