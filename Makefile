@@ -3,7 +3,7 @@ export PDK_ROOT
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps bear_settle
+LEAVES := bear_ota bear_cmfb bear_pseudores bear_replica bear_mirror bear_caps bear_settle bear_band
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supplystep step psrr
 CONFIGS := $(wildcard signoff/*.toml)
