@@ -165,15 +165,28 @@ def _complex(data, name):
     return data[name]
 
 
-def _band_load(channel_text):
-    """Cband units and wire loads on outp in the channel's core, as deck lines for both outputs."""
+def band_capacitors(cells):
+    """MIM units and fixed capacitors of bear_band, both outputs, with the dummies left out."""
+    if "bear_band" not in cells:
+        raise BenchError("the netlist lacks bear_band")
+    fixed, mims = capacitors(cells["bear_band"])
+    mims = [unit for unit in mims if unit[0] != unit[1]]
+    for output in ("outp", "outn"):
+        if not any({one, two} == {output, "vss"} for one, two, *_ in mims):
+            raise BenchError(f"no band-limiting capacitor from {output} to vss in bear_band")
+    return fixed, mims
+
+
+def _output_load(channel_text):
+    """The band array and the wire loads on the outputs in the channel's core, as deck lines."""
     lines = []
     for line in _logical_lines(channel_text):
         words = line.split()
-        if words[0].lower().startswith(("xbandp", "xbandn", "cwire_outp", "cwire_outn")):
+        if words[0].lower().startswith("x") and words[-1] == "bear_band" \
+                or words[0].lower() in ("cwire_outp", "cwire_outn"):
             lines.append(line)
-    if not any(w.lower().startswith("xbandp") for w in (l.split()[0] for l in lines)):
-        raise BenchError("no band-limiting capacitors found in the channel netlist")
+    if not any(line.split()[-1] == "bear_band" for line in lines):
+        raise BenchError("no bear_band instance in the channel netlist")
     return lines
 
 
@@ -189,8 +202,8 @@ def pair_current_line(cell):
     return f"let pair_a = {terms}"
 
 
-def ota_deck(header, netlist, band_lines, iref, control):
-    load = "\n".join(band_lines)
+def ota_deck(header, netlist, load_lines, iref, control):
+    load = "\n".join(load_lines)
     return f"""BEAR model: OTA with its CMFB and the channel's output load
 .include {header}
 .include {netlist}
@@ -448,16 +461,16 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
     cells = subcircuits(Path(netlist).read_text())
     for name in ("bear_ota", "bear_cmfb", "bear_caps", "bear_mirror", "bear_pseudores",
-                 "bear_settle", "bear_replica"):
+                 "bear_settle", "bear_replica", "bear_band"):
         if name not in cells:
             raise BenchError(f"the netlist lacks {name}")
     channel_text = (ROOT / "spice" / "bear_channel.spice").read_text()
-    band_lines = _band_load(channel_text)
+    load_lines = _output_load(channel_text)
 
     # capacitor values at this corner
     _, array_mims = capacitors(cells["bear_caps"])
-    band_cell = {"lines": [line.split() for line in band_lines]}
-    band_fixed, band_mims = capacitors(band_cell)
+    band_fixed, band_mims = band_capacitors(cells)
+    wire_fixed, _ = capacitors({"lines": [line.split() for line in load_lines]})
     sizes = sorted({(w, l) for *_, w, l, _ in array_mims + band_mims})
     run_deck(folder, "mim", mim_deck(header, sizes))
     data = measure.read_wrdata(folder / "mim.txt")
@@ -466,13 +479,14 @@ def main():
         current = _complex(data, f"i(v{k})")[0]
         unit_cap[size] = abs(current.imag) / (2 * np.pi * MIDBAND_HZ)
     c_band = sum(unit_cap[(w, l)] * count for one, two, w, l, count in band_mims
-                 if "outp" in (one, two))
-    c_load = c_band + band_fixed.get(("0", "outp"), 0.0) + band_fixed.get(("outp", "vss"), 0.0) \
-        + ADC_LOAD
+                 if {one, two} == {"outp", "vss"})
+    c_load = c_band + ADC_LOAD
+    for table in (band_fixed, wire_fixed):
+        c_load += table.get(("0", "outp"), 0.0) + table.get(("outp", "vss"), 0.0)
 
     # blocks
     ota_control = OTA_CONTROL.replace("PAIR_CURRENT", pair_current_line(cells["bear_ota"]))
-    run_deck(folder, "ota", ota_deck(header, netlist, band_lines, iref, ota_control))
+    run_deck(folder, "ota", ota_deck(header, netlist, load_lines, iref, ota_control))
     run_deck(folder, "pr", pr_deck(header, netlist, vdd))
     run_deck(folder, "channel", channel_deck(header, netlist))
 
@@ -577,7 +591,7 @@ def main():
         vt_pmos=model.vt_sigma(K_VT_PFET_LVT, pmos_area),
         vt_nmos=model.vt_sigma(K_VT_NFET, nmos_area),
         pr_log_g=model.vt_sigma(K_VT_PFET_LVT, PR_DEVICE[0] * PR_DEVICE[1]) * slope)
-    kappa = ota_mismatch(folder, header, netlist, band_lines, iref)
+    kappa = ota_mismatch(folder, header, netlist, load_lines, iref)
     spreads = replace(spreads, ota_cm=complex(np.sqrt(np.mean(kappa.real ** 2)),
                                               np.sqrt(np.mean(kappa.imag ** 2))))
     ota_mains = ota_at(MAINS_HZ)
@@ -626,7 +640,7 @@ def main():
     return figures
 
 
-def ota_mismatch(folder, header, netlist, band_lines, iref):
+def ota_mismatch(folder, header, netlist, load_lines, iref):
     """The OTA block's differential input error per volt of input common mode, one value for
     each of OTA_MISMATCH_SAMPLES seeds of the PDK's mismatch."""
     header_text = Path(header).read_text()
@@ -636,7 +650,7 @@ def ota_mismatch(folder, header, netlist, band_lines, iref):
         sample_header.write_text(mismatch_header(header_text, seed))
         output = f"ota_mismatch_{seed}.txt"
         run_deck(folder, f"ota_mismatch_{seed}",
-                 ota_deck(sample_header, netlist, band_lines, iref,
+                 ota_deck(sample_header, netlist, load_lines, iref,
                           OTA_MISMATCH_CONTROL.format(output=output)))
         printed = read_print(folder, output)
         values.append(complex(printed["kappa_re"], printed["kappa_im"]))

@@ -27,24 +27,7 @@ xreplica vdd vss vcm_ref vbp vbn hp_sel settle vres vgate bear_replica
 xsettle vdd vss settle outp outn bear_settle
 
 * band-limiting capacitors, 9 units of 20 x 20 um a side (7.3 pF nominal)
-xbandp[1] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[2] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[3] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[4] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[5] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[6] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[7] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[8] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandp[9] outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[1] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[2] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[3] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[4] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[5] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[6] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[7] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[8] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbandn[9] outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xband outp outn vss bear_band
 
 * wire load estimates between blocks
 cwire_outp outp vss 50f

@@ -188,6 +188,42 @@ def test_garbled_netlist_fails():
         model_bench.capacitors(cells["bear_caps"])
 
 
+BAND = """.subckt bear_band outp outn vss
+X0 vss vss sky130_fd_pr__cap_mim_m3_1 l=8 w=20
+X1 outp vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X2 outn vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X3 outp vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+Cw0 outn outp 2.4e-14
+Cw1 outp vss 4.3e-13
+.ends
+"""
+
+
+def test_band_capacitors_are_read_from_the_extracted_cell():
+    fixed, mims = model_bench.band_capacitors(model_bench.subcircuits(BAND))
+    assert fixed[("outp", "vss")] == pytest.approx(4.3e-13)
+    assert fixed[("outn", "outp")] == pytest.approx(2.4e-14)
+    assert sorted((a, count) for a, b, w, l, count in mims) == [("outn", 1), ("outp", 1), ("outp", 1)]
+    assert all((w, l) == (20.0, 20.0) for a, b, w, l, count in mims)
+
+
+def test_band_without_its_cell_or_a_side_fails():
+    with pytest.raises(model_bench.BenchError, match="lacks bear_band"):
+        model_bench.band_capacitors(model_bench.subcircuits(NETLIST))
+    one_sided = BAND.replace("X2 outn vss", "X2 outp vss")
+    with pytest.raises(model_bench.BenchError, match="from outn"):
+        model_bench.band_capacitors(model_bench.subcircuits(one_sided))
+
+
+def test_output_load_follows_the_channel():
+    channel = (model_bench.ROOT / "spice" / "bear_channel.spice").read_text()
+    lines = model_bench._output_load(channel)
+    assert [line.split()[0] for line in lines] == ["xband", "cwire_outp", "cwire_outn"]
+    assert lines[0].split()[1:] == ["outp", "outn", "vss", "bear_band"]
+    with pytest.raises(model_bench.BenchError, match="no bear_band"):
+        model_bench._output_load(channel.replace("bear_band", "bear_caps"))
+
+
 def test_bench_fails_without_its_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
@@ -204,6 +240,20 @@ def test_bench_fails_on_a_missing_cell(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.6")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(model_bench.BenchError, match="lacks bear_cmfb"):
+        model_bench.main()
+
+
+def test_bench_fails_without_the_band_cell(monkeypatch, tmp_path):
+    others = "".join(f".subckt {name} a b\n.ends\n" for name in
+                     ("bear_cmfb", "bear_mirror", "bear_pseudores", "bear_settle", "bear_replica"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST + others)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.6")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(model_bench.BenchError, match="lacks bear_band"):
         model_bench.main()
 
 
