@@ -10,8 +10,8 @@ also hold its drain and cascode. Cin/Cf sets a midband gain of 50 (34 dB). Balan
 set the high-pass corner from a replica generator, with two settings chosen by hp_sel. A
 band-limiting capacitor on each output sets the low-pass corner. A CMFB holds the outputs at
 VDD/2, and a cascoded mirror takes its reference from a 100 nA pin. The channel runs from 1.4 to
-1.8 V over 0 to 70 C, with no trim. The OTA, its CMFB and the Cin/Cf array are drawn in Magic,
-and the channel's rows run on their extraction.
+1.8 V over 0 to 70 C, with no trim. The OTA, its CMFB, the Cin/Cf array and the band-limiting
+array are drawn in Magic, and the channel's rows run on their extraction.
 
 ```
                   +-------- Cf || PR <--------+
@@ -127,9 +127,16 @@ sees unlike diffusion edges, and matched edges are kept by drawing alone.
 Its two planted faults are caught by LVS: a Cf unit typed on the wrong side of the array's
 floorplan (cf_wrong_side) and the tail slip in the OTA's schematic (tail_ratio_lvs).
 
+The band-limiting array bear_band was drawn after that run. `signoff run
+signoff/bear_core.toml --only drc,lvs,pex` finds it clean, with 40 devices and 3 ports matched,
+16418 um2 (166 x 99 um) and 883 fF of wiring. Its row band_capacitance
+(`signoff sim signoff/bear_core.toml band`) gives 6.92 to 8.70 pF a side over the three corners
+against 5.3 to 9.8 pF, and the two sides differ by 0.82 fF (the note "bear_band: layout"). Of the
+channel's benches, only ac, noise, stability and model were rerun on it, at tt.
+
 ![bear_ota](doc/bear_ota.png) ![bear_cmfb](doc/bear_cmfb.png)
 
-![bear_caps](doc/bear_caps.png)
+![bear_caps](doc/bear_caps.png) ![bear_band](doc/bear_band.png)
 
 The pictures are made by `make pictures` (`doc/layout_png.py`, from the GDS that `signoff
 extract` writes).
@@ -267,9 +274,10 @@ its peaks. Row function_low_supply runs the mains record at every corner at 1.4 
 | `bear_mirror` | cascoded NMOS input from iref, cascoded PMOS diode for vbp | 0.41 uA | no |
 | `bear_settle` | two series pfet_01v8_lvt across outp and outn, each well on its own output, driven from a settle inverter | none | no |
 | `bear_caps` | cap_mim_m3_1 units of 10 x 10 um: 100 for each Cin, 2 for each Cf, 84 dummies, in common centroid | none | `layout/bear_caps.tcl` |
+| `bear_band` | Cband, cap_mim_m3_1 units of 20 x 20 um: 9 from each output to vss, point-symmetric, 22 narrow dummies | none | `layout/bear_band.tcl` |
 
-The channel (`spice/bear_channel.spice`, hand-written) joins the leaves and holds Cband, 9
-cap_mim_m3_1 units of 20 x 20 um a side (7.3 pF nominal). It was cut from 10 units to re-centre
+The channel (`spice/bear_channel.spice`, hand-written) joins the leaves. Its Cband, 9
+cap_mim_m3_1 units of 20 x 20 um a side (7.3 pF nominal), is the leaf bear_band. It was cut from 10 units to re-centre
 the low-pass band after the larger NMOS input pair and the CMFB's resistors added load. The leaves are xschem schematics
 under `xschem/`, and `make netlists` writes their SPICE into `build/netlists/`. The design notes
 under `doc/notes/` give each block's sizes, figures and the failures met while designing it.

@@ -23,7 +23,11 @@ the extracted array and OTA in `signoff/bear.toml`:
 The OTA, its CMFB and the output load (Cband, the wire loads, 1 pF of ADC and bear_settle) form
 a two-port, o_d = A_dm x_d + Z_dm i_d and o_c = A_cm x_c + Z_cm i_c, with all four terms
 simulated from 0.01 Hz to 1 MHz. Kirchhoff's law at both OTA inputs and these two equations give
-four node voltages, so the model has no further approximation for the response:
+four node voltages, so the model has no further approximation for the response.
+Cband is the bear_band cell of the same netlist, instanced in the OTA deck as the channel
+instances it and beside the channel's wire loads. The load on each output in the common-mode
+current term is the band's MIM units from outp to vss at the corner, the cell's wiring from
+outp to vss, the wire load and the ADC:
 
 - With infinite loop gain the gain is (Cin - Cx)/(Cf - Cfx). With a loop gain T it falls by
   1/(1 + 1/T), and the low-pass corner comes out of the same solve.
@@ -175,3 +179,19 @@ now from the input pair's own current. At the four conditions of cmrr_yield the 
 samples give a median of 76.3 to 78.1 dB and a least of 60.9 to 62.7 dB, and the 200 transistor
 samples of the same run a median of 75.0 dB and a least of 62.1 dB. `make spectra` was not
 rerun on this revision.
+
+## Band array drawn
+
+The bench now reads Cband from the bear_band cell in the netlist instead of the channel's MIM
+lines, and fails if the netlist has no bear_band. `signoff sim signoff/bear.toml model --corner tt
+--samples 0` (2026-12-25) was run three times: on the earlier code with the band in the channel,
+on the new code with bear_band taken from its schematic, and on the new code with bear_band
+extracted. With the schematic, every figure at tt and at 1.4 V, 0 and 70 C is the same as before
+except those from the OTA's mismatch samples. sigma_ota_cm_ppm moves from 191.605 to 191.559 at
+tt and cmrr_model_least_db from 62.238 to 62.240, because the 40 units of bear_band take their
+mismatch draws in another order than the 18 MIM lines did.
+
+With bear_band extracted, its 0.48 pF of extra capacitance a side lowers both low-pass corners
+at tt, flp_transistor_khz from 11.937 to 11.419 and flp_model_khz from 11.882 to 11.391, so the
+model's error on it goes from -0.46 % to -0.25 %. Gain and both high-pass corners move by less
+than 0.1 %, and the noise figures are unchanged to four digits.
