@@ -11,6 +11,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/channel.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := bear_ota bear_cmfb bear_caps bear_band
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
+TOP := bear_channel
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
 BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
 SPEC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -20,9 +21,9 @@ AMPLITUDES := 0.002,0.005,0.01,0.015,0.02
 
 all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/$(TOP).spice
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/$(TOP).mag
 
 # xschem exits non-zero on an open or undriven net, and its log says which
 build/netlists/%.spice: xschem/%.sch
@@ -33,9 +34,17 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@echo "netlist $@"
 
-# Magic runs each script from build/layout and stops at its first Tcl error, before the save
+# the top cell's schematic for LVS: every leaf's netlist ahead of the hand-written channel
+build/netlists/$(TOP).spice: $(NETLISTS) spice/$(TOP).spice
+	@cat $(NETLISTS) spice/$(TOP).spice > $@
+	@echo "netlist $@"
+
+# Magic runs each script from build/layout and stops at its first Tcl error, before the save.
+# The top cell reads its leaves from there and writes its abstract to build/lef.
+build/layout/$(TOP).mag: $(LAYOUTS)
+
 build/layout/%.mag: layout/%.tcl
-	@mkdir -p build/layout
+	@mkdir -p build/layout build/lef
 	@rm -f $@
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 	  > $*.log 2>&1 < /dev/null

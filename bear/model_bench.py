@@ -178,12 +178,11 @@ def band_capacitors(cells):
 
 
 def _output_load(channel_text):
-    """The band array and the wire loads on the outputs in the channel's core, as deck lines."""
+    """The band array on the outputs in the channel's core, as deck lines."""
     lines = []
     for line in _logical_lines(channel_text):
         words = line.split()
-        if words[0].lower().startswith("x") and words[-1] == "bear_band" \
-                or words[0].lower() in ("cwire_outp", "cwire_outn"):
+        if words[0].lower().startswith("x") and words[-1] == "bear_band":
             lines.append(line)
     if not any(line.split()[-1] == "bear_band" for line in lines):
         raise BenchError("no bear_band instance in the channel netlist")

@@ -29,10 +29,8 @@ xsettle vdd vss settle outp outn bear_settle
 * band-limiting capacitors, 9 units of 20 x 20 um a side (7.3 pF nominal)
 xband outp outn vss bear_band
 
-* wire load estimates between blocks
-cwire_outp outp vss 50f
-cwire_outn outn vss 50f
-cwire_vgate vgate vss 20f
+* The joins between the leaves carry no estimated load here. The top cell bear_channel draws
+* them, and its own configuration simulates them extracted.
 .ends bear_channel_core
 
 * CHANNEL

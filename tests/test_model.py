@@ -218,7 +218,7 @@ def test_band_without_its_cell_or_a_side_fails():
 def test_output_load_follows_the_channel():
     channel = (model_bench.ROOT / "spice" / "bear_channel.spice").read_text()
     lines = model_bench._output_load(channel)
-    assert [line.split()[0] for line in lines] == ["xband", "cwire_outp", "cwire_outn"]
+    assert [line.split()[0] for line in lines] == ["xband"]
     assert lines[0].split()[1:] == ["outp", "outn", "vss", "bear_band"]
     with pytest.raises(model_bench.BenchError, match="no bear_band"):
         model_bench._output_load(channel.replace("bear_band", "bear_caps"))
