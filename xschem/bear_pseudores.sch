@@ -43,7 +43,3 @@ C {devices/lab_pin.sym} 20 320 0 1 {name=l14 lab=cross}
 T {junction dummy, channel held off by its gate on vdd} 160 300 0 0 0.2 0.2 {}
 T {its in diffusion matches that of M2, so the two junctions on in} 160 320 0 0 0.2 0.2 {}
 T {cancel in the differential mode} 160 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 80 0 0 {name=CW1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 50 0 1 {name=l9 lab=mid}
-C {devices/lab_pin.sym} 700 110 0 1 {name=l10 lab=out}
-T {wire load estimate} 730 80 0 0 0.2 0.2 {}

@@ -47,10 +47,3 @@ C {devices/lab_pin.sym} 680 100 0 0 {name=l14 lab=settle}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l16 lab=vss}
 T {settle inverter} 860 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 0 0 0 {name=CW1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l17 lab=mid}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l18 lab=vss}
-C {devices/capa.sym} 1250 0 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1250 -30 0 1 {name=l19 lab=settle_b}
-C {devices/lab_pin.sym} 1250 30 0 1 {name=l20 lab=vss}
-T {wire load estimate} 1130 80 0 0 0.2 0.2 {}
