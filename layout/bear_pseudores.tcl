@@ -77,9 +77,12 @@ via1 $x_in $y_in
 rect m2 0 [expr {$y_in - 0.15}] [expr {$x_in + 0.18}] [expr {$y_in + 0.15}]
 
 # GATE
-# strap over both gate pads, out to the west edge on metal2 above the in contact
-set y_gate [expr {$y_pair + 0.42}]
+# Strap over both gate pads, rising over the in contact to a metal2 stub to the west edge. The
+# stub sits 0.64 um above the well, half the well spacing, so that no well comes closer than
+# that to any edge of the cell.
+set y_gate [expr {$y_pair + 1.02}]
 rect m1 [expr {$x_in - 0.18}] [expr {$y_pair + 0.235}] [expr {$x_out - 0.165}] [expr {$y_pair + 0.6}]
+rect m1 [expr {$x_in - 0.18}] [expr {$y_pair + 0.235}] [expr {$x_in + 0.18}] [expr {$y_gate + 0.13}]
 via1 $x_in $y_gate
 rect m2 0 [expr {$y_gate - 0.15}] [expr {$x_in + 0.18}] [expr {$y_gate + 0.15}]
 

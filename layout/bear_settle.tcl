@@ -53,7 +53,10 @@ place nfet_01v8 [expr {$axis - 0.7}] $y_inv w 0.42 l 0.15 nf 1 topc 0 botc 1
 place pfet_01v8 [expr {$axis + 0.7}] [expr {$y_inv + 0.23}] w 0.84 l 0.15 nf 1 topc 0 botc 1
 
 # SWITCH PAIR
-# mid joins the inner contacts across the well gap, settle_b the gate pads under them
+# mid joins the inner contacts across the well gap, settle_b the gate pads under them. The
+# output stubs run 0.64 um above the wells, half the well spacing, so that no well comes closer
+# than that to any edge of the cell.
+set y_port_top [expr {$y_switch + 0.79 + 0.64}]
 rect m1 [expr {$axis - 1.31}] [expr {$y_switch - 0.03}] [expr {$axis + 1.31}] [expr {$y_switch + 0.39}]
 rect m1 [expr {$axis - 1.82}] [expr {$y_switch - 0.465}] [expr {$axis + 1.82}] [expr {$y_switch - 0.235}]
 foreach side {-1 1} {
@@ -67,7 +70,8 @@ foreach side {-1 1} {
     set x_via [expr {($tap_x + $tap_far) / 2.0}]
     via1 $x_via [expr {$y_switch + 0.18}]
     set edge [expr {$side < 0 ? 0 : $edge_e}]
-    rect m2 $edge [expr {$y_switch + 0.03}] [expr {$x_via - $side * 0.18}] [expr {$y_switch + 0.33}]
+    rect m2 [expr {$x_via - 0.15}] $y_switch [expr {$x_via + 0.15}] $y_port_top
+    rect m2 $edge [expr {$y_port_top - 0.3}] [expr {$x_via + $side * 0.15}] $y_port_top
 }
 
 # INVERTER
@@ -106,8 +110,8 @@ proc pin {name x1 y1 x2 y2} {
 pin vdd [expr {$axis + 1.3}] 0 $edge_e 0.8
 pin vss 0 0 [expr {$axis - 1.3}] 0.8
 pin settle [expr {$axis - 1.0}] 0 [expr {$axis + 1.0}] 0.4
-pin outp 0 [expr {$y_switch + 0.03}] 2.0 [expr {$y_switch + 0.33}]
-pin outn [expr {$edge_e - 2.0}] [expr {$y_switch + 0.03}] $edge_e [expr {$y_switch + 0.33}]
+pin outp 0 [expr {$y_port_top - 0.3}] 2.0 $y_port_top
+pin outn [expr {$edge_e - 2.0}] [expr {$y_port_top - 0.3}] $edge_e $y_port_top
 
 # inner nets, for the benches
 foreach {net y} [list mid [expr {$y_switch + 0.18}] settle_b [expr {$y_switch - 0.35}]] {

@@ -7,11 +7,11 @@ the schematic's order. mid carries a label of its own on metal1.
 
 ## Floorplan
 
-The cell is 9.50 um wide and 4.65 um tall (44.2 um2). It holds two rows over a vdd strap.
+The cell is 9.50 um wide and 5.25 um tall (49.9 um2). It holds two rows over a vdd strap.
 
 | Row | Contents | Well |
 |---|---|---|
-| North | M2 and M1 as the two fingers of one diffusion, in, M2, mid, M1, out from west to east, gate pads on top and strapped on metal1 | on out, n tap east of the out contact |
+| North | M2 and M1 as the two fingers of one diffusion, in, M2, mid, M1, out from west to east, gate pads on top and strapped on metal1, with the gate stub above them | on out, n tap east of the out contact |
 | South | the junction dummy M3, in on its west contact and cross on its east contact, gate pad below | on cross, n tap east of the cross contact |
 | Strap | vdd on metal2 along the whole south edge, with M3's gate dropped onto it | |
 
@@ -42,14 +42,14 @@ well on (out for the pair, cross for the dummy). The cell has no vss port, so it
 substrate tap, because an unported tap would be an extra net in LVS. The substrate beside it
 must be tapped by the top cell's contacted guard ring around the quiet region.
 
-The wells keep these distances to the cell edges, which the top cell must respect for a well on
-another net:
+No well comes closer than 0.64 um to an edge of the cell, half the 1.27 um well spacing, so the
+cell can abut any cell that keeps the same margin. The distances are:
 
 | Edge | Well on out (um) | Well on cross (um) |
 |---|---|---|
 | West | 1.455 | 1.455 |
 | East | 1.675 | 3.965 |
-| North | 0.07 | 2.66 |
+| North | 0.67 | 3.26 |
 | South | 3.26 | 0.67 |
 
 ## Ports
@@ -61,7 +61,7 @@ south-west corner).
 |---|---|---|---|---|
 | out | metal2 | east | 7.50 to 9.50 | 3.72 to 4.02 |
 | in | metal2 | west | 0 to 2.00 | 2.475 to 2.775 |
-| gate | metal2 | west | 0 to 2.00 | 4.32 to 4.62 |
+| gate | metal2 | west | 0 to 2.00 | 4.92 to 5.22 |
 | cross | metal2 | east | 7.50 to 9.50 | 1.23 to 1.53 |
 | vdd | metal2 | south | 0 to 9.50 | 0 to 0.80 |
 
@@ -74,15 +74,15 @@ is the OTA input (xp, xn).
 ## Extracted capacitance
 
 Run: `signoff extract signoff/bear_core.toml bear_pseudores bear_settle` (2026-12-25), capacitance
-only. The total wiring is 6.37 fF (pex figure of `signoff run signoff/bear_core.toml --only
-drc,lvs,pex,spec -v`, same day). The junctions are in the device models and not counted here.
+only. The total wiring is 6.44 fF (pex figure of `signoff run signoff/bear_core.toml`, same day,
+which ends in SIGNOFF PASS). The junctions are in the device models and not counted here.
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| in | 0.64 | substrate 0.31, gate 0.13, vdd 0.10, cross 0.05, out 0.03 |
+| in | 0.63 | substrate 0.31, gate 0.11, vdd 0.10, cross 0.05, out 0.03 |
 | mid | 0.15 | gate 0.09, out 0.03, in 0.01 |
-| gate | 1.86 | substrate 0.96, out 0.54, in 0.13 |
-| out | 1.94 | substrate 1.27, gate 0.54 |
+| gate | 1.92 | substrate 1.04, out 0.53, in 0.11 |
+| out | 1.94 | substrate 1.27, gate 0.53 |
 | cross | 1.73 | substrate 0.88, vdd 0.67 |
 
 The 0.5 fF estimate that the schematic carried on mid is replaced by 0.15 fF.
@@ -101,7 +101,7 @@ does, holds in, out and cross at VDD/2 and drives out alone.
 | g_high_ps, schematic | 58.25 | 63.24 | 54.93 | |
 
 The channel rows that the cell affects, at tt with both new cells extracted, against the same
-benches with both on their schematics and wire load estimates (`signoff sim signoff/bear.toml
+benches with both on their schematics and wire load estimates at revision b71da4a (`signoff sim signoff/bear.toml
 BENCH --corner tt --samples 0`, 2026-12-25):
 
 | Figure | Before | After |
@@ -115,3 +115,10 @@ BENCH --corner tt --samples 0`, 2026-12-25):
 | thd_eeg gain_db at 10 mVpp | 33.770 | 33.774 |
 
 The other corners of the channel were not run on the drawn cell.
+
+## Planted fault
+
+The dummy_well patch puts M3's well on out in the schematic. The channel's rows now simulate the
+extraction, which the patch does not change, so it no longer reaches thd_eeg there. In
+bear_core the fault dummy_well_lvs catches it in LVS (port out lacks one pfet_01v8_lvt body, and
+cross has one more), from `signoff run signoff/bear_core.toml` on 2026-12-25.
