@@ -101,8 +101,8 @@ does, holds in, out and cross at VDD/2 and drives out alone.
 | g_high_ps, schematic | 58.25 | 63.24 | 54.93 | |
 
 The channel rows that the cell affects, at tt with both new cells extracted, against the same
-benches with both on their schematics and wire load estimates at revision b71da4a (`signoff sim signoff/bear.toml
-BENCH --corner tt --samples 0`, 2026-12-25):
+benches with both on their schematics and wire load estimates at revision b71da4a
+(`signoff sim signoff/bear.toml BENCH --corner tt --samples 0`, 2026-12-25):
 
 | Figure | Before | After |
 |---|---|---|

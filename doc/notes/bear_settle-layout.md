@@ -78,7 +78,8 @@ schematic sets to 0.69 squares. A copy of the schematic's tt deck without them g
 the extracted value.
 
 Channel benches at tt with both new cells extracted, against both on their schematics with wire
-load estimates at revision b71da4a (`signoff sim signoff/bear.toml BENCH --corner tt --samples 0`, 2026-12-25):
+load estimates at revision b71da4a (`signoff sim signoff/bear.toml BENCH --corner tt --samples 0`,
+2026-12-25):
 
 | Figure | Before | After |
 |---|---|---|
