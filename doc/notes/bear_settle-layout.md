@@ -23,7 +23,7 @@ The cell is 9.70 um wide and 5.93 um tall (57.5 um2), and the vertical line thro
   axis. Each well, tap, outer contact, port stub and gate pad has its image on the other side.
 - mid is one metal1 strip between the two inner contacts across the well gap, and the settle_b
   strap runs under both gate pads at the same distance from mid.
-- The inverter is not mirrored, so MSP looks down on MIN and MSN on MIP. The extraction gives
+- The inverter is not mirrored, so MIN lies under MSP and MIP under MSN. The extraction gives
   outp 0.812 fF to vss, and outn 0.777 fF to vss plus 0.036 fF to vdd, so both outputs see
   0.81 fF to AC ground.
 - As in the other drawn cells, no bench sees well edges or diffusion edges (sa = sb = 0 and no
