@@ -50,7 +50,7 @@ foreach side {-1 1} {
     place pfet_01v8_lvt [expr {$axis + $side * $x_switch}] $y_switch w 0.42 l 0.5 nf 1 topc 0 botc 1
 }
 place nfet_01v8 [expr {$axis - 0.7}] $y_inv w 0.42 l 0.15 nf 1 topc 0 botc 1
-place pfet_01v8 [expr {$axis + 0.7}] [expr {$y_inv + 0.23}] w 0.84 l 0.15 nf 1 topc 0 botc 1
+place pfet_01v8 [expr {$axis + 0.7}] [expr {$y_inv + 0.23}] w 0.84 l 0.15 nf 1 topc 0 botc 1 ;# gate pad level with MIN
 
 # SWITCH PAIR
 # mid joins the inner contacts across the well gap, settle_b the gate pads under them. The
