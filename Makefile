@@ -9,7 +9,7 @@ CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/channel.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bear_ota bear_cmfb bear_caps bear_band
+DRAWN := bear_ota bear_cmfb bear_caps bear_band bear_pseudores bear_settle
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 TOP := bear_channel
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
