@@ -17,7 +17,7 @@ BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps
 SPEC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 AMPLITUDES := 0.002,0.005,0.01,0.015,0.02
 
-.PHONY: all netlists layout pictures test check table drift longrecord linearity crossings spectra datasheet clean
+.PHONY: all netlists layout pictures top_wiring test check table drift longrecord linearity crossings spectra datasheet clean
 
 all: netlists layout
 
@@ -51,12 +51,20 @@ build/layout/%.mag: layout/%.tcl
 	@test -f $@ || { tail -20 build/layout/$*.log; exit 1; }
 	@echo "layout $@"
 
-# the PNGs of the drawn cells in doc/, from the GDS that signoff extract writes
+# the PNGs of the drawn cells and the top cell in doc/, from the GDS that signoff extract writes
 pictures: layout
 	signoff extract signoff/bear_core.toml $(DRAWN)
+	signoff extract signoff/bear_channel.toml $(TOP)
 	@for cell in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) doc/layout_png.py build/extracted/$$cell.gds doc/$$cell.png 480 || exit 1; \
 	done
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/extracted/$(TOP).gds doc/$(TOP).png 800
+
+# the top cell's wiring capacitance a net, for its floorplan note
+top_wiring: layout
+	signoff extract signoff/bear_core.toml $(DRAWN)
+	signoff extract signoff/bear_channel.toml $(TOP)
+	$(PYTHON) doc/top_wiring.py
 
 # every channel bench at the typical corner, mismatch samples included
 table: netlists layout

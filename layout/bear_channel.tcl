@@ -504,8 +504,10 @@ proc label_at {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-label_at vdd metal4 0.0 [expr {[rail vdd] - 2.0}] 2.0 [expr {[rail vdd] + 2.0}]
-label_at vss metal4 0.0 [expr {[rail vss] - 2.0}] 2.0 [expr {[rail vss] + 2.0}]
+# the supply ports span their rails from edge to edge, so the abstract shows the abutment
+foreach net {vdd vss} {
+    label_at $net metal4 0.0 [expr {[rail $net] - 2.0}] $tile_w [expr {[rail $net] + 2.0}]
+}
 label_at inp metal3 [expr {$inp_x - 0.5}] 0.0 [expr {$inp_x + 0.5}] 2.0
 label_at inn metal3 [expr {$inn_x - 0.5}] 0.0 [expr {$inn_x + 0.5}] 2.0
 foreach net {outp outn} {

@@ -1,0 +1,122 @@
+"""Top-level wiring capacitance of bear_channel: the flat extraction of the top cell less the
+extractions of its leaves, net by net, for the floorplan note.
+
+Run after `signoff extract signoff/bear_channel.toml` and `signoff extract
+signoff/bear_core.toml` (which write build/extracted/*.spice). Prints a Markdown table.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+CHANNEL = ROOT / "spice" / "bear_channel.spice"
+PAIRS = [("inp", "inn"), ("xp", "xn"), ("outp", "outn")]
+SINGLE = ["vgate", "vres", "vbp", "vbn", "vcm_ref", "vsink"]
+
+# bear_channel ties the loop-break ports of its core to their nets
+CORE_PORTS = {"xp_gate": "xp", "xn_gate": "xn", "vsink_gate": "vsink"}
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    cells, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            cells[name]["lines"].append(words)
+    return cells
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def couplings(cell):
+    table = defaultdict(float)
+    for words in cell["lines"]:
+        if words[0].upper().startswith("C") and len(words) >= 4:
+            try:
+                farads = value(words[3])
+            except ValueError:
+                continue
+            table[frozenset((words[1], words[2]))] += farads
+    return table
+
+
+def flat_name(core_net, core_ports):
+    if core_net in core_ports:
+        return CORE_PORTS.get(core_net, core_net)
+    return "xcore_" + core_net
+
+
+def main():
+    channel_text = CHANNEL.read_text()
+    core = subcircuits(channel_text)["bear_channel_core"]
+    core_ports = core["ports"]
+    flat = subcircuits((EXTRACTED / "bear_channel.spice").read_text())["bear_channel"]
+    total = couplings(flat)
+
+    leaves = defaultdict(float)
+    for words in core["lines"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        instance, nets, cell_name = words[0], words[1:-1], words[-1]
+        path = EXTRACTED / f"{cell_name}.spice"
+        if not path.exists():
+            if cell_name.startswith("sky130_"):
+                continue
+            sys.exit(f"{path} is missing: run signoff extract signoff/bear_core.toml first")
+        cell = subcircuits(path.read_text())[cell_name]
+        mapping = {port: flat_name(net, core_ports) for port, net in zip(cell["ports"], nets)}
+        for pair, farads in couplings(cell).items():
+            names = [mapping.get(n, f"xcore_{instance}_{n}") for n in pair]
+            leaves[frozenset(names)] += farads
+
+    def wiring(a, b=None):
+        """Top-level capacitance between a and b, or from a to everything."""
+        if b is not None:
+            key = frozenset((a, b))
+            return total.get(key, 0.0) - leaves.get(key, 0.0)
+        return sum(total[k] - leaves.get(k, 0.0) for k in total if a in k) \
+            - sum(leaves[k] for k in leaves if a in k and k not in total)
+
+    def name(net):
+        return net if net in core_ports or net in CORE_PORTS.values() else "xcore_" + net
+
+    print("| net | top-level wiring, fF | to vss, fF | to its partner, fF |")
+    print("|---|---|---|---|")
+    for a, b in PAIRS:
+        for net in (a, b):
+            other = b if net == a else a
+            print(f"| {net} | {wiring(net) * 1e15:.2f} | {wiring(net, 'vss') * 1e15:.2f} "
+                  f"| {wiring(net, other) * 1e15:.2f} |")
+    for net in SINGLE:
+        flat_net = name(net)
+        print(f"| {net} | {wiring(flat_net) * 1e15:.2f} | {wiring(flat_net, 'vss') * 1e15:.2f} | |")
+
+
+if __name__ == "__main__":
+    main()
