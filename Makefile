@@ -9,7 +9,7 @@ CHANNEL_BENCHES := ac hpf noise cmrr thd power record eeg stability startup supp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/channel.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := bear_ota bear_cmfb bear_caps
+DRAWN := bear_ota bear_cmfb bear_caps bear_mirror bear_replica
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_low,ff_hot_high,ff_hot_low
 BLOCK_BENCHES := blk_ota blk_cmfb blk_pr blk_replica blk_mirror blk_caps

@@ -130,34 +130,3 @@ C {devices/lab_pin.sym} 880 20 0 0 {name=l48 lab=vbn}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l50 lab=vss}
 T {four unit copies of MN1} 960 10 0 0 0.15 0.15 {}
-T {wire load estimate} 0 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 20 180 0 0 {name=CW1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l51 lab=iref}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l52 lab=vss}
-C {devices/capa.sym} 100 180 0 0 {name=CW2 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 150 0 1 {name=l53 lab=vbn}
-C {devices/lab_pin.sym} 100 210 0 1 {name=l54 lab=vss}
-C {devices/capa.sym} 180 180 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 180 150 0 1 {name=l55 lab=vbp}
-C {devices/lab_pin.sym} 180 210 0 1 {name=l56 lab=vss}
-C {devices/capa.sym} 260 180 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 260 150 0 1 {name=l57 lab=vcn}
-C {devices/lab_pin.sym} 260 210 0 1 {name=l58 lab=vss}
-C {devices/capa.sym} 340 180 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 340 150 0 1 {name=l59 lab=vcp}
-C {devices/lab_pin.sym} 340 210 0 1 {name=l60 lab=vss}
-C {devices/capa.sym} 420 180 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l61 lab=ncas}
-C {devices/lab_pin.sym} 420 210 0 1 {name=l62 lab=vss}
-C {devices/capa.sym} 500 180 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 150 0 1 {name=l63 lab=ncopy}
-C {devices/lab_pin.sym} 500 210 0 1 {name=l64 lab=vss}
-C {devices/capa.sym} 580 180 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 580 150 0 1 {name=l65 lab=pcas}
-C {devices/lab_pin.sym} 580 210 0 1 {name=l66 lab=vss}
-C {devices/capa.sym} 660 180 0 0 {name=CW9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 660 150 0 1 {name=l67 lab=pbias}
-C {devices/lab_pin.sym} 660 210 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} 740 180 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 740 150 0 1 {name=l69 lab=nstack}
-C {devices/lab_pin.sym} 740 210 0 1 {name=l70 lab=vss}
