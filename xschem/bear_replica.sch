@@ -62,19 +62,6 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l18 lab=y}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l19 lab=vres}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l20 lab=vdd}
 T {standard Vt, off current far below the tap} 360 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 0 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l21 lab=vres}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l22 lab=vss}
-C {devices/capa.sym} 900 200 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 170 0 1 {name=l23 lab=x}
-C {devices/lab_pin.sym} 900 230 0 1 {name=l24 lab=vss}
-C {devices/capa.sym} 900 400 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 370 0 1 {name=l25 lab=y}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l26 lab=vss}
-C {devices/capa.sym} 1050 0 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1050 -30 0 1 {name=l27 lab=vgate}
-C {devices/lab_pin.sym} 1050 30 0 1 {name=l28 lab=vss}
-T {wire load estimate} 930 100 0 0 0.2 0.2 {}
 T {R-2R ladder: R is one sink unit, 2R two in series; leg k carries 100 nA / 2^(k+1)} 0 620 0 0 0.2 0.2 {}
 T {legs 7 and 14 are the taps (391 pA and 3.05 pA), the others dump to vdd} 0 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MLB0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
