@@ -188,14 +188,6 @@ proc island {x1 x2 y w rail_y} {
     rect nwell $x1 [expr {$y + $w / 2.0 + 0.85}] $x2 [expr {$rail_y - 0.6}]
 }
 
-# diode: odd contacts up into the gate strap
-proc diode_drains {x y w l nf} {
-    for {set i 1} {$i <= $nf} {incr i 2} {
-        set cx [contact_x $x $l $nf $i]
-        rect metal1 [expr {$cx - 0.3}] [expr {$y + $w / 2.0 - 0.25}] [expr {$cx + 0.3}] [expr {$y + $w / 2.0 + 0.39}]
-    }
-}
-
 # COLUMNS
 # vdd and vss are wide straps at the east of the column band; the other nets follow to the
 # west at one pitch, with iref last so that R1 can sit between it and vbn
@@ -265,10 +257,11 @@ foreach {units net} {{D A A D} pcas {D B B B B D} pbias {D A A D} pcas} {
 }
 set cursor [expr {$row(rail) - 0.9}]
 
-# NMOS CASCODES MN2 AND MN4, VCN STACK MN6 AND MN7
-# D B B A B B D over the sinks, B the four MN4 and A MN2; the stack as two five-finger
-# diodes beyond the row end
-set y [frame {vcn} 2 {vbp iref ncopy ncas vcn nstack}]
+# NMOS CASCODES MN2 AND MN4
+# D B B A B B D over the sinks, B the four MN4 and A MN2
+set y [frame {vcn} 2 {vbp iref ncopy ncas}]
+set cascode_y $y
+set cascode_gate $row(gate)
 foreach k {0 1 2 3 4 5 6} unit {D B B A B B D} {
     set x [slot $k]
     if {$unit eq "D"} {
@@ -285,23 +278,7 @@ foreach k {0 1 2 3 4 5 6} unit {D B B A B B D} {
         drop $row(sd) iref [contact_x $x 4 1 1] $y
     }
 }
-set stack_pitch 5.0
-foreach k {0 1} drain {vcn nstack} source {nstack vss} {
-    set x [expr {[slot 6] + 5.2 + $k * $stack_pitch}]
-    place nfet_01v8 $x $y 2 0.5 5 topc 1 botc 0
-    strap [expr {$x - 2.0}] [expr {$x + 2.0}] $y 2 up
-    diode_drains $x $y 2 0.5 5
-    drop $row(sd) $drain [contact_x $x 0.5 5 3] $y
-    foreach i {0 2 4} {
-        if {$source eq "vss"} {
-            stub [contact_x $x 0.5 5 $i] $y $row(rail)
-        } else {
-            drop $row(sd) $source [contact_x $x 0.5 5 $i] $y
-        }
-    }
-    set x_stack $x
-}
-rail p [expr {[slot 0] - 2.6}] [expr {$x_stack + 2.6}] $row(rail) vss
+rail p [expr {[slot 0] - 2.6}] [expr {[slot 6] + 2.6}] $row(rail) vss
 set cursor [expr {$row(rail) - 0.3}]
 
 # NMOS SINKS MN1, MN3, MN5
@@ -318,6 +295,22 @@ foreach k {0 1 2 3 4 5 6 7} unit {D B B A B B C D} {
     stub [contact_x $x 4 1 0] $y $row(rail)
     drop $row(sd) [dict get {A ncas B ncopy C vcp} $unit] [contact_x $x 4 1 1] $y
 }
+
+# VCN STACK MN6 AND MN7
+# Two single 10/0.5 fingers beyond the row ends, as tall as both NMOS rows, pads level with
+# the cascodes' so that MN6 reaches the vcn lane. A 10 um finger stays in the model bin of the
+# schematic's device, which five 2 um fingers would leave.
+set stack_y [expr {$cascode_y + 1.0 - 5.0}]
+set x_mn7 [expr {[slot 7] + 4.1}]
+set x_mn6 [expr {$x_mn7 + 2.2}]
+foreach x [list $x_mn7 $x_mn6] {
+    place nfet_01v8 $x $stack_y 10 0.5 1 topc 1 botc 0
+    tie $x $stack_y 10 0.5 up right
+}
+drop $cascode_gate vcn $x_mn6 [pad_y $stack_y 10 up]
+rect metal1 [contact_x $x_mn7 0.5 1 1] [expr {$stack_y - 0.3}] [contact_x $x_mn6 0.5 1 0] [expr {$stack_y + 0.3}]
+stub [contact_x $x_mn7 0.5 1 0] $stack_y $row(rail)
+set x_stack $x_mn6
 rail p [expr {[slot 0] - 2.6}] [expr {$x_stack + 2.6}] $row(rail) vss
 set cursor [expr {$row(rail) - 0.3}]
 

@@ -215,7 +215,7 @@ set array_mid [expr {[slot [expr {($slots - 1) / 2.0}]]}]
 # The column band lies east of the rows, vdd and vss as wide straps on the east edge.
 # hp_sel and settle are the westmost columns and run down to the south edge.
 set index 0
-foreach net {settle hp_sel tmid hp_b tl th y vgate vres x vbp vbn vcm_ref} {
+foreach net {settle hp_sel tmid hp_b tl th y vgate vres x vbn vcm_ref} {
     set column_x($net) [expr {$array_east + 2.2 + 0.8 * $index}]
     incr index
 }
@@ -246,6 +246,7 @@ for {set r 0} {$r < 4} {incr r} {
     rail n [expr {$array_mid - 31.9}] [expr {$array_mid + 31.9}] $row(rail) vcm_ref
 }
 island [expr {$array_mid - 32.4}] [expr {$array_mid + 32.4}] $well_top $row(rail)
+set mr_rail $row(rail)
 set cursor [expr {$row(rail) - 1.6}]
 
 # FOLD MP1, MP2 AND MN1, MN2
@@ -323,6 +324,7 @@ set previous ""
 for {set r 0} {$r < 5} {incr r} {
     set units [lindex $rows_of_units $r]
     set y [frame {vbn} 2 {vdd chain tap}]
+    set ladder_gate($r) $row(gate)
     set eastward [expr {$r % 2 == 0}]
     set nets {}
     foreach unit $units {lappend nets {*}[lrange $unit 1 2]}
@@ -381,12 +383,15 @@ for {set r 0} {$r < 5} {incr r} {
 }
 
 # SWITCHES, INVERTER AND GATE TIE
-# Kept in the south-east corner, next to their controls and away from the gate line: the
-# tap steering MSH1, MSH2, MSL1, MSL2, the inverter MIN and MIP, the tie MT1, MT2, MT3 and
-# the pass device MS.
+# One band in the south-east corner, next to their controls and away from the gate line: the
+# tap steering MSH1, MSH2, MSL1, MSL2, the inverter MIN and the tie MT1, MT2 on a p-tap, then
+# MIP, MT3 and the pass device MS in a well on vdd at the east end. The two taps share the
+# rail's height, so each reaches its net through the band's channel.
 set switch_pitch 2.6
-set y [frame {hp_sel hp_b settle} 0.42 {vres vdd th tl hp_b tmid vgate}]
-set x [expr {$array_east - 6 * $switch_pitch - 1.0}]
+set y [frame {hp_sel hp_b settle} 0.84 {vres vdd th tl hp_b tmid vgate vss}]
+set x_well [expr {$array_east - 3 * $switch_pitch - 1.4}]
+set x [expr {$x_well - 7 * $switch_pitch - 0.4}]
+set x_first $x
 foreach {name gate left right} {MSH1 hp_sel vres th MSH2 hp_b th vdd MSL1 hp_b vres tl MSL2 hp_sel tl vdd
                                 MIN hp_sel hp_b vss MT2 settle vss tmid MT1 settle tmid vgate} {
     set l [expr {[string match MT* $name] ? 0.15 : 0.5}]
@@ -398,11 +403,10 @@ foreach {name gate left right} {MSH1 hp_sel vres th MSH2 hp_b th vdd MSL1 hp_b v
     }
     set x [expr {$x + $switch_pitch}]
 }
-rail p [expr {$array_west - 0.1}] [expr {$array_east + 0.1}] $row(rail) vss
-set cursor [expr {$row(rail) - 0.9}]
+rail p [expr {$x_first - 1.5}] [expr {$x - $switch_pitch + 1.5}] $row(rail)
+drop $row(sd) vss [expr {$x_first - 1.1}] $row(rail)
 
-set y [frame {hp_sel settle} 0.84 {hp_b tmid vgate vres}]
-set x [expr {$array_east - 2 * $switch_pitch - 1.0}]
+set x [expr {$x_well + 1.4}]
 set x_first $x
 foreach {name type w l gate left right} {MIP pfet_01v8 0.84 0.5 hp_sel hp_b vdd
                                          MT3 pfet_01v8 0.42 0.15 settle tmid vdd
@@ -415,12 +419,21 @@ foreach {name type w l gate left right} {MIP pfet_01v8 0.84 0.5 hp_sel hp_b vdd
     }
     set x [expr {$x + $switch_pitch}]
 }
-rail n [expr {$x_first - 1.5}] [expr {$x - $switch_pitch + 1.5}] $row(rail) vdd
-island [expr {$x_first - 2.0}] [expr {$x - $switch_pitch + 2.0}] [expr {$y + 0.42 + 0.85}] $row(rail)
+set x_last [expr {$x - $switch_pitch}]
+rail n [expr {$x_first - 1.0}] [expr {$x_last + 1.5}] $row(rail)
+drop $row(sd) vdd [expr {$x_last + 1.1}] $row(rail)
+island $x_well [expr {$x_last + 1.9}] [expr {$y + 0.42 + 0.85}] $row(rail)
 set cell_bottom [expr {$row(rail) - 1.2}]
 
 # gate line and replica node leave on metal2 at the west edge, on the top lanes
 foreach net {vgate vres} {lappend track_x(g1,$net) $west_edge}
+
+# vcm_ref and vbn reach the east edge on one lane each, under the straps; vbp only has its pin
+set edge_lane(vcm_ref) "rail$mr_rail,vcm_ref"
+set edge_lane(vbn) "$ladder_gate(2),vbn"
+foreach net {vcm_ref vbn} {lappend track_x($edge_lane($net)) $east_edge}
+set vbp_y $track_y($ladder_gate(1),vbn)
+rect metal2 [expr {$column_x(vbn) + 1.0}] [expr {$vbp_y - 0.15}] $east_edge [expr {$vbp_y + 0.15}]
 
 draw_tracks
 
@@ -434,8 +447,6 @@ foreach net {hp_sel settle} {
     set cx $column_x($net)
     rect metal3 [expr {$cx - 0.2}] $cell_bottom [expr {$cx + 0.2}] [expr {[tcl::mathfunc::max {*}$column_span($net)] + 0.5}]
 }
-set vbp_y [expr {($cell_top + $cell_bottom) / 2.0}]
-rect metal3 [expr {$column_x(vbp) - 0.2}] [expr {$vbp_y - 1.0}] [expr {$column_x(vbp) + 0.2}] [expr {$vbp_y + 1.0}]
 
 # FLATTEN AND LABEL
 flatten bear_replica
@@ -447,12 +458,14 @@ proc pin {net layer x1 y1 x2 y2 side} {
 foreach net {vdd vss vcm_ref vbp vbn hp_sel settle vres vgate} {
     set cx [expr {[info exists column_x($net)] ? $column_x($net) : 0}]
     switch $net {
-        vdd - vss {pin $net metal3 [expr {$cx - 1.0}] [expr {$vbp_y - 1.0}] [expr {$cx + 1.0}] [expr {$vbp_y + 1.0}] e}
-        vcm_ref - vbn {
-            set y [expr {[tcl::mathfunc::min {*}$column_span($net)] - 0.5}]
-            pin $net metal3 [expr {$cx - 0.2}] $y [expr {$cx + 0.2}] [expr {$y + 2.0}] e
+        vdd - vss {
+            set y [expr {($cell_top + $cell_bottom) / 2.0}]
+            pin $net metal3 [expr {$cx - 1.0}] [expr {$y - 1.0}] [expr {$cx + 1.0}] [expr {$y + 1.0}] e
         }
-        vbp {pin $net metal3 [expr {$cx - 0.2}] [expr {$vbp_y - 1.0}] [expr {$cx + 0.2}] [expr {$vbp_y + 1.0}] e}
+        vcm_ref - vbn - vbp {
+            set y [expr {$net eq "vbp" ? $vbp_y : $track_y($edge_lane($net))}]
+            pin $net metal2 [expr {$east_edge - 2.0}] [expr {$y - 0.15}] $east_edge [expr {$y + 0.15}] e
+        }
         hp_sel - settle {pin $net metal3 [expr {$cx - 0.2}] $cell_bottom [expr {$cx + 0.2}] [expr {$cell_bottom + 2.0}] s}
         vres - vgate {
             set y $track_y(g1,$net)
