@@ -1,0 +1,149 @@
+# bear_replica: layout
+
+The replica is drawn by `layout/bear_replica.tcl`, which `make build/layout/bear_replica.mag`
+runs in Magic. The script places the kit's own device generators (pfet_01v8_lvt, pfet_01v8,
+nfet_01v8), wires them with explicit rectangles, flattens the result into one self-contained
+cell and labels the nine ports in the schematic's order. x, y, th and tl carry labels of their
+own for the benches. The schematic no longer carries its wire-load estimates, and no device size
+changed.
+
+## Floorplan
+
+The cell is 85.4 um wide and 65.5 um tall (5590.7 um2). The top cell places it west of the bias
+rail band, in a quiet region next to the pseudo-resistors, so the supplies and bias lines leave
+on the east edge and the gate line on the west edge.
+
+| Band, north to south | Contents | Well |
+|---|---|---|
+| Replica units | MR[1:100] as four rows of 25 fingers, a dummy finger at each row end | one well on vcm_ref, an n-tap under each row |
+| Fold, PMOS | D MP1 MP2 D | vdd |
+| Fold, NMOS | D MN1 MN2 D | substrate |
+| Ladder | the 46 MLA, MLB and MLS units as five rows of twelve places | substrate |
+| Switches | MSH1, MSH2, MSL1, MSL2, MIN, MT2, MT1, then MIP, MT3 and MS | substrate, then a well on vdd |
+
+Each row has a channel of metal2 tracks above it for the gates and one below it for the sources
+and drains, then a tap rail. Terminals drop to their track on metal1, and the tracks of a net
+meet on its metal3 column in the band east of the rows. From the rows outward the columns are
+settle, hp_sel, tmid, hp_b, tl, th, y, vgate, vres, x, vbn, vcm_ref, then vdd and vss as 2 um
+straps on the east edge. hp_sel and settle run down to the south edge. The vgate and vres tracks
+of the top channel run across the cell to the west edge. Every NMOS row has a p-tap rail on vss,
+which is the cell's substrate contact.
+
+| Port | Layer | Edge | Position in the cell (um) |
+|---|---|---|---|
+| vdd | metal3, 2 um wide, full height | east | x 75.88 to 77.88, label at y -33.44 to -31.44 |
+| vss | metal3, 2 um wide, full height | east | x 78.48 to 80.48, label at y -33.44 to -31.44 |
+| vcm_ref | metal2 | east | x 78.48 to 80.48, y -14.07 to -13.77 |
+| vbp | metal2 | east | x 78.48 to 80.48, y -30.97 to -30.67 |
+| vbn | metal2 | east | x 78.48 to 80.48, y -37.15 to -36.85 |
+| hp_sel | metal3 | south | x 66.68 to 67.08, y -65.18 to -63.18 |
+| settle | metal3 | south | x 65.88 to 66.28, y -65.18 to -63.18 |
+| vres | metal2 | west | x -4.50 to -2.50, y -1.25 to -0.95 |
+| vgate | metal2 | west | x -4.50 to -2.50, y -0.65 to -0.35 |
+
+The cell spans x -4.7 to 80.68 and y -65.18 to 0.3 in its own frame. vcm_ref and vbn reach the
+east edge under the two straps. vbp has no device in the cell, so its pin is a bare piece of
+metal2 at the edge. hp_sel and settle sit in the south-east corner, the corner farthest from the
+vgate pin.
+
+## Matching
+
+| Group | Pattern | Unit |
+|---|---|---|
+| Replica units | four rows of D, 25 fingers, D, drains on x and sources on the rail | 0.42/2 pfet_01v8_lvt |
+| Ladder | five rows of twelve 2/4 places, each row D, nine or ten units, D (the rows of nine end in two dummies) | 2/4 nfet_01v8 |
+| Fold | D A B D in each pair, the diode on the west | 0.42/4 and 0.42/8 |
+
+Every replica unit is a finger of the pseudo-resistor's own unit, pfet_01v8_lvt W=0.42 L=2, with
+its gate poly running vertically, so the channel length lies along x. The pseudo-resistor units
+must be drawn the same way. Neighbouring fingers share their source and drain diffusions, and a
+dummy finger at each row end (gate, source and drain on the rail) gives the end fingers the same
+surroundings as the others. The well of all 100 units is one piece on vcm_ref, as the schematic
+ties their bodies.
+
+The ladder is one regular array of the mirror's 2/4 unit on a pitch of 5.58 um. The units follow
+the chain order of the schematic (per stage MLB, MLA, MLS), three stages a row, and the rows run
+in alternate directions, so the chain node that passes from one row to the next jumps on metal3
+at the row end. A unit that shares a node with its neighbour is bridged to it on metal1, and the
+nodes that reach a third unit run on one shared lane under the row (the note "bear_replica:
+ladder nodes shorted on the shared lane"). The taps th (stage 7) and tl (stage 14) have a lane of
+their own and a column to the steering switches.
+
+The steering switches, the hp_sel inverter, the tie MT1, MT2, MT3 and the pass device MS are in
+one band in the south-east corner, next to their control pins and away from the vgate pin. As
+in the other drawn cells, no bench sees diffusion edges or well distances, because the kit's
+models apply neither at sa = sb = 0, so the matching is by drawing only.
+
+## Extracted capacitance
+
+From `signoff extract signoff/bear_core.toml bear_replica` on 2026-12-25 (Magic, capacitance
+only), summed over the coupling capacitors of the flat netlist, against the estimates that the
+schematic carried.
+
+| Net | Estimate (fF) | Extracted (fF) | Largest parts (fF) |
+|---|---|---|---|
+| vres | 20 | 143.2 | vcm_ref 87.7, x 17.4, vgate 12.7, vdd 8.7, vss 8.4 |
+| x | 10 | 71.0 | vcm_ref 36.6, vres 17.4, vss 9.5 |
+| y | 5 | 23.3 | vss 8.1, vres 5.0, x 4.1 |
+| vgate | 10 | 27.1 | vres 12.7, vss 7.8, tmid 2.0 |
+| th | | 19.3 | vss 6.7, vdd 3.8, tl 3.2 |
+| tl | | 13.7 | vss 4.4, th 3.2, hp_b 2.6 |
+| vcm_ref | | 230.8 | vss 102.4 (the units' well), vres 87.7, x 36.6 |
+
+Most of vres and x is the 100 gate straps and drain strips over the units' well, so it grows
+with the number of units and not with the wiring. vgate sees 0.06 fF of hp_sel and 0.11 fF of
+settle, and vres 0.14 fF and 0.49 fF.
+
+## Results
+
+`signoff run signoff/bear_core.toml --only drc,lvs,pex` on 2026-12-25: no DRC violation in
+either the KLayout deck or Magic's full rules, and LVS matches 160 devices and 9 ports.
+
+The rows `replica_highpass_low` and `replica_highpass_high` read the high-pass corner that the
+drawn cell's gate line sets, with settle low and both pseudo-resistors in the channel's Cin/Cf
+network around an ideal amplifier (`signoff sim signoff/bear_core.toml replica --corner
+tt,ss_cold,ff_hot --samples 0`, 2026-12-25). Their limits are those of the channel's rows
+highpass_low and highpass_high.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| fhp_low_hz | 0.149 | 0.139 | 0.263 | at most 1 |
+| fhp_high_hz | 21.42 | 20.48 | 23.05 | at least 10 |
+| vgate_low_v | 0.937 | 0.632 | 1.282 | |
+| vgate_high_v | 0.754 | 0.465 | 1.085 | |
+
+At tt the channel's own hpf bench gives 0.149 and 21.40 Hz on the same cells, so the ideal
+amplifier does not move the corner.
+
+`signoff sim signoff/bear.toml blk_replica --corner tt --samples 0` on the drawn cell, against
+the same command with `--schematic` (both 2026-12-25):
+
+| Figure | Schematic | Drawn |
+|---|---|---|
+| vres_low_end_v (V) | 0.93693 | 0.93669 |
+| vres_high_end_v (V) | 0.75374 | 0.75373 |
+| vres_low_settle_ms | 5.30 | 6.34 |
+| vgate_low_settle_ms | 5.47 | 6.58 |
+| vres_high_settle_ms | 1.12 | 1.18 |
+| vres_low_dip_mv | 60.9 | 62.2 |
+| vres_low_release_err_mv | -19.5 | +6.4 |
+
+The low setting settles about 1.1 ms later, because vres and x carry several times their
+estimated load and the replica loop runs on 3 pA there. The channel's startup row moves the same
+way (below). Only tt was run.
+
+## In the channel
+
+`signoff sim signoff/bear.toml BENCH --corner tt --samples 0` for ac, hpf, settle and startup,
+first with the mirror and the replica from their schematics and then extracted (2026-12-25):
+
+| Figure | Schematics | Extracted |
+|---|---|---|
+| gain_db | 33.757 | 33.756 |
+| flp_khz | 11.937 | 11.935 |
+| iref_pin_v | 0.54767 | 0.54766 |
+| fhp_low_hz | 0.1484 | 0.1487 |
+| fhp_high_hz | 21.398 | 21.397 |
+| settled_ms (settle) | 1.3759 | 1.3785 |
+| settle_ms (startup) | 9.81 | 10.78 |
+| settle_ms (startup, iref 2 ms late) | 11.80 | 12.93 |
