@@ -189,8 +189,8 @@ proc island {x1 x2 y w rail_y} {
 }
 
 # COLUMNS
-# vdd and vss are wide straps at the east of the column band; the other nets follow to the
-# west at one pitch, with iref last so that R1 can sit between it and vbn
+# vdd and vss are wide straps at the east of the column band, and the other nets follow to
+# the west at one pitch. iref comes last, so that R1 can sit between it and vbn.
 array set column_x {vdd -2.2 vss -5.0}
 set index 0
 foreach net {vbp vbn vcn vcp pcas pbias ncas ncopy iref} {
@@ -205,7 +205,6 @@ proc slot {k} {global unit_pitch; return [expr {$k * $unit_pitch}]}
 # D B B A C B B D, B the four MP1 units on vbp, A the diode MP3 and C its copy MP5
 set cursor 0.0
 set y [frame {vbp pbias} 2 {pcas pbias vcn}]
-set row_top [expr {$y + 1.0 + 0.85}]
 foreach k {0 1 2 3 4 5 6 7} unit {D B B A C B B D} {
     set x [slot $k]
     if {$unit eq "D"} {
@@ -329,7 +328,6 @@ foreach net {iref vbn} {
     rect via2 [expr {$cx - 0.14}] [expr {$strap_y - 0.14}] [expr {$cx + 0.14}] [expr {$strap_y + 0.14}]
     lappend column_span($net) $strap_y
 }
-set cell_bottom [expr {$strap_y - 1.0}]
 
 draw_tracks
 

@@ -362,7 +362,7 @@ for {set r 0} {$r < 5} {incr r} {
                 set nx [contact_x [lindex $xs [expr {$i + 1}]] 4 1 $near]
                 rect metal1 [expr {min($cx, $nx) - 0.13}] [expr {$y - 0.3}] [expr {max($cx, $nx) + 0.13}] [expr {$y + 0.3}]
             } elseif {$side == $near && $i > 0 && [lindex $units [expr {$i - 1}] 2] eq $net} {
-                # bridged from the left neighbour; the node needs a lane only if it goes on
+                # bridged from the left neighbour, so it needs the lane only if the node goes on
                 if {[llength [lsearch -all $nets $net]] > 2 || $net eq $previous} {
                     drop $row(sd) $net $cx $y
                 }
@@ -428,7 +428,7 @@ set cell_bottom [expr {$row(rail) - 1.2}]
 # gate line and replica node leave on metal2 at the west edge, on the top lanes
 foreach net {vgate vres} {lappend track_x(g1,$net) $west_edge}
 
-# vcm_ref and vbn reach the east edge on one lane each, under the straps; vbp only has its pin
+# vcm_ref and vbn reach the east edge on one lane each, under the straps, and vbp is a bare pin
 set edge_lane(vcm_ref) "rail$mr_rail,vcm_ref"
 set edge_lane(vbn) "$ladder_gate(2),vbn"
 foreach net {vcm_ref vbn} {lappend track_x($edge_lane($net)) $east_edge}
