@@ -225,27 +225,33 @@ set east_edge [expr {$column_x(vss) + 1.0}]
 set west_edge [expr {$array_west - 2.0}]
 
 # REPLICA UNITS MR[1:100]
-# Four rows of 25 fingers of the PR unit (0.42/2, gate poly vertical so L runs along x),
-# drains on x and sources on the tap rail, with a dummy finger at each row end. One well
-# on vcm_ref holds all four rows.
+# Five rows of 20 single units of the PR's own 0.42/2 (gate poly vertical, so L runs along x),
+# each its own diffusion with the junctions of the schematic's unit, drains on x and sources
+# on the tap rail, and a dummy at each row end. One well on vcm_ref holds all five rows.
 set cursor 0.0
-set mr_pitch 2.29
-set mr_dummy [expr {25 * $mr_pitch / 2.0 + 0.145 + 0.6 + 1.29}]
-for {set r 0} {$r < 4} {incr r} {
+set mr_pitch 3.0
+set mr_units 20
+set mr_half [expr {($mr_units + 1) * $mr_pitch / 2.0}]
+for {set r 0} {$r < 5} {incr r} {
     set gate_nets [expr {$r == 0 ? {vgate vres} : {vres}}]
     set y [frame $gate_nets 0.42 {x}]
     if {$r == 0} {set well_top [expr {$y + 0.21 + 0.85}]}
-    place pfet_01v8_lvt $array_mid $y 0.42 2 25 topc 1 botc 0
-    strap [expr {$array_mid - 28.5}] [expr {$array_mid + 28.5}] $y 0.42 up
-    for {set i 0} {$i <= 25} {incr i} {
-        set cx [contact_x $array_mid 2 25 $i]
-        if {$i % 2} {drop $row(sd) x $cx $y} else {stub $cx $y $row(rail)}
+    for {set k 0} {$k <= $mr_units + 1} {incr k} {
+        set x [expr {$array_mid - $mr_half + $k * $mr_pitch}]
+        if {$k == 0 || $k > $mr_units} {
+            dummy pfet_01v8_lvt $x $y 0.42 2 up $row(rail)
+            continue
+        }
+        place pfet_01v8_lvt $x $y 0.42 2 1 topc 1 botc 0
+        stub [contact_x $x 2 1 0] $y $row(rail)
+        drop $row(sd) x [contact_x $x 2 1 1] $y
+        if {$k % 5 == 3} {drop $row(gate) vres $x [pad_y $y 0.42 up]}
     }
-    foreach j {2 12 22} {drop $row(gate) vres [finger_x $array_mid 2 25 $j] [pad_y $y 0.42 up]}
-    foreach side {-1 1} {dummy pfet_01v8_lvt [expr {$array_mid + $side * $mr_dummy}] $y 0.42 2 up $row(rail)}
-    rail n [expr {$array_mid - 31.9}] [expr {$array_mid + 31.9}] $row(rail) vcm_ref
+    set strap_half [expr {$mr_half - $mr_pitch + 0.9}]
+    strap [expr {$array_mid - $strap_half}] [expr {$array_mid + $strap_half}] $y 0.42 up
+    rail n [expr {$array_mid - $mr_half - 1.3}] [expr {$array_mid + $mr_half + 1.3}] $row(rail) vcm_ref
 }
-island [expr {$array_mid - 32.4}] [expr {$array_mid + 32.4}] $well_top $row(rail)
+island [expr {$array_mid - $mr_half - 1.8}] [expr {$array_mid + $mr_half + 1.8}] $well_top $row(rail)
 set mr_rail $row(rail)
 set cursor [expr {$row(rail) - 1.6}]
 
