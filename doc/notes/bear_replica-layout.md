@@ -9,13 +9,13 @@ changed.
 
 ## Floorplan
 
-The cell is 85.4 um wide and 65.5 um tall (5590.7 um2). The top cell places it west of the bias
+The cell is 85.4 um wide and 68.9 um tall (5881.4 um2). The top cell places it west of the bias
 rail band, in a quiet region next to the pseudo-resistors, so the supplies and bias lines leave
 on the east edge and the gate line on the west edge.
 
 | Band, north to south | Contents | Well |
 |---|---|---|
-| Replica units | MR[1:100] as four rows of 25 fingers, a dummy finger at each row end | one well on vcm_ref, an n-tap under each row |
+| Replica units | MR[1:100] as five rows of 20 single units, a dummy at each row end | one well on vcm_ref, an n-tap under each row |
 | Fold, PMOS | D MP1 MP2 D | vdd |
 | Fold, NMOS | D MN1 MN2 D | substrate |
 | Ladder | the 46 MLA, MLB and MLS units as five rows of twelve places | substrate |
@@ -31,38 +31,41 @@ which is the cell's substrate contact.
 
 | Port | Layer | Edge | Position in the cell (um) |
 |---|---|---|---|
-| vdd | metal3, 2 um wide, full height | east | x 75.88 to 77.88, label at y -33.44 to -31.44 |
-| vss | metal3, 2 um wide, full height | east | x 78.48 to 80.48, label at y -33.44 to -31.44 |
-| vcm_ref | metal2 | east | x 78.48 to 80.48, y -14.07 to -13.77 |
-| vbp | metal2 | east | x 78.48 to 80.48, y -30.97 to -30.67 |
-| vbn | metal2 | east | x 78.48 to 80.48, y -37.15 to -36.85 |
-| hp_sel | metal3 | south | x 66.68 to 67.08, y -65.18 to -63.18 |
-| settle | metal3 | south | x 65.88 to 66.28, y -65.18 to -63.18 |
+| vdd | metal3, 2 um wide, full height | east | x 75.88 to 77.88, label at y -35.15 to -33.15 |
+| vss | metal3, 2 um wide, full height | east | x 78.48 to 80.48, label at y -35.15 to -33.15 |
+| vcm_ref | metal2 | east | x 78.48 to 80.48, y -17.48 to -17.18 |
+| vbp | metal2 | east | x 78.48 to 80.48, y -34.37 to -34.07 |
+| vbn | metal2 | east | x 78.48 to 80.48, y -40.56 to -40.26 |
+| hp_sel | metal3 | south | x 66.68 to 67.08, y -68.59 to -66.59 |
+| settle | metal3 | south | x 65.88 to 66.28, y -68.59 to -66.59 |
 | vres | metal2 | west | x -4.50 to -2.50, y -1.25 to -0.95 |
 | vgate | metal2 | west | x -4.50 to -2.50, y -0.65 to -0.35 |
 
-The cell spans x -4.7 to 80.68 and y -65.18 to 0.3 in its own frame. vcm_ref and vbn reach the
+The cell spans x -4.7 to 80.68 and y -68.59 to 0.3 in its own frame. vcm_ref and vbn reach the
 east edge under the two straps. vbp has no device in the cell, so its pin is a bare piece of
-metal2 at the edge. hp_sel and settle sit in the south-east corner, the corner farthest from the
-vgate pin.
+metal2 at the edge. hp_sel and settle sit at the east end of the south edge, the end farthest
+from the vgate pin.
 
 ## Matching
 
 | Group | Pattern | Unit |
 |---|---|---|
-| Replica units | four rows of D, 25 fingers, D, drains on x and sources on the rail | 0.42/2 pfet_01v8_lvt |
+| Replica units | five rows of D, 20 units, D on one pitch of 3.0 um, drains on x and sources on the rail | 0.42/2 pfet_01v8_lvt |
 | Ladder | five rows of twelve 2/4 places, each row D, nine or ten units, D (the rows of nine end in two dummies) | 2/4 nfet_01v8 |
 | Fold | D A B D in each pair, the diode on the west | 0.42/4 and 0.42/8 |
 
-Every replica unit is a finger of the pseudo-resistor's own unit, pfet_01v8_lvt W=0.42 L=2, with
-its gate poly running vertically, so the channel length lies along x. The pseudo-resistor units
-must be drawn the same way. Neighbouring fingers share their source and drain diffusions, and a
-dummy finger at each row end (gate, source and drain on the rail) gives the end fingers the same
-surroundings as the others. The well of all 100 units is one piece on vcm_ref, as the schematic
-ties their bodies.
+Every replica unit is the pseudo-resistor's own unit, pfet_01v8_lvt W=0.42 L=2, with its gate
+poly running vertically, so the channel length lies along x. The pseudo-resistor units must be
+drawn the same way. Each unit is its own diffusion, so its source and drain junctions are those
+of the schematic's unit (ad = as = 0.1218 um2 in the extraction). Copies that shared their
+diffusions moved the low setting by a fifth at 70 C (the note "bear_replica: shared unit
+diffusions moved the low setting at 70 C"). All units face the same way, a dummy at each row
+end gives the end units the same neighbours as the others, and the well of all 100 is one piece
+on vcm_ref, as the schematic ties their bodies.
 
 The ladder is one regular array of the mirror's 2/4 unit on a pitch of 5.58 um. The units follow
-the chain order of the schematic (per stage MLB, MLA, MLS), three stages a row, and the rows run
+the chain order of the schematic (per stage MLB, MLA, MLS), three stages a row and the rest in the
+last, and the rows run
 in alternate directions, so the chain node that passes from one row to the next jumps on metal3
 at the row end. A unit that shares a node with its neighbour is bridged to it on metal1, and the
 nodes that reach a third unit run on one shared lane under the row (the note "bear_replica:
@@ -82,22 +85,23 @@ schematic carried.
 
 | Net | Estimate (fF) | Extracted (fF) | Largest parts (fF) |
 |---|---|---|---|
-| vres | 20 | 143.2 | vcm_ref 87.7, x 17.4, vgate 12.7, vdd 8.7, vss 8.4 |
-| x | 10 | 71.0 | vcm_ref 36.6, vres 17.4, vss 9.5 |
+| vres | 20 | 162.9 | vcm_ref 103.9, x 21.0, vgate 13.0, vdd 8.7, vss 8.0 |
+| x | 10 | 96.5 | vcm_ref 58.4, vres 21.0, vss 9.7 |
 | y | 5 | 23.3 | vss 8.1, vres 5.0, x 4.1 |
-| vgate | 10 | 27.1 | vres 12.7, vss 7.8, tmid 2.0 |
+| vgate | 10 | 27.7 | vres 13.0, vss 7.9, tmid 2.0 |
 | th | | 19.3 | vss 6.7, vdd 3.8, tl 3.2 |
 | tl | | 13.7 | vss 4.4, th 3.2, hp_b 2.6 |
-| vcm_ref | | 230.8 | vss 102.4 (the units' well), vres 87.7, x 36.6 |
+| vcm_ref | | 298.3 | vss 131.7 (the units' well), vres 103.9, x 58.4 |
 
-Most of vres and x is the 100 gate straps and drain strips over the units' well, so it grows
-with the number of units and not with the wiring. vgate sees 0.06 fF of hp_sel and 0.11 fF of
+Most of vres and x lies in the 100 units, their gate straps and drain stubs over the units' well,
+and in the five x tracks that cross the rows. vgate sees 0.06 fF of hp_sel and 0.11 fF of
 settle, and vres 0.14 fF and 0.49 fF.
 
 ## Results
 
-`signoff run signoff/bear_core.toml --only drc,lvs,pex` on 2026-12-25: no DRC violation in
-either the KLayout deck or Magic's full rules, and LVS matches 160 devices and 9 ports.
+`signoff run signoff/bear_core.toml -j 2` on 2026-12-25 ends in SIGNOFF PASS, with no DRC
+violation in either the KLayout deck or Magic's full rules, and LVS matches 160 devices (after parallel units
+are merged and shorted dummies dropped) and 9 ports. The wiring totals 662.1 fF.
 
 The rows `replica_highpass_low` and `replica_highpass_high` read the high-pass corner that the
 drawn cell's gate line sets, with settle low and both pseudo-resistors in the channel's Cin/Cf
@@ -107,43 +111,52 @@ highpass_low and highpass_high.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| fhp_low_hz | 0.149 | 0.139 | 0.263 | at most 1 |
-| fhp_high_hz | 21.42 | 20.48 | 23.05 | at least 10 |
-| vgate_low_v | 0.937 | 0.632 | 1.282 | |
+| fhp_low_hz | 0.149 | 0.139 | 0.218 | at most 1 |
+| fhp_high_hz | 21.42 | 20.48 | 23.01 | at least 10 |
+| vgate_low_v | 0.937 | 0.632 | 1.291 | |
 | vgate_high_v | 0.754 | 0.465 | 1.085 | |
 
-At tt the channel's own hpf bench gives 0.149 and 21.40 Hz on the same cells, so the ideal
+At tt the channel's own hpf bench gives 0.148 and 21.40 Hz on the same cells, so the ideal
 amplifier does not move the corner.
 
-`signoff sim signoff/bear.toml blk_replica --corner tt --samples 0` on the drawn cell, against
-the same command with `--schematic` (both 2026-12-25):
+`signoff sim signoff/bear.toml blk_replica --corner tt,ss_cold,ff_hot --samples 0` on the
+drawn cell, against the same command with `--schematic` (both 2026-12-25):
 
-| Figure | Schematic | Drawn |
-|---|---|---|
-| vres_low_end_v (V) | 0.93693 | 0.93669 |
-| vres_high_end_v (V) | 0.75374 | 0.75373 |
-| vres_low_settle_ms | 5.30 | 6.34 |
-| vgate_low_settle_ms | 5.47 | 6.58 |
-| vres_high_settle_ms | 1.12 | 1.18 |
-| vres_low_dip_mv | 60.9 | 62.2 |
-| vres_low_release_err_mv | -19.5 | +6.4 |
+| Figure | tt, schematic | tt, drawn | ss_cold, schematic | ss_cold, drawn | ff_hot, schematic | ff_hot, drawn |
+|---|---|---|---|---|---|---|
+| vres_low_end_v (V) | 0.93693 | 0.93678 | 0.63229 | 0.63232 | 1.2911 | 1.2910 |
+| vres_high_end_v (V) | 0.75374 | 0.75374 | 0.46460 | 0.46459 | 1.0853 | 1.0853 |
+| vres_low_settle_ms | 5.30 | 4.53 | 7.29 | 28.61 | 6.34 | 7.38 |
+| vgate_low_settle_ms | 5.47 | 4.95 | 50.27 | 28.90 | 6.35 | 7.44 |
+| vres_high_settle_ms | 1.12 | 1.21 | 0.52 | 1.10 | 1.13 | 1.24 |
 
-The low setting settles about 1.1 ms later, because vres and x carry several times their
-estimated load and the replica loop runs on 3 pA there. The channel's startup row moves the same
-way (below). Only tt was run.
+The operating point is that of the schematic. The low setting at ss_cold settles four times more
+slowly, because x carries 96.5 fF of wiring against the 10 fF estimate, and x is the diode node
+of the fold, which runs on 3 pA at that setting. In a copy of the ss_cold deck run by hand in
+ngspice, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those of vres
+alone 29.8 ms. The channel's startup row follows (below). Pairing the replica rows about one
+shared x track would halve that track length, which was not tried.
 
 ## In the channel
 
 `signoff sim signoff/bear.toml BENCH --corner tt --samples 0` for ac, hpf, settle and startup,
-first with the mirror and the replica from their schematics and then extracted (2026-12-25):
+first with the mirror and the replica from their schematics and then extracted, and startup also
+at ss_cold and ff_hot (all 2026-12-25):
 
 | Figure | Schematics | Extracted |
 |---|---|---|
 | gain_db | 33.757 | 33.756 |
 | flp_khz | 11.937 | 11.935 |
 | iref_pin_v | 0.54767 | 0.54766 |
-| fhp_low_hz | 0.1484 | 0.1487 |
+| fhp_low_hz | 0.1484 | 0.1484 |
 | fhp_high_hz | 21.398 | 21.397 |
-| settled_ms (settle) | 1.3759 | 1.3785 |
-| settle_ms (startup) | 9.81 | 10.78 |
-| settle_ms (startup, iref 2 ms late) | 11.80 | 12.93 |
+| settled_ms (settle) | 1.3759 | 1.3790 |
+| settle_ms (startup), tt | 9.81 | 11.28 |
+| settle_ms (startup), ss_cold | 9.15 | 28.06 |
+| settle_ms (startup), ff_hot | 10.80 | 10.46 |
+| settle_ms (startup, iref 2 ms late), tt | 11.80 | 13.69 |
+| settle_ms (startup, iref 2 ms late), ss_cold | 11.16 | 28.16 |
+| settle_ms (startup, iref 2 ms late), ff_hot | 12.79 | 12.44 |
+
+The startup row (at most 50 ms) keeps 22 ms of its margin at ss_cold, where vres is the last
+signal to settle.
