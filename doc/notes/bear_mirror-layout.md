@@ -10,9 +10,9 @@ changed.
 
 ## Floorplan
 
-The cell is 64.0 um wide and 32.2 um tall (2066.1 um2). The top cell places it at the south end of the bias
-rail band, so the supplies and both gate lines leave on the north edge and continue there as the
-band's rails.
+The cell is 64.0 um wide and 32.2 um tall (2066.1 um2). The top cell places it at the south end
+of the bias rail band, so the supplies and both gate lines leave on the north edge and continue
+there as the band's rails.
 
 | Band, north to south | Contents | Well |
 |---|---|---|
@@ -102,8 +102,8 @@ adds its own load to vbp and vbn.
 ## Results
 
 `signoff run signoff/bear_core.toml -j 2` on 2026-12-25 ends in SIGNOFF PASS, with no DRC
-violation in either the KLayout deck or Magic's full rules, and LVS matches 28 devices (after parallel units
-are merged and shorted dummies dropped) and 5 ports. The wiring totals 210.0 fF.
+violation in either the KLayout deck or Magic's full rules, and LVS matches 28 devices (after
+parallel units are merged and shorted dummies dropped) and 5 ports. The wiring totals 210.0 fF.
 
 The row `mirror_unit_current` holds the mean current of 30 PMOS units on vbp at vdd/2 and of 10
 NMOS units on vbn at 0.3 V, each against the 100 nA it was designed for, over 20 mismatch samples

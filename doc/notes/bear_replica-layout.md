@@ -100,8 +100,8 @@ settle, and vres 0.14 fF and 0.49 fF.
 ## Results
 
 `signoff run signoff/bear_core.toml -j 2` on 2026-12-25 ends in SIGNOFF PASS, with no DRC
-violation in either the KLayout deck or Magic's full rules, and LVS matches 160 devices (after parallel units
-are merged and shorted dummies dropped) and 9 ports. The wiring totals 662.1 fF.
+violation in either the KLayout deck or Magic's full rules, and LVS matches 160 devices (after
+parallel units are merged and shorted dummies dropped) and 9 ports. The wiring totals 662.1 fF.
 
 The rows `replica_highpass_low` and `replica_highpass_high` read the high-pass corner that the
 drawn cell's gate line sets, with settle low and both pseudo-resistors in the channel's Cin/Cf
