@@ -249,7 +249,11 @@ for {set r 0} {$r < 5} {incr r} {
     }
     set strap_half [expr {$mr_half - $mr_pitch + 0.9}]
     strap [expr {$array_mid - $strap_half}] [expr {$array_mid + $strap_half}] $y 0.42 up
-    rail n [expr {$array_mid - $mr_half - 1.3}] [expr {$array_mid + $mr_half + 1.3}] $row(rail) vcm_ref
+    # the rail reaches its column from the east end, so no vcm_ref track runs beside the x track
+    set rail_east [expr {$array_mid + $mr_half + 1.3}]
+    rail n [expr {$array_mid - $mr_half - 1.3}] $rail_east $row(rail)
+    set track_y(rail$row(rail),vcm_ref) $row(rail)
+    link rail$row(rail) vcm_ref [expr {$rail_east - 0.4}]
 }
 island [expr {$array_mid - $mr_half - 1.8}] [expr {$array_mid + $mr_half + 1.8}] $well_top $row(rail)
 set mr_rail $row(rail)
