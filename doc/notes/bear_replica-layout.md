@@ -85,23 +85,25 @@ schematic carried.
 
 | Net | Estimate (fF) | Extracted (fF) | Largest parts (fF) |
 |---|---|---|---|
-| vres | 20 | 162.9 | vcm_ref 103.9, x 21.0, vgate 13.0, vdd 8.7, vss 8.0 |
-| x | 10 | 96.5 | vcm_ref 58.4, vres 21.0, vss 9.7 |
-| y | 5 | 23.3 | vss 8.1, vres 5.0, x 4.1 |
+| vres | 20 | 159.0 | vcm_ref 92.6, x 28.4, vgate 13.0, vdd 8.7, vss 8.0 |
+| x | 10 | 88.5 | vcm_ref 41.4, vres 28.4, vss 10.1 |
+| y | 5 | 23.1 | vss 8.1, x 5.1, vres 5.0 |
 | vgate | 10 | 27.7 | vres 13.0, vss 7.9, tmid 2.0 |
 | th | | 19.3 | vss 6.7, vdd 3.8, tl 3.2 |
 | tl | | 13.7 | vss 4.4, th 3.2, hp_b 2.6 |
-| vcm_ref | | 298.3 | vss 131.7 (the units' well), vres 103.9, x 58.4 |
+| vcm_ref | | 269.3 | vss 132.2 (the units' well), vres 92.6, x 41.4 |
 
 Most of vres and x lies in the 100 units, their gate straps and drain stubs over the units' well,
-and in the five x tracks that cross the rows. vgate sees 0.06 fF of hp_sel and 0.11 fF of
-settle, and vres 0.14 fF and 0.49 fF.
+and in the five x tracks that cross the rows. Each unit row's tap reaches the vcm_ref column from
+its east end only, so no vcm_ref track runs along the x track. That took x from 96.5 to 88.5 fF,
+and vres now sees more of x. vgate sees 0.06 fF of hp_sel and 0.11 fF of settle, and vres
+0.14 fF and 0.49 fF.
 
 ## Results
 
 `signoff run signoff/bear_core.toml -j 2` on 2026-12-25 ends in SIGNOFF PASS, with no DRC
 violation in either the KLayout deck or Magic's full rules, and LVS matches 160 devices (after
-parallel units are merged and shorted dummies dropped) and 9 ports. The wiring totals 662.1 fF.
+parallel units are merged and shorted dummies dropped) and 9 ports. The wiring totals 642.0 fF.
 
 The rows `replica_highpass_low` and `replica_highpass_high` read the high-pass corner that the
 drawn cell's gate line sets, with settle low and both pseudo-resistors in the channel's Cin/Cf
@@ -124,18 +126,20 @@ drawn cell, against the same command with `--schematic` (both 2026-12-25):
 
 | Figure | tt, schematic | tt, drawn | ss_cold, schematic | ss_cold, drawn | ff_hot, schematic | ff_hot, drawn |
 |---|---|---|---|---|---|---|
-| vres_low_end_v (V) | 0.93693 | 0.93678 | 0.63229 | 0.63232 | 1.2911 | 1.2910 |
+| vres_low_end_v (V) | 0.93693 | 0.93678 | 0.63229 | 0.63231 | 1.2911 | 1.2911 |
 | vres_high_end_v (V) | 0.75374 | 0.75374 | 0.46460 | 0.46459 | 1.0853 | 1.0853 |
-| vres_low_settle_ms | 5.30 | 4.53 | 7.29 | 28.61 | 6.34 | 7.38 |
-| vgate_low_settle_ms | 5.47 | 4.95 | 50.27 | 28.90 | 6.35 | 7.44 |
-| vres_high_settle_ms | 1.12 | 1.21 | 0.52 | 1.10 | 1.13 | 1.24 |
+| vres_low_settle_ms | 5.30 | 6.07 | 7.29 | 25.53 | 6.34 | 7.37 |
+| vgate_low_settle_ms | 5.47 | 6.35 | 50.27 | 26.16 | 6.35 | 7.44 |
+| vres_high_settle_ms | 1.12 | 1.21 | 0.52 | 0.76 | 1.13 | 1.23 |
 
-The operating point is that of the schematic. The low setting at ss_cold settles four times more
-slowly, because x carries 96.5 fF of wiring against the 10 fF estimate, and x is the diode node
-of the fold, which runs on 3 pA at that setting. In a copy of the ss_cold deck run by hand in
-ngspice, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those of vres
-alone 29.8 ms. The channel's startup row follows (below). Pairing the replica rows about one
-shared x track would halve that track length, which was not tried.
+The operating point is that of the schematic, and `blk_pr` at ff_hot gives the schematic's
+fhp_low_hz (0.2274) and fhp_high_hz (24.14). The low setting at ss_cold settles three to four
+times more slowly, because x carries 88.5 fF of wiring against the 10 fF estimate, and x is the
+diode node of the fold, which runs on 3 pA at that setting. In a copy of the ss_cold deck of the
+drawing before the tap rails were cut back (x at 96.5 fF, vres settling in 28.6 ms), run by hand
+in ngspice, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those of
+vres alone 29.8 ms. The channel's startup row follows (below). Pairing the replica rows about
+one shared x track would shorten that track further, which was not tried.
 
 ## In the channel
 
@@ -150,13 +154,13 @@ at ss_cold and ff_hot (all 2026-12-25):
 | iref_pin_v | 0.54767 | 0.54766 |
 | fhp_low_hz | 0.1484 | 0.1484 |
 | fhp_high_hz | 21.398 | 21.397 |
-| settled_ms (settle) | 1.3759 | 1.3790 |
-| settle_ms (startup), tt | 9.81 | 11.28 |
-| settle_ms (startup), ss_cold | 9.15 | 28.06 |
-| settle_ms (startup), ff_hot | 10.80 | 10.46 |
-| settle_ms (startup, iref 2 ms late), tt | 11.80 | 13.69 |
-| settle_ms (startup, iref 2 ms late), ss_cold | 11.16 | 28.16 |
-| settle_ms (startup, iref 2 ms late), ff_hot | 12.79 | 12.44 |
+| settled_ms (settle) | 1.3759 | 1.3783 |
+| settle_ms (startup), tt | 9.81 | 10.88 |
+| settle_ms (startup), ss_cold | 9.15 | 25.19 |
+| settle_ms (startup), ff_hot | 10.80 | 10.67 |
+| settle_ms (startup, iref 2 ms late), tt | 11.80 | 13.21 |
+| settle_ms (startup, iref 2 ms late), ss_cold | 11.16 | 25.32 |
+| settle_ms (startup, iref 2 ms late), ff_hot | 12.79 | 12.66 |
 
-The startup row (at most 50 ms) keeps 22 ms of its margin at ss_cold, where vres is the last
-signal to settle.
+vres is the last signal to settle in every startup run above. The startup row (at most 50 ms)
+keeps 25 ms of margin at ss_cold.
