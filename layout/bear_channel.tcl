@@ -403,12 +403,22 @@ pad m3 $vgate_x $vgate_y
 rect m3 [expr {$axis - 0.2}] [expr {$vgate_top - 0.2}] [expr {$vgate_x + 0.2}] [expr {$vgate_top + 0.2}]
 rect m3 [expr {$vgate_x - 0.2}] $vgate_y [expr {$vgate_x + 0.2}] $vgate_top
 
-foreach {net own_y} {vcm_ref -8.0 vdd -20.0 vbn -27.0 vbp -35.34 vss -45.0} {
-    set x [port_x xreplica $net]
+# vdd and vss are metal3 columns over the whole height; vcm_ref, vbp and vbn are metal2 pins at
+# the east edge, carried out of the cell to their vias
+set replica_east [expr {[lindex [bbox xreplica] 2] + 2.3}]
+foreach {net own_y} {vcm_ref -17.33 vdd -25.0 vbp -34.22 vbn -40.41 vss -50.0} {
     set y [expr {258.0 + $own_y}]
+    lassign [leaf_port xreplica $net] layer x1 y1 x2 y2
+    if {$layer eq "metal3"} {
+        set x [expr {($x1 + $x2) / 2.0}]
+        up4 3 $x $y
+    } else {
+        set x $replica_east
+        rect m2 $x1 $y1 [expr {$x + 0.3}] $y2
+        up4 2 $x $y
+    }
     h4 $y [track $net] $x
     via 4 [track $net] $y
-    up4 3 $x $y
 }
 
 # hp_sel and settle run under the cell's south edge, clear of the array's inn bus below
@@ -482,12 +492,12 @@ v5 $iref_x $y [expr {$tile_h - 0.8}]
 foreach {net bottom top} [list \
         outn $pr_outn_y $tile_h \
         outp $cf_outp_y $tile_h \
-        vdd [expr {258.0 - 20.0}] [rail vdd] \
-        vbp [expr {258.0 - 35.34}] [rail vbp] \
-        vbn [expr {258.0 - 27.0}] [rail vbn] \
-        vcm_ref [expr {258.0 - 8.0}] 525.0 \
+        vdd [expr {258.0 - 25.0}] [rail vdd] \
+        vbp [expr {258.0 - 34.22}] [rail vbp] \
+        vbn [expr {258.0 - 40.41}] [rail vbn] \
+        vcm_ref [expr {258.0 - 17.33}] 525.0 \
         vsink 415.0 510.0 \
-        vss [expr {258.0 - 45.0}] [rail vss] \
+        vss [expr {258.0 - 50.0}] [rail vss] \
         hp_sel 185.4 $tile_h \
         settle 187.0 $tile_h] {
     if {$top < $tile_h} {
