@@ -10,8 +10,8 @@ cascode bias (from vcm_ref), so it was reviewed again in the same way, with shor
 corners and at crossings outside them, and each fault found was shown with a run (L1 onward).
 The drawn core, the model and the datasheet were later rerun and read the same way on the
 extracted core (L7 onward), and the plan's section for work beyond the specification was read
-for faults between its parts (B1 and B2 bear on the core, B3 to B5 on the drawn channel and its
-modes, which are not built yet).
+for faults between its parts (B1 and B2 bear on the core, B3 on the drawn channel, B4 and B5 on
+its modes, which are not built yet).
 Severity names the row of the specification that the case blocks, or what it costs.
 
 The runs named here are ``signoff run signoff/bear.toml`` (every row at every corner it names,
@@ -19,8 +19,9 @@ on the schematic until the core was drawn, then with the OTA, CMFB and Cin/Cf ar
 ``make crossings`` (``crossings/bear_crossings.toml``, outside CI: the skewed
 processes sf and fs at 0 and 70 C, and slow or fast transistors against the other passive
 extreme, all at 1.4 V, with the table in the note "Channel and blocks at the crossing corners"),
-``signoff run signoff/bear_core.toml`` (the core's own rows, on the drawn and extracted cells)
-and the design runs recorded under ``doc/notes/``.
+``signoff run signoff/bear_core.toml`` (the core's own rows, on the drawn and extracted cells),
+``signoff run signoff/bear_channel.toml`` (the top cell's DRC, LVS, abstract and rows on its own
+extraction) and the design runs recorded under ``doc/notes/``.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +341,18 @@ and the design runs recorded under ``doc/notes/``.
        Vds of the pair and its cascode, at every process at 1.4 V and 70 C (the note "bear_ota:
        stack headroom at every process"). The flicker was lowered with the NMOS pair's area.
      - ``ota_gain`` and the drawn OTA's open-loop gain row, and the noise rows.
+   * - B3
+     - A replica shared at one end of an array would make settle array-wide, and a shared vres
+       (about 6 GOhm at the low setting) would dip at each tile's release and settle in about
+       40 ms with 64 tiles.
+     - High for the array: one artefact would blank every channel for 5 ms.
+     - Only the mirror is meant to be shared. vdd, vss, vbp and vbn run as rails across the top
+       cell so that tiles abut, with the mirror at their west end. The replica, its settle switch
+       and a gate line of about 120 um stay in each tile, with xp, xn, the pseudo-resistors and the Cin/Cf
+       array, inside a contacted substrate ring (the note "bear_channel: floorplan").
+     - The floorplan note, LVS and DRC of the top cell, and the rows of
+       ``signoff/bear_channel.toml`` on its extraction (gain, low-pass, noise and both high-pass
+       settings at every corner).
 
 The second review also worked these cases and found them sound: the replica's own loop (phase
 margin 63 to 78 degrees at every corner, both settings, settle high or low), hp_sel toggled

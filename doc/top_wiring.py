@@ -14,6 +14,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 CHANNEL = ROOT / "spice" / "bear_channel.spice"
 PAIRS = [("inp", "inn"), ("xp", "xn"), ("outp", "outn")]
 SINGLE = ["vgate", "vres", "vbp", "vbn", "vcm_ref", "vsink"]
+AGGRESSORS = ["inp", "inn", "outp", "outn", "vdd", "vgate", "vbp", "vbn", "vcm_ref", "vsink",
+              "hp_sel", "settle"]
 
 # bear_channel ties the loop-break ports of its core to their nets
 CORE_PORTS = {"xp_gate": "xp", "xn_gate": "xn", "vsink_gate": "vsink"}
@@ -116,6 +118,13 @@ def main():
     for net in SINGLE:
         flat_net = name(net)
         print(f"| {net} | {wiring(flat_net) * 1e15:.2f} | {wiring(flat_net, 'vss') * 1e15:.2f} | |")
+
+    print()
+    print("| aggressor | to xp, fF | to xn, fF |")
+    print("|---|---|---|")
+    for net in AGGRESSORS:
+        flat_net = name(net)
+        print(f"| {net} | {wiring(flat_net, 'xp') * 1e15:.2f} | {wiring(flat_net, 'xn') * 1e15:.2f} |")
 
 
 if __name__ == "__main__":

@@ -179,7 +179,7 @@ def test_table_rows_in_order_with_their_extremes_and_status(tmp_path):
              and not line.startswith("| Row")]
     assert [line.split(" | ")[0] for line in lines] == ["| lowpass", "| model_noise", "| ota_gain"]
     lowpass = lines[0].split(" | ")
-    assert lowpass[3:7] == ["9.932 (ss_hot)", "12.06", "14.31 (ff_cold)", "extracted core"]
+    assert lowpass[3:7] == ["9.932 (ss_hot)", "12.06", "14.31 (ff_cold)", "extracted leaves"]
     assert lines[0].endswith("| met |")
     assert lines[1].endswith("| not run | not run | not run | model | not run, pending |")
     ota_gain = lines[2].split(" | ")
