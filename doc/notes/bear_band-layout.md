@@ -92,4 +92,4 @@ The channel benches at tt with bear_band extracted against the same benches with
 | model.noise_model_uvrms | 4.597 | 4.597 |
 | model.noise_error_pct | 2.909 | 2.909 |
 
-The low-pass corner falls by 4.3 % with the extra 0.48 pF a side. Only tt was run. Scaled by the same 4.3 %, the worst sample of lowpass_iref (7.53 kHz at ss_hot and 80 nA) would come to about 7.2 kHz against its 7 kHz limit, which has not been simulated.
+The low-pass corner falls by 4.3 % with the extra 0.48 pF a side at tt. In `signoff run signoff/bear.toml` of 2026-12-25, with every leaf extracted, the worst sample of lowpass_iref (ss_hot, 80 nA) is 7.32 kHz against its 7 kHz limit, down from 7.53 kHz with the schematic array.
