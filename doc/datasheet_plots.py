@@ -99,14 +99,14 @@ def read_wrdata(path):
 
 
 def netlist_of(folders):
-    """extracted core when a run simulated any cell from its layout, else schematic."""
+    """extracted leaves when a run simulated any cell from its layout, else schematic."""
     for folder in folders:
         try:
             text = (folder / "cells.spice").read_text()
         except OSError as error:
             raise PlotError(f"cannot read the cells of {folder}: {error}") from None
         if "extracted by Magic" in text:
-            return "extracted core"
+            return "extracted leaves"
     return "schematic"
 
 

@@ -205,8 +205,8 @@ from the extracted array, band capacitors and OTA, fits the model, and runs the 
 - Gain, low-pass and high-pass corners agree with the transistors within 0.034 dB, 0.7 % and
   6.6 % at every corner.
 - ngspice gives the pseudo-resistors about 0.1 % of their 4kTg channel noise (`blk_pr_noise`),
-  so the .noise figures of the noise rows leave out 0.76 to 1.21 uVrms in quadrature at the low
-  setting. The model keeps it, and reads 0.10 to 0.20 uVrms above the transistors.
+  so the .noise figures of the noise rows leave out 0.76 to 1.11 uVrms in quadrature at the low
+  setting. The model keeps it, and reads 0.10 to 0.18 uVrms above the transistors.
   noise_stretch is met on .noise (4.47 uVrms at tt) and on the model (4.60 uVrms, row
   noise_stretch_model). The trap is listed as kit_pr_noise.
 - The pair split of the CMRR model takes nUt from the PMOS input pair's own current (44.1 mV at
