@@ -360,7 +360,8 @@ while running (vres settles within 5 ms), a supply step down from 1.8 to 1.4 V, 
 against 1e-16 over a 0.5 s decay, ac, stability and noise at each corner crossed with 1.4 and
 1.8 V, the high-pass corners over 20 mismatch samples (at most 0.81 Hz and at least 18.4 Hz),
 the OTA tail at 0.15 V (open-loop gain of 65 dB or more even with 0.09 V), and the mirror's
-strap between iref and vbn, which is a short in simulation but needs its marker layer in layout.
+strap between iref and vbn, which is a short in simulation but needs its marker layer in layout
+(bear_mirror now draws it on the metal1 resistor layer, and iref and vbn extract as two nets).
 It did not check layout, gate-induced drain leakage in the replica copies, large-signal CMRR with
 mismatch under mains, ADC sampling kickback, the shared-bias array, noise under mismatch,
 temperatures between 0 and 70 C, the model, or ESD structures at the inputs.
