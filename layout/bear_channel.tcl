@@ -60,20 +60,13 @@ proc v4 {x y1 y2 {w 0.8}} {
     rect m4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
-# an L from (x1, y1) to (x2, y2): metal4 along y1, then metal5 along x2
-proc route {x1 y1 x2 y2} {
-    h4 $y1 $x1 $x2
-    via 4 $x2 $y1
-    v5 $x2 $y1 $y2
-}
-
 # SUBCELLS
-# Each leaf's port rectangles are read from its .mag, so that the paths below follow the
+# Each leaf's label rectangles are read from its .mag, so that the paths below follow the
 # leaves' own port positions.
 
-proc read_ports {cell} {
+proc read_labels {cell} {
     set file [open $cell.mag]
-    set scale 1.0
+    set scale 0.01
     set ports {}
     while {[gets $file line] >= 0} {
         if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
@@ -105,7 +98,7 @@ proc place_leaf {inst cell x y {flip 0}} {
     identify $inst
     set bbox [box values]
     dict set placed $inst [dict create cell $cell x $x y $y flip $flip \
-        ports [read_ports $cell] \
+        ports [read_labels $cell] \
         bbox [lmap v $bbox {expr {$v / 200.0}}]]
     select clear
 }
@@ -230,7 +223,6 @@ h4 $y [lindex [at xota 40.3 0] 0] [port_x xcmfb vdd]
 up4 3 [port_x xcmfb vdd] $y
 via 4 [track vdd] $y
 
-
 # CMFB TAPS
 # The CMFB brings every net out on a metal3 column along its west edge; each is tapped at its
 # own height from the track of its net.
@@ -283,17 +275,15 @@ up4 1 [expr {$ring_x1 + 0.6}] $y
 set inp_x 60.0
 set inn_x 4.0
 lassign [leaf_port xcaps inp] layer x1 y1 x2 y2
-set inp_bus_y [expr {($y1 + $y2) / 2.0}]
 rect m3 [expr {$inp_x - 0.5}] 0.0 [expr {$inp_x + 0.5}] $y2
 lassign [leaf_port xcaps inn] layer x1 y1 x2 y2
-set inn_bus_y [expr {($y1 + $y2) / 2.0}]
 rect m3 [expr {$inn_x - 0.5}] $y1 [expr {$x1 + 1.0}] $y2
 rect m3 [expr {$inn_x - 0.5}] 0.0 [expr {$inn_x + 0.5}] $y2
 
 # XP AND XN
 # From the array's metal5 buses at its two sides to the OTA gates on the centre line, on
-# paths of equal length.
-# The crossing runs on metal4, under the channel tracks that reach the quiet region.
+# paths of equal length. The crossing runs on metal4, under the channel tracks that reach the
+# quiet region.
 set xpn_y 196.0
 foreach net {xp xn} top_x [list $xp_x $xn_x] top_y [list $xp_y $xn_y] {
     set x [port_x xcaps $net]
@@ -388,9 +378,10 @@ via 4 [track vdd] $pr_vdd_y
 
 # REPLICA
 # East of the channel tracks. Its gate line leaves the pair's centre on metal3, above the
-# output lines, to the replica's gate pin. Its bias lines cross over the cell on metal4 to
-# the metal3 columns at its east edge, each at a height where its column runs.
-place_leaf xreplica bear_replica 289.7 258.0
+# output lines, to the replica's gate pin. Its bias lines cross over the cell on metal4, which
+# it does not use, to its pins at the east edge.
+set replica_y 258.0
+place_leaf xreplica bear_replica 289.7 $replica_y
 set vgate_top 265.2
 rect m3 $gate_x(xprp) [expr {$gate_y - 0.2}] $gate_x(xprn) [expr {$gate_y + 0.2}]
 rect m3 [expr {$axis - 0.2}] $gate_y [expr {$axis + 0.2}] $vgate_top
@@ -407,7 +398,7 @@ rect m3 [expr {$vgate_x - 0.2}] $vgate_y [expr {$vgate_x + 0.2}] $vgate_top
 # the east edge, carried out of the cell to their vias
 set replica_east [expr {[lindex [bbox xreplica] 2] + 2.3}]
 foreach {net own_y} {vcm_ref -17.33 vdd -25.0 vbp -34.22 vbn -40.41 vss -50.0} {
-    set y [expr {258.0 + $own_y}]
+    set y [expr {$replica_y + $own_y}]
     lassign [leaf_port xreplica $net] layer x1 y1 x2 y2
     if {$layer eq "metal3"} {
         set x [expr {($x1 + $x2) / 2.0}]
@@ -457,9 +448,9 @@ foreach {net x y} [list vss 193.5 549.0 vdd 187.0 551.5 settle $axis 554.0] {
 # BAND CAPACITORS
 # East of the ring, below the CMFB. outn comes from its path round the ring, outp from its
 # track, and the array's vss strip joins the ring.
+# The array's pins are metal3 and metal4 pads over via3, so the metal4 lines end on the pads'
+# outer rim, short of the via.
 place_leaf xband bear_band 415.0 200.0
-# The array's pins are metal3 and metal4 pads over via3, so the metal4 lines end on the
-# pads' outer rim, short of the via.
 set band_pin_x [expr {[lindex [bbox xband] 0] + 0.1}]
 set y [port_y xband outp]
 h4 $y [track outp] $band_pin_x
@@ -492,12 +483,12 @@ v5 $iref_x $y [expr {$tile_h - 0.8}]
 foreach {net bottom top} [list \
         outn $pr_outn_y $tile_h \
         outp $cf_outp_y $tile_h \
-        vdd [expr {258.0 - 25.0}] [rail vdd] \
-        vbp [expr {258.0 - 34.22}] [rail vbp] \
-        vbn [expr {258.0 - 40.41}] [rail vbn] \
-        vcm_ref [expr {258.0 - 17.33}] 525.0 \
+        vdd [expr {$replica_y - 25.0}] [rail vdd] \
+        vbp [expr {$replica_y - 34.22}] [rail vbp] \
+        vbn [expr {$replica_y - 40.41}] [rail vbn] \
+        vcm_ref [expr {$replica_y - 17.33}] 525.0 \
         vsink 415.0 510.0 \
-        vss [expr {258.0 - 50.0}] [rail vss] \
+        vss [expr {$replica_y - 50.0}] [rail vss] \
         hp_sel 185.4 $tile_h \
         settle 187.0 $tile_h] {
     if {$top < $tile_h} {
