@@ -122,7 +122,10 @@ The limits (-11 % and +16 %) come from the lowpass window. The nominal band of t
 9.93 kHz at ss_hot and 14.31 kHz at ff_cold (the note "Channel: iref tolerance and the low-pass
 corner"), and it follows the OTA's tail current in proportion. With iref 20 % low, 7 kHz is
 11.9 % below the ss_hot corner, and with iref 20 % high, 20 kHz is 16.5 % above the ff_cold
-corner. About 1 % of each is left to the OTA's own tail units.
+corner. About 1 % of each is left to the OTA's own tail units. A first draft of the row used
++-10 %, from the worst mismatch sample of lowpass_iref, and the first drawing below missed it at
++12.87 %. That sample already holds the mirror's own spread, so the bound counted it twice, and
+the row took the derivation above before it was committed.
 
 The same mismatch command on the first drawing of the vcn stack (five 2 um fingers per device)
 gave -8.94 to +12.87 %, with a PMOS sigma of 3.76 % at ss_cold. The stack sets only the cascode
