@@ -95,9 +95,11 @@ spectra: netlists layout
 	signoff sim signoff/bear.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/spectra
 	$(PYTHON) -m bear.spectra build/spectra | tee build/spectra/spectra.md
 
-# the channel and each block at the skewed and mixed corners, a design run outside CI
+# the channel and each block at the skewed and mixed corners, a design run outside CI. The block
+# benches probe devices by their schematic names, which the extraction renumbers, so they run on
+# the schematics; the rows run on the extracted leaves.
 crossings: netlists layout
-	signoff sim crossings/bear_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
+	signoff sim crossings/bear_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j 4 --schematic --out build/crossings
 	signoff run crossings/bear_crossings.toml -j 4
 
 # the datasheet's plots from design runs outside CI, then its table of rows from the last
