@@ -118,3 +118,34 @@ The blocks' benches in the same run give the same OTA operating points as the no
 stack headroom at every process". With the low tap halved, the replica's vres takes up to
 7.6 ms to settle at sf_cold after settle is released, longer than the 5 ms that settle is held.
 The startup row, which also waits for vres, still holds at every crossing.
+
+## Rerun with every leaf drawn
+
+`make crossings` on 2026-12-25, with every leaf simulated from its extracted layout for the rows
+and the block benches on the schematics (they probe devices by their schematic names, which the
+extraction renumbers). The block benches and `signoff run crossings/bear_crossings.toml -j 4`
+took 6 min 19 s. 13 of the 14 rows are met at every crossing.
+
+| Row | Limit | Worst | Where | Best |
+|---|---|---|---|---|
+| gain | 32 to 36 dB | 33.49 dB | fs_hot | 33.76 dB |
+| lowpass | 7 to 20 kHz | 9.90 kHz | ff_hot_high | 13.01 kHz |
+| noise | at most 8 uVrms | 4.96 uVrms | sf_hot | 4.30 uVrms |
+| highpass_low | at most 1 Hz | 0.217 Hz | ff_hot_low | 0.130 Hz |
+| highpass_high | at least 10 Hz | 19.0 Hz | sf_cold | 27.3 Hz |
+| thd, 5 mVpp at 1 kHz | at most 1 % | 0.507 % | fs_hot | 0.067 % |
+| ota_gain | at least 60 dB | 62.05 dB | fs_hot | 71.75 dB |
+| stability_dm | at least 60 deg | 92.2 deg | sf_cold | 94.0 deg |
+| stability_cm | at least 45 deg | 75.1 deg | ss_cold_low | 79.4 deg |
+| startup | at most 50 ms | 41.39 ms | sf_cold | 9.39 ms |
+| settle_margin | at least 2 | 2.47 | sf_cold | 5.90 |
+| stability_dm_settle | at least 45 deg | 84.9 deg | sf_cold | 116.2 deg |
+| stability_cm_settle | at least 45 deg | 80.9 deg | ss_cold_low | 101.8 deg |
+| thd_eeg, 10 Hz at 5 and 10 mVpp | at most 1 % | 3.01 % | fs_hot, 10 mVpp | 0.061 % |
+
+thd_eeg still fails at fs_hot with 10 mVpp, for the reason above (fullscale_fs_hot). The low-pass
+corner is about 9 % lower than in the previous rerun, from the drawn band array's extra
+capacitance. Start-up at sf_cold went from 10.6 to 41.4 ms, against 50 ms: vres is the last to
+settle, and the replica's diode node x now carries 88.5 fF of extracted wiring against the 10 fF
+that its schematic estimated (the note "bear_replica: layout").
+
