@@ -412,14 +412,21 @@ foreach {net own_y} {vcm_ref -17.33 vdd -25.0 vbp -34.22 vbn -40.41 vss -50.0} {
     via 4 [track $net] $y
 }
 
-# hp_sel and settle run under the cell's south edge, clear of the array's inn bus below
-foreach {net y} {hp_sel 185.4 settle 187.0} {
+# hp_sel and settle leave their tracks above the ring and come down inside its east side, so
+# that they stay clear of the pair, the gate line and xp and xn. They reach the replica under
+# its south edge, above the array's inn bus.
+foreach {net turn_y side_x y} {hp_sel 300.0 386.0 185.4 settle 303.2 389.2 187.0} {
     lassign [leaf_port xreplica $net] layer x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     rect m3 $x1 [expr {$y - 0.3}] $x2 $y2
     up4 3 $x $y
-    h4 $y [track $net] $x
-    via 4 [track $net] $y
+    h4 $y $x $side_x
+    via 4 $side_x $y
+    v5 $side_x $y $turn_y
+    via 4 $side_x $turn_y
+    h4 $turn_y [track $net] $side_x
+    via 4 [track $net] $turn_y
+    set control_turn($net) $turn_y
 }
 
 # OUTPUT SHORT
@@ -489,8 +496,8 @@ foreach {net bottom top} [list \
         vcm_ref [expr {$replica_y - 17.33}] 525.0 \
         vsink 415.0 510.0 \
         vss [expr {$replica_y - 50.0}] [rail vss] \
-        hp_sel 185.4 $tile_h \
-        settle 187.0 $tile_h] {
+        hp_sel $control_turn(hp_sel) $tile_h \
+        settle $control_turn(settle) $tile_h] {
     if {$top < $tile_h} {
         v5 [track $net] $bottom $top
         via 4 [track $net] $top

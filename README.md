@@ -163,7 +163,7 @@ The inputs enter on the south edge and the outputs leave on the north edge. vdd,
 vss run across the tile as metal4 rails, so tiles abut side by side, with the mirror at the west
 end. The Cin/Cf array, xp and xn, the pseudo-resistors, the replica and its settle switch share
 one quiet region inside a contacted substrate ring, with a gate line of about 120 um. xp and xn
-differ by 1.7 fF of top-level wiring. The planted fault gate_line_cut, the gate line stopped
+differ by 0.4 fF of top-level wiring. The planted fault gate_line_cut, the gate line stopped
 short of the replica, is caught by LVS. The floorplan, the wiring capacitance of every
 differential pair and what sets the pitch are in the note "bear_channel: floorplan".
 

@@ -39,7 +39,7 @@ The electrode inputs enter on the south edge, and the outputs leave on the north
 
 The Cin/Cf array, xp and xn, both pseudo-resistors, Cf (inside the array), the replica and its settle switch share one region in the south half of the tile. A contacted substrate ring on vss (p+ diffusion, local interconnect and metal1, 1.2 um wide, from 12 to 400 um across and 12 to 268 um up) surrounds it, so every net crosses the ring on metal2 or above. The ring meets vss at the vss track of the channel, at the OTA's west vss line and at the array's tap strap.
 
-The OTA stands on the array's centre line (x = 190.3 um), so xp and xn run from the array's metal5 buses at its two sides to the OTA's gate lines on paths of equal length: up the side of the array, along y = 196 um on metal4 and up the centre line on metal5, 3.4 um apart. The two pseudo-resistors face each other across that centre line, the one on xp mirrored, with their inputs and gates on the inner edges and their outputs on the outer edges. Their gate line leaves the pair's centre on metal3 and runs about 120 um to the replica's gate pin, east of the channel tracks. The replica's hp_sel and settle pins are at its south-east corner, about 100 um from the end of the gate line and 160 um from the pair. Their metal5 tracks cross the gate line once each, which couples 0.16 and 0.23 fF into it. The outputs reach the pair on two metal4 lines above it.
+The OTA stands on the array's centre line (x = 190.3 um), so xp and xn run from the array's metal5 buses at its two sides to the OTA's gate lines on paths of equal length: up the side of the array, along y = 196 um on metal4 and up the centre line on metal5, 3.4 um apart. The two pseudo-resistors face each other across that centre line, the one on xp mirrored, with their inputs and gates on the inner edges and their outputs on the outer edges. Their gate line leaves the pair's centre on metal3 and runs about 120 um to the replica's gate pin, east of the channel tracks. The replica's hp_sel and settle pins are at its south-east corner, about 100 um from the end of the gate line and 160 um from the pair. Their tracks leave the channel above the ring and come down inside its east side, 15 um east of the replica, so they cross neither the gate line nor xp and xn (0.06 and 0.11 fF to the gate line). The outputs reach the pair on two metal4 lines above it.
 
 The array's outp leaves its top and joins its track. The array's outn leaves its bottom and runs round the east side of the ring, outside it, to its track.
 
@@ -54,17 +54,17 @@ Top-level wiring runs horizontally on metal4 and vertically on metal5. The OTA f
 | Net | Top-level wiring (fF) | To vss (fF) | To its partner (fF) |
 |---|---|---|---|
 | inp | 2.8 | 2.8 | 0.0 |
-| inn | 24.3 | 23.3 | 0.0 |
+| inn | 23.7 | 23.3 | 0.0 |
 | xp | 49.4 | 25.5 | 15.5 |
-| xn | 51.1 | 23.9 | 15.5 |
+| xn | 49.8 | 24.0 | 15.5 |
 | outp | 118.5 | 46.3 | 33.8 |
 | outn | 151.5 | 97.4 | 33.8 |
-| vgate | 14.3 | 13.2 | |
+| vgate | 14.1 | 13.2 | |
 
-- xp and xn differ by 1.7 fF of about 20 pF each, and no top-level net couples more than 1.7 fF to either (vsink to xp). hp_sel and settle couple 0.8 and 0.9 fF to xn, where their tracks cross it, and nothing to xp.
+- xp and xn differ by 0.4 fF of about 20 pF each, and no top-level net couples more than 1.7 fF to either (vsink to xp). hp_sel and settle couple 0.14 and 0.24 fF to xn and nothing to xp.
 - outn carries 33 fF more than outp, from its path round the ring, against 7.8 pF of band capacitance and the 1 pF ADC load a side.
 - inn carries 21 fF more than inp, because it runs up the west edge to its bus. With the 20 and 22 kOhm electrode leads this is a pole near 300 MHz.
-- vgate carries 14.3 fF, against the 20 fF that the schematic used to estimate.
+- vgate carries 14.1 fF, against the 20 fF that the schematic used to estimate.
 
 ## Rows on the drawn channel
 
