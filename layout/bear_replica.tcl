@@ -216,7 +216,7 @@ set array_mid [expr {[slot [expr {($slots - 1) / 2.0}]]}]
 # hp_sel and settle are the westmost columns and run down to the south edge.
 set index 0
 foreach net {settle hp_sel tmid hp_b tl th y vgate vres x vbn vcm_ref} {
-    set column_x($net) [expr {$array_east + 2.2 + 0.8 * $index}]
+    if {$net ne "x"} {set column_x($net) [expr {$array_east + 2.2 + 0.8 * $index}]}
     incr index
 }
 set column_x(vdd) [expr {$column_x(vcm_ref) + 2.0}]
@@ -224,40 +224,73 @@ set column_x(vss) [expr {$column_x(vdd) + 2.6}]
 set east_edge [expr {$column_x(vss) + 1.0}]
 set west_edge [expr {$array_west - 2.0}]
 
+# x takes a short column at the west edge, next to the diode, and stays out of the column band.
+# Its wiring loads the fold, which runs on a few pA at the low setting.
+set column_x(x) [expr {$west_edge + 0.6}]
+
 # REPLICA UNITS MR[1:100]
 # Five rows of 20 single units of the PR's own 0.42/2 (gate poly vertical, so L runs along x),
-# each its own diffusion with the junctions of the schematic's unit, drains on x and sources
-# on the tap rail, and a dummy at each row end. One well on vcm_ref holds all five rows.
+# each its own diffusion with the junctions of the schematic's unit, and a dummy at each row end.
+# The rows pair up about one x track and one tap rail, the lower row mirrored, so three x tracks
+# serve the five rows. One well on vcm_ref holds them all.
 set cursor 0.0
 set mr_pitch 3.0
 set mr_units 20
 set mr_half [expr {($mr_units + 1) * $mr_pitch / 2.0}]
-for {set r 0} {$r < 5} {incr r} {
-    set gate_nets [expr {$r == 0 ? {vgate vres} : {vres}}]
-    set y [frame $gate_nets 0.42 {x}]
-    if {$r == 0} {set well_top [expr {$y + 0.21 + 0.85}]}
+set strap_half [expr {$mr_half - $mr_pitch + 0.9}]
+set rail_east [expr {$array_mid + $mr_half + 1.3}]
+set pair_pitch 6.81  ;# keeps the last rail, and the vcm_ref pin on it, at its old height
+
+proc unit_row {y orient gate_chan x_chan rail_y} {
+    global array_mid mr_half mr_pitch mr_units strap_half track_y track_x
     for {set k 0} {$k <= $mr_units + 1} {incr k} {
         set x [expr {$array_mid - $mr_half + $k * $mr_pitch}]
         if {$k == 0 || $k > $mr_units} {
-            dummy pfet_01v8_lvt $x $y 0.42 2 up $row(rail)
+            dummy pfet_01v8_lvt $x $y 0.42 2 $orient $rail_y
             continue
         }
-        place pfet_01v8_lvt $x $y 0.42 2 1 topc 1 botc 0
-        stub [contact_x $x 2 1 0] $y $row(rail)
-        drop $row(sd) x [contact_x $x 2 1 1] $y
-        if {$k % 5 == 3} {drop $row(gate) vres $x [pad_y $y 0.42 up]}
+        place pfet_01v8_lvt $x $y 0.42 2 1 {*}[orient_args $orient]
+        stub [contact_x $x 2 1 0] $y $rail_y
+        set drain [contact_x $x 2 1 1]
+        if {$orient eq "up"} {
+            drop $x_chan x $drain $y
+        } else {
+            # the mirrored row climbs to the shared x track on metal2, over the tap rail
+            via1 $drain $y
+            rect metal2 [expr {$drain - 0.15}] [expr {$y - 0.16}] [expr {$drain + 0.15}] $track_y($x_chan,x)
+            lappend track_x($x_chan,x) $drain
+        }
+        if {$k % 5 == 3} {drop $gate_chan vres $x [pad_y $y 0.42 $orient]}
     }
-    set strap_half [expr {$mr_half - $mr_pitch + 0.9}]
-    strap [expr {$array_mid - $strap_half}] [expr {$array_mid + $strap_half}] $y 0.42 up
-    # the rail reaches its column from the east end, so no vcm_ref track runs beside the x track
-    set rail_east [expr {$array_mid + $mr_half + 1.3}]
-    rail n [expr {$array_mid - $mr_half - 1.3}] $rail_east $row(rail)
-    set track_y(rail$row(rail),vcm_ref) $row(rail)
-    link rail$row(rail) vcm_ref [expr {$rail_east - 0.4}]
+    strap [expr {$array_mid - $strap_half}] [expr {$array_mid + $strap_half}] $y 0.42 $orient
 }
-island [expr {$array_mid - $mr_half - 1.8}] [expr {$array_mid + $mr_half + 1.8}] $well_top $row(rail)
-set mr_rail $row(rail)
-set cursor [expr {$row(rail) - 1.6}]
+
+# rows in pairs
+set y [frame {vgate vres} 0.42 {x}]
+set well_top [expr {$y + 0.21 + 0.85}]
+set gate_chan $row(gate)
+set x_chan $row(sd)
+for {set pair 0} {$pair < 3} {incr pair} {
+    set rail_y [expr {$row(rail) - $pair * $pair_pitch}]
+    if {$pair > 0} {
+        set gate_chan mg$pair
+        set x_chan mx$pair
+        channel $x_chan [expr {$rail_y + 0.7}] {x}
+    }
+    unit_row [expr {$rail_y + 1.51}] up $gate_chan $x_chan $rail_y
+    if {$pair < 2} {
+        set next mg[expr {$pair + 1}]
+        channel $next [expr {$rail_y - 4.205}] {vres}
+        unit_row [expr {$rail_y - 0.9}] down $next $x_chan $rail_y
+    }
+    # the rail reaches its column from the east end, so no vcm_ref track runs beside the x track
+    rail n [expr {$array_mid - $mr_half - 1.3}] $rail_east $rail_y
+    set track_y(rail$rail_y,vcm_ref) $rail_y
+    link rail$rail_y vcm_ref [expr {$rail_east - 0.4}]
+}
+set mr_rail $rail_y
+island [expr {$array_mid - $mr_half - 1.8}] [expr {$array_mid + $mr_half + 1.8}] $well_top $mr_rail
+set cursor [expr {$mr_rail - 1.6}]
 
 # FOLD MP1, MP2 AND MN1, MN2
 # each pair side by side between two dummies, diode on the left
@@ -296,10 +329,11 @@ foreach k {0 1 2 3} unit {D N1 N2 D} {
         tie $x $y 0.42 8 up right
         drop $row(sd) x [contact_x $x 8 1 1] $y
     } else {
-        drop $row(gate) x $x [pad_y $y 0.42 up]
         drop $row(sd) y [contact_x $x 8 1 1] $y
     }
 }
+# MN2's gate on a strap from the diode's pads
+strap [expr {[slot 0] + 2.0 + $fold_pitch}] [expr {[slot 0] + 2.0 + 2 * $fold_pitch}] $y 0.42 up
 rail p [expr {$array_west - 0.1}] [expr {$array_east + 0.1}] $row(rail) vss
 set cursor [expr {$row(rail) - 0.3}]
 

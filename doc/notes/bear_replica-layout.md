@@ -15,19 +15,21 @@ on the east edge and the gate line on the west edge.
 
 | Band, north to south | Contents | Well |
 |---|---|---|
-| Replica units | MR[1:100] as five rows of 20 single units, a dummy at each row end | one well on vcm_ref, an n-tap under each row |
+| Replica units | MR[1:100] as five rows of 20 single units, a dummy at each row end, the upper four rows in two mirrored pairs | one well on vcm_ref, an n-tap rail in each pair and under the last row |
 | Fold, PMOS | D MP1 MP2 D | vdd |
 | Fold, NMOS | D MN1 MN2 D | substrate |
 | Ladder | the 46 MLA, MLB and MLS units as five rows of twelve places | substrate |
 | Switches | MSH1, MSH2, MSL1, MSL2, MIN, MT2, MT1, then MIP, MT3 and MS | substrate, then a well on vdd |
 
 Each row has a channel of metal2 tracks above it for the gates and one below it for the sources
-and drains, then a tap rail. Terminals drop to their track on metal1, and the tracks of a net
-meet on its metal3 column in the band east of the rows. From the rows outward the columns are
-settle, hp_sel, tmid, hp_b, tl, th, y, vgate, vres, x, vbn, vcm_ref, then vdd and vss as 2 um
-straps on the east edge. hp_sel and settle run down to the south edge. The vgate and vres tracks
-of the top channel run across the cell to the west edge. Every NMOS row has a p-tap rail on vss,
-which is the cell's substrate contact.
+and drains, then a tap rail. The replica rows are paired instead (see Matching). Terminals drop
+to their track on metal1, and the tracks of a net meet on its metal3 column in the band east of
+the rows. From the rows outward the columns are settle, hp_sel, tmid, hp_b, tl, th, y, vgate,
+vres, an unused place, vbn, vcm_ref, then vdd and vss as 2 um straps on the east edge. x has a
+short metal3 column of its own at the west edge (x -3.9), from the top x track down to the
+diode's row, and MN2's gate joins the diode's gate on a metal1 strap. hp_sel and settle run
+down to the south edge. The vgate and vres tracks of the top channel run across the cell to the
+west edge. Every NMOS row has a p-tap rail on vss, which is the cell's substrate contact.
 
 | Port | Layer | Edge | Position in the cell (um) |
 |---|---|---|---|
@@ -50,7 +52,7 @@ from the vgate pin.
 
 | Group | Pattern | Unit |
 |---|---|---|
-| Replica units | five rows of D, 20 units, D on one pitch of 3.0 um, drains on x and sources on the rail | 0.42/2 pfet_01v8_lvt |
+| Replica units | five rows of D, 20 units, D on one pitch of 3.0 um, drains on x and sources on the rail, rows 1 and 2 and rows 3 and 4 mirrored about a shared x track and rail | 0.42/2 pfet_01v8_lvt |
 | Ladder | five rows of twelve 2/4 places, each row D, nine or ten units, D (the rows of nine end in two dummies) | 2/4 nfet_01v8 |
 | Fold | D A B D in each pair, the diode on the west | 0.42/4 and 0.42/8 |
 
@@ -62,6 +64,13 @@ diffusions moved the low setting by a fifth at 70 C (the note "bear_replica: sha
 diffusions moved the low setting at 70 C"). All units face the same way, a dummy at each row
 end gives the end units the same neighbours as the others, and the well of all 100 is one piece
 on vcm_ref, as the schematic ties their bodies.
+
+The upper four rows form two pairs. In each pair the x track and then the n-tap rail run between
+the two rows, and the lower row is mirrored about its own axis, so its gate contacts and strap
+face down. Its drains climb to the x track on metal2 over the rail, and its sources take metal1
+stubs up to the rail. The fifth row is drawn as before, with its own x track and the rail that
+carries the vcm_ref pin. Every unit keeps the same source-to-drain direction along x and the
+same neighbours in its row, and only the side of its gate contact differs between rows.
 
 The ladder is one regular array of the mirror's 2/4 unit on a pitch of 5.58 um. The units follow
 the chain order of the schematic (per stage MLB, MLA, MLS), three stages a row and the rest in the
@@ -80,72 +89,85 @@ models apply neither at sa = sb = 0, so the matching is by drawing only.
 ## Extracted capacitance
 
 From `signoff extract signoff/bear_core.toml bear_replica` on 2026-12-25 (Magic, capacitance
-only), summed over the coupling capacitors of the flat netlist, against the estimates that the
-schematic carried.
+only), summed over the coupling capacitors of the flat netlist that touch each net, against the
+estimates that the schematic carried. The first drawing had five x tracks running east to a
+column in the column band.
 
-| Net | Estimate (fF) | Extracted (fF) | Largest parts (fF) |
-|---|---|---|---|
-| vres | 20 | 159.0 | vcm_ref 92.6, x 28.4, vgate 13.0, vdd 8.7, vss 8.0 |
-| x | 10 | 88.5 | vcm_ref 41.4, vres 28.4, vss 10.1 |
-| y | 5 | 23.1 | vss 8.1, x 5.1, vres 5.0 |
-| vgate | 10 | 27.7 | vres 13.0, vss 7.9, tmid 2.0 |
-| th | | 19.3 | vss 6.7, vdd 3.8, tl 3.2 |
-| tl | | 13.7 | vss 4.4, th 3.2, hp_b 2.6 |
-| vcm_ref | | 269.3 | vss 132.2 (the units' well), vres 92.6, x 41.4 |
+| Net | Estimate (fF) | First drawing (fF) | Paired rows (fF) | Largest parts now (fF) |
+|---|---|---|---|---|
+| vres | 20 | 159.0 | 136.8 | vcm_ref 82.6, x 15.4, vgate 12.9, vdd 8.9, vss 8.6 |
+| x | 10 | 88.5 | 60.0 | vcm_ref 33.5, vres 15.4, vss 8.7, vdd 1.3, y 1.0 |
+| y | 5 | 23.1 | 20.6 | vss 9.0, vres 5.1, vdd 3.8, x 1.0 |
+| vgate | 10 | 27.7 | 27.3 | vres 12.9, vss 8.0, tmid 2.0 |
+| th | | 19.3 | 19.3 | vss 6.7, vdd 3.8, tl 3.2 |
+| tl | | 13.7 | 13.7 | vss 4.4, th 3.2, hp_b 2.6 |
+| vcm_ref | | 269.3 | 252.2 | vss 133.0 (the units' well), vres 82.6, x 33.5 |
 
-Most of vres and x lies in the 100 units, their gate straps and drain stubs over the units' well,
-and in the five x tracks that cross the rows. Each unit row's tap reaches the vcm_ref column from
-its east end only, so no vcm_ref track runs along the x track. That took x from 96.5 to 88.5 fF,
-and vres now sees more of x. vgate sees 0.06 fF of hp_sel and 0.11 fF of settle, and vres
-0.14 fF and 0.49 fF.
+We tried three drawings of x, each extracted the same way.
+
+| Drawing | x (fF) | Kept |
+|---|---|---|
+| x column moved to the west edge, MN2's gate strapped to the diode | 73.5 | in the next |
+| and the rows paired, three x tracks for five rows | 60.0 | yes |
+| and every drain on a metal2 stub, the paired rows 0.5 um closer to their rail | 59.9 | no, vres rose to 140.7 fF |
+
+Most of x now lies in the three tracks over the units' well and in the units themselves. With
+every metal2 and metal3 shape erased from a scratch copy of the cell, the drains alone still
+couple 3.3 fF (mirrored rows) to 5.1 fF (the others) a row to their own gates, which no routing
+removes. With only the last x track erased, x fell by 12.6 fF, which is that track with the
+drains of its 20 units. The part on vss lies in the fold, the west column and the track ends
+outside the well, and was not broken down further. The estimate of 10 fF cannot be reached
+with the units as drawn, and our aim of 35 fF was not reached either.
+vgate sees 0.06 fF of hp_sel and 0.10 fF of settle, and vres 0.14 fF and 0.49 fF.
 
 ## Results
 
-`signoff run signoff/bear_core.toml -j 2` on 2026-12-25 ends in SIGNOFF PASS, with no DRC
-violation in either the KLayout deck or Magic's full rules, and LVS matches 160 devices (after
-parallel units are merged and shorted dummies dropped) and 9 ports. The wiring totals 642.0 fF.
+`signoff run signoff/bear_core.toml --only drc,lvs,pex -v` on 2026-12-25 passes all three, with
+no DRC violation in either the KLayout deck or Magic's full rules, and LVS matches 160 devices
+(after parallel units are merged and shorted dummies dropped) and 9 ports. The cell's wiring
+totals 607.2 fF (642.0 fF for the first drawing in the same run). The bounding box (x -4.7 to
+80.68, y -68.585 to 0.3) and every port label are those of the first drawing, and the cell uses
+no metal4 or metal5.
 
 The rows `replica_highpass_low` and `replica_highpass_high` read the high-pass corner that the
 drawn cell's gate line sets, with settle low and both pseudo-resistors in the channel's Cin/Cf
 network around an ideal amplifier (`signoff sim signoff/bear_core.toml replica --corner
-tt,ss_cold,ff_hot --samples 0`, 2026-12-25). Their limits are those of the channel's rows
-highpass_low and highpass_high.
+tt,ss_cold,ff_hot --samples 0 -j 2`, 2026-12-25, on both drawings). Their limits are those of
+the channel's rows highpass_low and highpass_high.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| fhp_low_hz | 0.149 | 0.139 | 0.218 | at most 1 |
-| fhp_high_hz | 21.42 | 20.48 | 23.01 | at least 10 |
-| vgate_low_v | 0.937 | 0.632 | 1.291 | |
-| vgate_high_v | 0.754 | 0.465 | 1.085 | |
+| fhp_low_hz, first drawing | 0.14816 | 0.13869 | 0.18824 | at most 1 |
+| fhp_low_hz, paired rows | 0.14816 | 0.13862 | 0.18807 | at most 1 |
+| fhp_high_hz, both | 21.43 | 20.486 | 22.974 | at least 10 |
+| vgate_low_v, both | 0.93691 | 0.63231 | 1.2911 | |
+| vgate_high_v, both | 0.75374 | 0.46459 | 1.0853 | |
 
-At tt the channel's own hpf bench gives 0.148 and 21.40 Hz on the same cells, so the ideal
-amplifier does not move the corner.
+`signoff sim signoff/bear.toml blk_replica --corner tt,ss_cold,ff_hot --samples 0 -j 2` on both
+drawings (2026-12-25):
 
-`signoff sim signoff/bear.toml blk_replica --corner tt,ss_cold,ff_hot --samples 0` on the
-drawn cell, against the same command with `--schematic` (both 2026-12-25):
-
-| Figure | tt, schematic | tt, drawn | ss_cold, schematic | ss_cold, drawn | ff_hot, schematic | ff_hot, drawn |
+| Figure | tt, first | tt, paired | ss_cold, first | ss_cold, paired | ff_hot, first | ff_hot, paired |
 |---|---|---|---|---|---|---|
-| vres_low_end_v (V) | 0.93693 | 0.93678 | 0.63229 | 0.63231 | 1.2911 | 1.2911 |
-| vres_high_end_v (V) | 0.75374 | 0.75374 | 0.46460 | 0.46459 | 1.0853 | 1.0853 |
-| vres_low_settle_ms | 5.30 | 6.07 | 7.29 | 25.53 | 6.34 | 7.37 |
-| vgate_low_settle_ms | 5.47 | 6.35 | 50.27 | 26.16 | 6.35 | 7.44 |
-| vres_high_settle_ms | 1.12 | 1.21 | 0.52 | 0.76 | 1.13 | 1.23 |
+| vres_low_end_v (V) | 0.93678 | 0.93681 | 0.63231 | 0.63231 | 1.2911 | 1.2911 |
+| vres_high_end_v (V) | 0.75373 | 0.75373 | 0.46459 | 0.46459 | 1.0853 | 1.0853 |
+| vres_low_settle_ms | 6.32 | 6.55 | 24.62 | 13.81 | 7.37 | 7.91 |
+| vgate_low_settle_ms | 6.57 | 6.79 | 24.93 | 14.03 | 7.44 | 7.89 |
+| vres_high_settle_ms | 1.20 | 1.17 | 0.79 | 0.62 | 1.23 | 1.15 |
+| vgate_high_settle_ms | 1.21 | 1.16 | 2.63 | 2.62 | 1.22 | 1.15 |
 
-The operating point is that of the schematic, and `blk_pr` at ff_hot gives the schematic's
-fhp_low_hz (0.2274) and fhp_high_hz (24.14). The low setting at ss_cold settles three to four
-times more slowly, because x carries 88.5 fF of wiring against the 10 fF estimate, and x is the
-diode node of the fold, which runs on 3 pA at that setting. In a copy of the ss_cold deck of the
-drawing before the tap rails were cut back (x at 96.5 fF, vres settling in 28.6 ms), run by hand
-in ngspice, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those of
-vres alone 29.8 ms. The channel's startup row follows (below). Pairing the replica rows about
-one shared x track would shorten that track further, which was not tried.
+The operating point does not move. The low setting at ss_cold settles in 13.8 ms instead of
+24.6 ms, because x is the diode node of the fold, which runs on 3 pA at that setting. At tt and
+ff_hot the low setting is 0.2 to 0.5 ms slower, which we did not trace further. The schematic
+gave 7.29 ms at ss_cold in an earlier run of the same bench, which was not repeated. In a
+copy of the ss_cold deck of an earlier drawing (x at 96.5 fF, vres settling in 28.6 ms), run by
+hand in ngspice, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those
+of vres alone 29.8 ms.
 
 ## In the channel
 
 `signoff sim signoff/bear.toml BENCH --corner tt --samples 0` for ac, hpf, settle and startup,
 first with the mirror and the replica from their schematics and then extracted, and startup also
-at ss_cold and ff_hot (all 2026-12-25):
+at ss_cold and ff_hot (all 2026-12-25, with the first drawing of the replica):
 
 | Figure | Schematics | Extracted |
 |---|---|---|
@@ -162,5 +184,20 @@ at ss_cold and ff_hot (all 2026-12-25):
 | settle_ms (startup, iref 2 ms late), ss_cold | 11.16 | 25.32 |
 | settle_ms (startup, iref 2 ms late), ff_hot | 12.79 | 12.66 |
 
-vres is the last signal to settle in every startup run above. The startup row (at most 50 ms)
-keeps 25 ms of margin at ss_cold.
+vres is the last signal to settle in every startup run above.
+
+The startup row was run again on both drawings with every leaf extracted, with `signoff sim
+signoff/bear.toml startup --corner tt,ss_cold --samples 0 -j 2` and `signoff sim
+crossings/bear_crossings.toml startup --corner sf_cold --samples 0` (2026-12-25). The ff_hot
+corner and the ac, hpf and settle benches were not run again.
+
+| settle_ms (startup) | First drawing | Paired rows |
+|---|---|---|
+| tt | 11.34 | 10.76 |
+| ss_cold | 26.37 | 18.79 |
+| tt, iref 2 ms late | 14.07 | 12.95 |
+| ss_cold, iref 2 ms late | 26.48 | 19.68 |
+| sf_cold (crossing) | 41.39 | 34.29 |
+
+The startup row (at most 50 ms) now keeps 31 ms of margin at ss_cold and 15.7 ms at the sf_cold
+crossing.
