@@ -127,7 +127,9 @@ no DRC violation in either the KLayout deck or Magic's full rules, and LVS match
 (after parallel units are merged and shorted dummies dropped) and 9 ports. The cell's wiring
 totals 607.2 fF (642.0 fF for the first drawing in the same run). The bounding box (x -4.7 to
 80.68, y -68.585 to 0.3) and every port label are those of the first drawing, and the cell uses
-no metal4 or metal5.
+no metal4 or metal5. With it placed, the top cell has no DRC violation (`signoff run
+signoff/bear_channel.toml --only drc -v`) and matches LVS (`signoff extract
+signoff/bear_channel.toml bear_channel`), both on 2026-12-25.
 
 The rows `replica_highpass_low` and `replica_highpass_high` read the high-pass corner that the
 drawn cell's gate line sets, with settle low and both pseudo-resistors in the channel's Cin/Cf
