@@ -55,17 +55,17 @@ simulations").
 | function, 1 kHz record | 32 to 36 dB | 33.66 dB (ff_hot) | 33.74 dB | extracted leaves | met |
 | stability_dm, phase margin | at least 60 deg | 92.3 deg (ss_hot) | 92.3 deg | extracted leaves | met |
 | stability_cm, phase margin | at least 45 deg | 74.9 deg (ff_hot) | 76.7 deg | extracted leaves | met |
-| startup, settle as the port table gives | at most 50 ms | 26.4 ms (ss_cold) | 11.3 ms | extracted leaves | met |
+| startup, settle as the port table gives | at most 50 ms | 18.8 ms (ss_cold) | 10.8 ms | extracted leaves | met |
 | model_noise, model against transistors | at most 15 % | 3.76 % (ff_hot) | 2.90 % | model | met |
 | noise_stretch (stretch) | at most 5 uVrms | | 4.47 uVrms | extracted leaves | met |
 | model_cmrr_yield (stretch), 2000 samples at 1.4 V | at least 99 % | 100 % (ss and ff, 0 and 70 C) | not run at tt | model | met |
 | ota_gain, open-loop gain at 10 Hz (project row) | at least 60 dB | 68.2 dB (ff_hot) | 71.1 dB | extracted leaves | met |
 | thd_supply, thd at each corner's own supply (project row) | at most 1 % | 0.101 % (ff_cold) | 0.078 % | extracted leaves | met |
-| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 12.6 ms (ss_cold, 1.8 V) | 12.0 ms | extracted leaves | met |
+| supply_step, 1.4 to 1.8 V with settle again (project row) | at most 50 ms | 12.1 ms (ss_hot, 1.8 V) | 11.3 ms | extracted leaves | met |
 | lowpass_yield, 50 mismatch samples (project row) | 7 to 20 kHz | 8.90 kHz (ss_hot) | not run at tt | extracted leaves | met |
 | thd_fullscale, 10 mVpp at 1.4 V (project row) | at most 1 % | 0.833 % (ff_hot) | 0.441 % | extracted leaves | met |
-| settle_margin, settle length over settling time (project row) | at least 2 | 2.58 (ss_cold) | 3.62 | extracted leaves | met |
-| startup_late_iref, iref 2 ms after the supply (project row) | at most 50 ms | 26.5 ms (ss_cold) | 14.1 ms | extracted leaves | met |
+| settle_margin, settle length over settling time (project row) | at least 2 | 2.57 (ss_cold) | 3.62 | extracted leaves | met |
+| startup_late_iref, iref 2 ms after the supply (project row) | at most 50 ms | 19.7 ms (ss_cold) | 12.9 ms | extracted leaves | met |
 | lowpass_iref, 50 samples at 80 and 120 nA (project row) | 7 to 20 kHz | 7.32 kHz (ss_hot, 80 nA) | not run at tt | extracted leaves | met |
 | noise_iref, at 80 and 120 nA (project row) | at most 8 uVrms | 5.13 uVrms (ff_hot, 80 nA) | not run at tt | extracted leaves | met |
 | highpass_low_iref, at 80 and 120 nA (project row) | at most 1 Hz | 0.217 Hz (ff_hot, 120 nA) | 0.177 Hz (120 nA) | extracted leaves | met |
@@ -88,9 +88,9 @@ corner. step_gain has the least margin of the project rows: at ff_hot and 1.4 V 
 leaves about 0.23 V a side at the outputs, where the OTA starts to compress. lowpass_iref comes
 next: the drawn band array carries 0.48 pF a side more than its 9 units, most of it the metal4
 over the metal3 plate under each capm, which Magic extracts as wiring beside the kit's own MIM
-value (the note "bear_band: layout"). Its worst sample moved from 7.53 to 7.32 kHz. Start-up at ss_cold went from 11 to 26 ms when the replica was
-drawn, because its diode node carries 88.5 fF of wiring against the 10 fF that was estimated
-(the note "bear_replica: layout").
+value (the note "bear_band: layout"). Its worst sample moved from 7.53 to 7.32 kHz. Start-up at ss_cold went from 11 to 19 ms when the replica was
+drawn, because its diode node carries 60.0 fF of wiring against the 10 fF that was estimated,
+even with the unit rows paired about shared tracks (the note "bear_replica: layout").
 
 The noise_eeg stretch row is not met. The NMOS input pair carries most of the flicker, and its
 area stops at 1.78 times the first cut's, where the noise gain (Cin + Cf + Cp)/Cin with the
@@ -123,7 +123,7 @@ on its extraction, with the other leaves extracted around it.
 | `bear_pseudores` | 50 um2 (9.5 x 5.3 um) | 6.4 fF | conductance at Vds = 0, hp_sel low and high | at most 2.26 pS, at least 29.4 pS | 0.744 pS and 54.8 pS (ff_hot) |
 | `bear_settle` | 58 um2 (9.7 x 5.9 um) | 5.1 fF | on-resistance from outp to outn | at most 1.6 MOhm | 0.363 MOhm (ss_cold) |
 | `bear_mirror` | 2066 um2 (64 x 32 um) | 210 fF | unit currents on vbp and vbn against 100 nA, 20 samples | -11 to +16 % | -6.67 % (ss_cold, sample 5) |
-| `bear_replica` | 5881 um2 (85 x 69 um) | 642 fF | high-pass corner that its gate line sets, both settings | at most 1 Hz, at least 10 Hz | 0.188 Hz (ff_hot), 20.5 Hz (ss_cold) |
+| `bear_replica` | 5881 um2 (85 x 69 um) | 607 fF | high-pass corner that its gate line sets, both settings | at most 1 Hz, at least 10 Hz | 0.188 Hz (ff_hot), 20.5 Hz (ss_cold) |
 
 The OTA's input pairs and cascodes are drawn in ABBABAAB-type orders with vss shields on both
 inputs and a contacted guard ring around each input pair. Its differential nets agree within
@@ -274,8 +274,8 @@ the overload bench are registered without a row, so `signoff run` leaves them ou
 settle must be held high until 5 ms after both the supply and iref have reached their final
 values, again for 5 ms after any later supply step, and for 5 ms after an artefact has
 saturated an output. At ss_cold the outputs and the OTA inputs need 1.95 ms to come within
-1 mV with settle held, so 5 ms leaves a margin of 2.58 (row settle_margin). vres at the low
-setting takes up to about 21 ms at ss_cold after settle falls (the startup row reads 26.4 ms from
+1 mV with settle held, so 5 ms leaves a margin of 2.57 (row settle_margin). vres at the low
+setting takes up to about 14 ms at ss_cold after settle falls (the startup row reads 18.8 ms from
 the supply ramp), which moves only the high-pass corner for that time. If settle falls before iref is valid,
 the inputs recover through the low-setting pseudo-resistors for minutes, and the same holds
 without the pulse after a supply step. A held step up to full scale needs no settle, since the

@@ -36,7 +36,7 @@ artefact has saturated an output.
 | held differential step up to full scale | not needed | the output common mode holds within 3 mV (rows step_cm and step_gain) |
 
 With settle held, the outputs and the OTA inputs need at most 1.95 ms (ss_cold, the slowest
-corner) to come within 1 mV, so the 5 ms hold leaves a margin of at least 2.58 (row
+corner) to come within 1 mV, so the 5 ms hold leaves a margin of at least 2.57 (row
 settle_margin below).
 
 ## Operating conditions
@@ -232,12 +232,12 @@ matches each leaf (`signoff run signoff/bear_core.toml`, 2026-12-25) and the who
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| `bear_channel`, the tile | 363000 um2 (605 x 600 um) | 10707 fF |
+| `bear_channel`, the tile | 363000 um2 (605 x 600 um) | 10672 fF |
 | `bear_ota` | 24077 um2 (90 x 268 um) | 2952 fF |
 | `bear_cmfb` | 68079 um2 (319 x 213 um) | 802 fF |
 | `bear_caps` | 52096 um2 (328 x 159 um) | 4269 fF |
 | `bear_band` | 16418 um2 (166 x 99 um) | 883 fF |
-| `bear_replica` | 5881 um2 (85 x 69 um) | 642 fF |
+| `bear_replica` | 5881 um2 (85 x 69 um) | 607 fF |
 | `bear_mirror` | 2066 um2 (64 x 32 um) | 210 fF |
 | `bear_settle` | 58 um2 (9.7 x 5.9 um) | 5.1 fF |
 | `bear_pseudores`, placed twice | 50 um2 (9.5 x 5.3 um) | 6.4 fF |

@@ -68,7 +68,7 @@ Top-level wiring runs horizontally on metal4 and vertically on metal5. The OTA f
 
 ## Rows on the drawn channel
 
-`signoff run signoff/bear_channel.toml` on 2026-12-25 ends in SIGNOFF PASS: DRC finds nothing, LVS matches 679 devices and 9 ports, the abstract passes the `lef` check, and the rows run on the extraction of the whole tile (10,707 fF of wiring), top-level wiring included:
+`signoff run signoff/bear_channel.toml` on 2026-12-25 ends in SIGNOFF PASS: DRC finds nothing, LVS matches 679 devices and 9 ports, the abstract passes the `lef` check, and the rows run on the extraction of the whole tile (10,672 fF of wiring), top-level wiring included:
 
 | Row | Limit | Worst (corner) |
 |---|---|---|

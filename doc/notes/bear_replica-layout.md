@@ -161,8 +161,8 @@ The operating point does not move. The low setting at ss_cold settles in 13.8 ms
 24.6 ms, because x is the diode node of the fold, which runs on 3 pA at that setting. At tt and
 ff_hot the low setting is 0.2 to 0.5 ms slower, which we did not trace further. The schematic
 gave 7.29 ms at ss_cold in an earlier run of the same bench, which was not repeated. In a
-copy of the ss_cold deck of an earlier drawing (x at 96.5 fF, vres settling in 28.6 ms), run by
-hand in ngspice, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those
+copy of the ss_cold deck of an earlier drawing (x at 96.5 fF, vres settling in 28.6 ms), run directly
+in ngspice outside signoff, dropping the extracted capacitors of x alone gave 10.6 ms, and dropping those
 of vres alone 29.8 ms.
 
 ## In the channel
