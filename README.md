@@ -186,7 +186,7 @@ extract` writes).
 and with the passives against the transistors, all at 1.4 V, outside CI. Rerun with every leaf
 extracted (2026-12-25), 13 of its 14 rows are met at every crossing. thd_eeg fails at fs, 1.4 V
 and 70 C with the 10 mVpp full scale (3.01 %), because the upper output's swing takes the PMOS
-cascode into triode there. It is listed as fullscale_fs_hot. Start-up at sf_cold takes 41.4 ms
+cascode into triode there. It is listed as fullscale_fs_hot. Start-up at sf_cold takes 34.3 ms
 against its 50 ms limit, most of it the replica's vres at the low setting. The tables are in the
 note "Channel and blocks at the crossing corners".
 

@@ -123,8 +123,7 @@ The startup row, which also waits for vres, still holds at every crossing.
 
 `make crossings` on 2026-12-25, with every leaf simulated from its extracted layout for the rows
 and the block benches on the schematics (they probe devices by their schematic names, which the
-extraction renumbers). The block benches and `signoff run crossings/bear_crossings.toml -j 4`
-took 6 min 19 s. 13 of the 14 rows are met at every crossing.
+extraction renumbers). 13 of the 14 rows are met at every crossing.
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
@@ -137,15 +136,16 @@ took 6 min 19 s. 13 of the 14 rows are met at every crossing.
 | ota_gain | at least 60 dB | 62.05 dB | fs_hot | 71.75 dB |
 | stability_dm | at least 60 deg | 92.2 deg | sf_cold | 94.0 deg |
 | stability_cm | at least 45 deg | 75.1 deg | ss_cold_low | 79.4 deg |
-| startup | at most 50 ms | 41.39 ms | sf_cold | 9.39 ms |
-| settle_margin | at least 2 | 2.47 | sf_cold | 5.90 |
+| startup | at most 50 ms | 34.29 ms | sf_cold | 9.82 ms |
+| settle_margin | at least 2 | 2.46 | sf_cold | 5.91 |
 | stability_dm_settle | at least 45 deg | 84.9 deg | sf_cold | 116.2 deg |
 | stability_cm_settle | at least 45 deg | 80.9 deg | ss_cold_low | 101.8 deg |
 | thd_eeg, 10 Hz at 5 and 10 mVpp | at most 1 % | 3.01 % | fs_hot, 10 mVpp | 0.061 % |
 
 thd_eeg still fails at fs_hot with 10 mVpp, for the reason above (fullscale_fs_hot). The low-pass
 corner is about 9 % lower than in the previous rerun, from the drawn band array's extra
-capacitance. Start-up at sf_cold went from 10.6 to 41.4 ms, against 50 ms: vres is the last to
-settle, and the replica's diode node x now carries 88.5 fF of extracted wiring against the 10 fF
-that its schematic estimated (the note "bear_replica: layout").
+capacitance. Start-up at sf_cold went from 10.6 to 34.3 ms, against 50 ms: vres is the last to
+settle, and the replica's diode node x carries 60.0 fF of extracted wiring against the 10 fF
+that its schematic estimated (the note "bear_replica: layout"). With the replica's first drawing
+(88.5 fF on x) the same run gave 41.4 ms.
 
