@@ -51,7 +51,7 @@ simulations").
 | cmrr_yield, CMRR of 50 dB at 50 Hz and CM within 100 mV, 1.4 V | at least 48 of 50 | 50 of 50 (ss and ff, 0 and 70 C) | not run at tt | extracted leaves | met |
 | thd, 5 mVpp at 1 kHz, hp_sel high, 1.4 V | at most 1 % | 0.113 % (ff_cold) | 0.082 % | extracted leaves | met |
 | power, 1.6 V, 27 C | at most 10 uW | | 5.59 uW | extracted leaves | met |
-| function_typical, 10 Hz record | 32 to 36 dB | | 33.78 dB | extracted leaves | met |
+| function_typical, 10 Hz record | 32 to 36 dB | | 33.77 dB | extracted leaves | met |
 | function, 1 kHz record | 32 to 36 dB | 33.66 dB (ff_hot) | 33.74 dB | extracted leaves | met |
 | stability_dm, phase margin | at least 60 deg | 92.3 deg (ss_hot) | 92.3 deg | extracted leaves | met |
 | stability_cm, phase margin | at least 45 deg | 74.9 deg (ff_hot) | 76.7 deg | extracted leaves | met |

@@ -90,11 +90,11 @@ From `signoff run signoff/bear.toml` on 2026-12-25 (verdict SIGNOFF OPEN).
 | cmrr_yield | share of 50 mismatch samples with CMRR of at least 50 dB at 50 Hz and output common mode within 100 mV of VDD/2 | at least 0.96 | 1.000 (ss_cold temp=0 vdd=1.4, mean of 50 samples) | not run at tt | 1.000 (ss_cold temp=0 vdd=1.4, mean of 50 samples) | extracted leaves | met |
 | thd | 5 mVpp differential input at 1 kHz with hp_sel high | at most 1 % | 0.05463 (ss_hot vdd=1.4) | 0.08249 | 0.1129 (ff_cold vdd=1.4) | extracted leaves | met |
 | power | supply power at idle, from a transient, iref included | at most 10 uW | 5.587 (tt) | 5.587 | 5.587 (tt) | extracted leaves | met |
-| function_typical | transient record of a 10 Hz tone with electrode offset and 50 Hz common mode | 32 to 36 dB | 33.78 (tt) | 33.78 | 33.78 (tt) | extracted leaves | met |
+| function_typical | transient record of a 10 Hz tone with electrode offset and 50 Hz common mode | 32 to 36 dB | 33.77 (tt) | 33.77 | 33.77 (tt) | extracted leaves | met |
 | function | transient record of a 1 kHz tone with electrode offset and 50 Hz common mode | 32 to 36 dB | 33.66 (ff_hot) | 33.74 | 33.76 (ss_cold) | extracted leaves | met |
 | stability_dm | phase margin of the differential capacitive-feedback loop | at least 60 deg | 92.26 (ss_hot) | 92.31 | 92.57 (ff_hot) | extracted leaves | met |
-| stability_cm | phase margin of the common-mode feedback loop | at least 45 deg | 74.87 (ff_hot) | 76.66 | 77.35 (ss_hot) | extracted leaves | met |
-| startup | supply ramp with the settle pulse that the port table gives, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 10.33 (ff_hot) | 11.34 | 26.37 (ss_cold) | extracted leaves | met |
+| stability_cm | phase margin of the common-mode feedback loop | at least 45 deg | 74.88 (ff_hot) | 76.66 | 77.35 (ss_hot) | extracted leaves | met |
+| startup | supply ramp with the settle pulse that the port table gives, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 10.76 (tt) | 10.76 | 18.79 (ss_cold) | extracted leaves | met |
 | model_noise | model integrated noise against the transistors, magnitude of the error | at most 15 % | 2.447 (ss_cold) | 2.902 | 3.759 (ff_hot) | model | met |
 | noise_stretch | input-referred noise at the typical corner | at most 5 uVrms | 4.467 (tt) | 4.467 | 4.467 (tt) | extracted leaves | met (stretch) |
 | model_cmrr_yield | model CMRR yield at 50 dB over 2000 samples | at least 99 % | 100.0 (ss_cold temp=0 vdd=1.4) | not run at tt | 100.0 (ss_cold temp=0 vdd=1.4) | model | met (stretch) |
@@ -107,24 +107,24 @@ From `signoff run signoff/bear.toml` on 2026-12-25 (verdict SIGNOFF OPEN).
 |---|---|---|---|---|---|---|---|
 | ota_gain | open-loop differential gain of the OTA at 10 Hz, read from the loop probe in the closed channel | at least 60 dB | 68.17 (ff_hot) | 71.05 | 71.97 (ss_cold) | extracted leaves | met |
 | thd_supply | the thd row at each corner's own supply, where 1.8 V and 70 C leave the least headroom to the pairs and cascodes | at most 1 % | 0.05463 (ss_hot) | 0.07818 | 0.1013 (ff_cold) | extracted leaves | met |
-| supply_step | supply step from 1.4 V to 1.8 V with settle held again for 5 ms after it, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 10.17 (ff_hot vdd=1.8) | 11.98 | 12.59 (ss_cold vdd=1.8) | extracted leaves | met |
+| supply_step | supply step from 1.4 V to 1.8 V with settle held again for 5 ms after it, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 11.19 (ff_cold vdd=1.8) | 11.32 | 12.10 (ss_hot vdd=1.8) | extracted leaves | met |
 | lowpass_yield | the lowpass row over 50 mismatch samples at its two extreme corners | 7 to 20 kHz | 8.904 (ss_hot sample 43) | not run at tt | 14.57 (ff_cold sample 42) | extracted leaves | met |
-| thd_fullscale | 10 mVpp differential input at 1 kHz with hp_sel high, the stated full scale, where the pseudo-resistors at the high setting and the OTA at 1.4 V start to distort | at most 1 % | 0.2583 (ss_hot vdd=1.4 vin_pp=0.01) | 0.4408 | 0.8330 (ff_hot vdd=1.4 vin_pp=0.01) | extracted leaves | met |
-| settle_margin | settle length of the port table over the time by which the outputs and the OTA inputs come within 1 mV of their final values, settle held from power-up | at least 2 | 2.582 (ss_cold) | 3.624 | 5.588 (ff_hot) | extracted leaves | met |
-| startup_late_iref | supply ramp with iref arriving 2 ms later and settle held as the port table gives, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 12.16 (ff_hot iref_delay=0.002) | 14.07 | 26.48 (ss_cold iref_delay=0.002) | extracted leaves | met |
+| thd_fullscale | 10 mVpp differential input at 1 kHz with hp_sel high, the stated full scale, where the pseudo-resistors at the high setting and the OTA at 1.4 V start to distort | at most 1 % | 0.2582 (ss_hot vdd=1.4 vin_pp=0.01) | 0.4408 | 0.8330 (ff_hot vdd=1.4 vin_pp=0.01) | extracted leaves | met |
+| settle_margin | settle length of the port table over the time by which the outputs and the OTA inputs come within 1 mV of their final values, settle held from power-up | at least 2 | 2.571 (ss_cold) | 3.624 | 5.588 (ff_hot) | extracted leaves | met |
+| startup_late_iref | supply ramp with iref arriving 2 ms later and settle held as the port table gives, until the outputs, the OTA inputs and vres have settled | at most 50 ms | 12.95 (tt iref_delay=0.002) | 12.95 | 19.68 (ss_cold iref_delay=0.002) | extracted leaves | met |
 | lowpass_iref | the lowpass row over 50 mismatch samples at both ends of the iref range of the port table | 7 to 20 kHz | 7.317 (ss_hot iref_na=80 sample 43) | not run at tt | 17.05 (ff_cold iref_na=120 sample 42) | extracted leaves | met |
 | noise_iref | the noise row at both ends of the iref range of the port table | at most 8 uVrms | 4.573 (ss_hot iref_na=120) | not run at tt | 5.126 (ff_hot iref_na=80) | extracted leaves | met |
 | highpass_low_iref | the highpass_low row at both ends of the iref range of the port table | at most 1 Hz | 0.1089 (ss_cold iref_na=80) | 0.1183 (iref_na=80), 0.1767 (iref_na=120) | 0.2172 (ff_hot iref_na=120) | extracted leaves | met |
-| highpass_high_iref | the highpass_high row at both ends of the iref range of the port table | at least 10 Hz | 15.21 (ss_hot iref_na=80) | 17.20 (iref_na=80), 25.49 (iref_na=120) | 28.20 (ff_cold iref_na=120) | extracted leaves | met |
-| stability_dm_settle | phase margin of the differential loop with settle high, 180 where the loop gain stays below unity | at least 45 deg | 92.07 (ss_cold) | 111.1 | 132.1 (ff_hot) | extracted leaves | met |
+| highpass_high_iref | the highpass_high row at both ends of the iref range of the port table | at least 10 Hz | 15.21 (ss_hot iref_na=80) | 17.21 (iref_na=80), 25.48 (iref_na=120) | 28.20 (ff_cold iref_na=120) | extracted leaves | met |
+| stability_dm_settle | phase margin of the differential loop with settle high, 180 where the loop gain stays below unity | at least 45 deg | 92.08 (ss_cold) | 111.1 | 132.1 (ff_hot) | extracted leaves | met |
 | stability_cm_settle | phase margin of the common-mode loop with settle high | at least 45 deg | 82.55 (ss_cold) | 96.48 | 113.5 (ff_hot) | extracted leaves | met |
 | thd_eeg | differential tone at 10 Hz with hp_sel low, at 5 mVpp and at the stated full scale of 10 mVpp | at most 1 % | 0.04966 (ss_hot vin_pp=0.005) | 0.06082 (vin_pp=0.005), 0.3731 (vin_pp=0.01) | 0.5244 (ff_cold vin_pp=0.01) | extracted leaves | met |
 | step_cm | output common mode less VDD/2 over the 100 ms after a 10 mV differential electrode step on the 300 mV offset, with no settle pulse, worst excursion with its sign | -100 to 100 mV | -2.170 (ss_cold vdd=1.4) | -0.7952 | -0.6518 (ff_cold vdd=1.4) | extracted leaves | met |
 | step_gain | gain of a 1 mVpp, 1 kHz probe tone over the last 10 ms of the step record, with the step still held | 32 to 36 dB | 32.23 (ff_hot vdd=1.4) | 33.82 | 33.85 (ss_cold vdd=1.4) | extracted leaves | met |
 | iref_pin | iref pin voltage at both ends of the iref range, inside the range that the port table states, 0.2 V below the source compliance it asks for | 0.48 to 0.6 V | 0.4866 (ff_hot iref_na=80) | 0.5377 (iref_na=80), 0.5559 (iref_na=120) | 0.5937 (ss_cold iref_na=120) | extracted leaves | met |
 | function_low_supply | the function record (1 kHz, 1 mVpp tone with 100 mVpp of 50 Hz body common mode) at the bottom of the supply | 32 to 36 dB | 33.60 (ff_hot vdd=1.4) | 33.73 | 33.76 (ss_cold vdd=1.4) | extracted leaves | met |
-| psrr_50hz | differential gain over the gain from a vdd ripple to the differential output, at 50 Hz, every mismatch sample | at least 60 dB | 71.04 (ff_hot vdd=1.4 sample 16) | not run at tt | 102.0 (ss_cold vdd=1.4 sample 17) | extracted leaves | met |
-| psrr_1khz | differential gain over the gain from a vdd ripple to the differential output, at 1 kHz, every mismatch sample | at least 60 dB | 70.89 (ff_hot vdd=1.4 sample 16) | not run at tt | 99.66 (ss_cold vdd=1.4 sample 17) | extracted leaves | met |
+| psrr_50hz | differential gain over the gain from a vdd ripple to the differential output, at 50 Hz, every mismatch sample | at least 60 dB | 71.04 (ff_hot vdd=1.4 sample 16) | not run at tt | 102.1 (ss_cold vdd=1.4 sample 17) | extracted leaves | met |
+| psrr_1khz | differential gain over the gain from a vdd ripple to the differential output, at 1 kHz, every mismatch sample | at least 60 dB | 70.89 (ff_hot vdd=1.4 sample 16) | not run at tt | 99.77 (ss_cold vdd=1.4 sample 17) | extracted leaves | met |
 | noise_eeg | input-referred noise from .noise, integrated from 0.5 to 150 Hz, the EEG band | at most 1.5 uVrms | 2.043 (tt) | 2.043 | 2.043 (tt) | extracted leaves | not met (stretch) |
 | noise_stretch_model | noise_stretch on the model's figure, which counts the pseudo-resistors' channel noise that the kit's models leave out of .noise | at most 5 uVrms | 4.597 (tt) | 4.597 | 4.597 (tt) | model | met (stretch) |
 
@@ -149,7 +149,7 @@ From `signoff run signoff/bear_core.toml` on 2026-12-25 (verdict SIGNOFF PASS).
 | pseudores_high | the same conductance at hp_sel high; highpass_high asks for 10 Hz at least, so 2 pi x 10 Hz x 468.1 fF | at least 29.4 pS | 54.83 (ff_hot) | 58.26 | 63.25 (ss_cold) | extracted leaves | met |
 | settle_on_resistance | small-signal resistance of the settle switch from outp to outn with settle high and both at VDD/2. With the pseudo-resistors shorted the settle-high loop gain is gm R / 2, and the length sweep of the switch lost 3.2 to 3.4 degrees of margin per dB at the weakest corner (89.6 degrees at 18.4 dB, 59.8 at 27.3 dB), so stability_dm_settle's 45 degrees is met up to about 32 dB, or 1.6 MOhm with the largest gm of 49.9 uS a side (ff_cold). settle_margin bounds it far less, since R Cband / 2 at 1.6 MOhm is 6 us against the 2.5 ms that a margin of 2 leaves | at most 1.6 MOhm | 0.06968 (ff_hot) | 0.1200 | 0.3632 (ss_cold) | extracted leaves | met |
 | mirror_unit_current | mean current of 30 PMOS units on vbp at vdd/2 and of 10 NMOS units on vbn at 0.3 V against the 100 nA they were designed for, every mismatch sample. The OTA's gm and the low-pass corner follow the tail current in proportion. With the nominal band at 9.93 kHz (ss_hot) and 14.31 kHz (ff_cold) and iref 20 % low or high, the lowpass window of 7 to 20 kHz leaves the mirror -11.9 % and +16.5 %, less about 1 % for the OTA's own tail units | -11 to 16 % | -6.665 (ss_cold sample 5) | not run at tt | 7.490 (ff_hot sample 11) | extracted leaves | met |
-| replica_highpass_low | high-pass corner that the drawn replica's gate line sets with hp_sel low and settle low, both pseudo-resistors in the channel's Cin/Cf network around an ideal amplifier; the limit is that of the highpass_low row | at most 1 Hz | 0.1387 (ss_cold) | 0.1482 | 0.1882 (ff_hot) | extracted leaves | met |
+| replica_highpass_low | high-pass corner that the drawn replica's gate line sets with hp_sel low and settle low, both pseudo-resistors in the channel's Cin/Cf network around an ideal amplifier; the limit is that of the highpass_low row | at most 1 Hz | 0.1386 (ss_cold) | 0.1482 | 0.1881 (ff_hot) | extracted leaves | met |
 | replica_highpass_high | the same with hp_sel high; the limit is that of the highpass_high row | at least 10 Hz | 20.49 (ss_cold) | 21.43 | 22.97 (ff_hot) | extracted leaves | met |
 
 #### Rows of the drawn channel
