@@ -247,9 +247,10 @@ make datasheet  # the plots and the table of rows in doc/datasheet.md (outside C
 `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is the expected verdict while rows are
 pending. SIGNOFF FAIL and SIGNOFF ERROR fail `make check`. `.ci/run` installs what is missing and
-calls `make check`. On a clean clone with an empty HOME, `.ci/run` took 13 min 30 s on 8 cores
-(2026-12-25, commit 971ffe1), ending in SIGNOFF OPEN for `signoff/bear.toml` (the listed faults
-tail_ratio and dummy_well) and SIGNOFF PASS for `signoff/bear_core.toml`.
+calls `make check`. On a clean clone with an empty HOME, `.ci/run` took 15 min 6 s on 8 cores
+(2026-12-25, commit 7024fc7), ending in SIGNOFF OPEN for `signoff/bear.toml` (the listed faults
+tail_ratio and dummy_well) and SIGNOFF PASS for `signoff/bear_core.toml` and
+`signoff/bear_channel.toml`.
 
 `make table` builds the netlists and the drawn cells first, so it runs from a fresh clone. On a
 fresh clone with an empty HOME it took 5 min 18 s on 8 cores (2026-12-25), with its mismatch

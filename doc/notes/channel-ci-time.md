@@ -39,3 +39,9 @@ The model bench (nine runs of about 70 s, one for each corner and for each condi
 model_cmrr_yield row) and the cin_cut fault (a rebuilt and extracted array and five ac runs)
 later took `.ci/run` to 22 min 32 s on a clean clone (2026-12-24). The spec check took 873 s
 and the faults 416 s of it.
+
+With every leaf drawn and the top cell's own configuration added, `.ci/run` took 15 min 6 s on a
+clean clone with an empty HOME (2026-12-25, commit 7024fc7). `signoff/bear.toml` spent 593 s on
+its rows and 226 s on its faults, `signoff/bear_channel.toml` 25 s on its rows at the five
+corners and 10 s on its fault, and `signoff/bear_core.toml` 23 s and 11 s. The whole-channel
+rows are cheap because they are ac and .noise runs, so they run at every corner.
