@@ -278,13 +278,13 @@ kept the topology and changed the following for sky130A, the wider supply and th
 | Pseudo-resistors | subthreshold PMOS pseudo-resistors whose gate voltage (V_res) tunes the high-pass corner (section II.A) | two pfet_01v8_lvt units of 0.42/2 um in series a side, balanced about their middle node, well on the output, with a junction dummy on the input in a well on the other output. The gate line comes from bear_replica, where 100 copies of the unit carry a ladder tap current (391 pA or 3.05 pA) picked by hp_sel | A fixed gate voltage would move the subthreshold resistance exponentially with the threshold and the temperature, so a replica sets the gate line instead of a pin. The balanced pair keeps the resistance even for either sign of the signal, and the dummy cancels the input junction current at 70 C. The corners then stay within 0.28 to 0.39 Hz (low) and 38 to 49 Hz (high). |
 | CMFB | diode-connected PMOS resistive sensing with NMOS devices setting the output level (section III.A) | two matched 114 MOhm res_xhigh_po resistors from outp and outn to a midpoint, one diode-connected pfet_01v8_lvt sense device on it at 0.56 nA, MIM sense capacitors, a reference arm on vcm_ref (VDD/2 from a matched lvt divider) with a matching resistor, and a PMOS-pair error amplifier driving the OTA's 20 NMOS sink units | Weak-inversion sense diodes on each output follow the higher output, so a held full-scale step pulled the output common mode down by up to 0.2 V. The resistors average linearly and load each output with 8.8 nS. The reference arm cancels the resistor drop and the diode's Vsg, so the output common mode stays within 16 mV of VDD/2 over 20 mismatch samples at 1.4 V. The sense capacitors give the CM loop 74 deg of phase margin or more. |
 | Bias | not given in section III.A | cascoded mirror from the 100 nA iref pin, unit lines vbp and vbn shared by every block | The channel is untrimmed across 1.4 to 1.8 V, so every bias current follows one pin, and the cascodes hold unit errors within 4.4 % for output voltages from 0.2 to 0.7 V. |
-| Start-up | not given | settle switch (bear_settle) across the pseudo-resistors and the outputs | The low-setting pseudo-resistors take minutes to charge the inputs, and settle brings the channel up within 10 ms. |
+| Start-up | not given | settle switch (bear_settle) across the pseudo-resistors and the outputs | The low-setting pseudo-resistors take minutes to charge the inputs, and settle brings the channel up within 19 ms at every corner (row startup). |
 
 ## Comparison with the published design
 
 The published figures are typed in from Table I, row "Optimized for [4]" (differential output).
 They are simulated at a typical corner only. BEAR's are from `signoff run signoff/bear.toml` on
-2026-12-25 on the extracted core, at tt and over the five corners of the specification. The
+2026-12-25 with every leaf extracted, at tt and over the five corners of the specification. The
 noise density at 1 kHz is read from the same run's .noise at tt.
 
 | Figure | Published, typical | BEAR at tt | BEAR over the corners |
