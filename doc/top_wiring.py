@@ -10,6 +10,10 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bear import model_bench  # noqa: E402
+
 EXTRACTED = ROOT / "build" / "extracted"
 CHANNEL = ROOT / "spice" / "bear_channel.spice"
 PAIRS = [("inp", "inn"), ("xp", "xn"), ("outp", "outn")]
@@ -21,51 +25,10 @@ AGGRESSORS = ["inp", "inn", "outp", "outn", "vdd", "vgate", "vbp", "vbn", "vcm_r
 CORE_PORTS = {"xp_gate": "xp", "xn_gate": "xn", "vsink_gate": "vsink"}
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    cells, name = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            cells[name] = {"ports": words[2:], "lines": []}
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name:
-            cells[name]["lines"].append(words)
-    return cells
-
-
-def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
-
-
 def couplings(cell):
-    table = defaultdict(float)
-    for words in cell["lines"]:
-        if words[0].upper().startswith("C") and len(words) >= 4:
-            try:
-                farads = value(words[3])
-            except ValueError:
-                continue
-            table[frozenset((words[1], words[2]))] += farads
-    return table
+    """Fixed capacitors of a cell by pair of nets, in F."""
+    fixed, _ = model_bench.capacitors(cell)
+    return {frozenset(pair): farads for pair, farads in fixed.items()}
 
 
 def flat_name(core_net, core_ports):
@@ -76,9 +39,10 @@ def flat_name(core_net, core_ports):
 
 def main():
     channel_text = CHANNEL.read_text()
-    core = subcircuits(channel_text)["bear_channel_core"]
+    core = model_bench.subcircuits(channel_text)["bear_channel_core"]
     core_ports = core["ports"]
-    flat = subcircuits((EXTRACTED / "bear_channel.spice").read_text())["bear_channel"]
+    flat_text = (EXTRACTED / "bear_channel.spice").read_text()
+    flat = model_bench.subcircuits(flat_text)["bear_channel"]
     total = couplings(flat)
 
     leaves = defaultdict(float)
@@ -88,10 +52,8 @@ def main():
         instance, nets, cell_name = words[0], words[1:-1], words[-1]
         path = EXTRACTED / f"{cell_name}.spice"
         if not path.exists():
-            if cell_name.startswith("sky130_"):
-                continue
             sys.exit(f"{path} is missing: run signoff extract signoff/bear_core.toml first")
-        cell = subcircuits(path.read_text())[cell_name]
+        cell = model_bench.subcircuits(path.read_text())[cell_name]
         mapping = {port: flat_name(net, core_ports) for port, net in zip(cell["ports"], nets)}
         for pair, farads in couplings(cell).items():
             names = [mapping.get(n, f"xcore_{instance}_{n}") for n in pair]
@@ -105,9 +67,6 @@ def main():
         return sum(total[k] - leaves.get(k, 0.0) for k in total if a in k) \
             - sum(leaves[k] for k in leaves if a in k and k not in total)
 
-    def name(net):
-        return net if net in core_ports or net in CORE_PORTS.values() else "xcore_" + net
-
     print("| net | top-level wiring, fF | to vss, fF | to its partner, fF |")
     print("|---|---|---|---|")
     for a, b in PAIRS:
@@ -116,14 +75,14 @@ def main():
             print(f"| {net} | {wiring(net) * 1e15:.2f} | {wiring(net, 'vss') * 1e15:.2f} "
                   f"| {wiring(net, other) * 1e15:.2f} |")
     for net in SINGLE:
-        flat_net = name(net)
+        flat_net = flat_name(net, core_ports)
         print(f"| {net} | {wiring(flat_net) * 1e15:.2f} | {wiring(flat_net, 'vss') * 1e15:.2f} | |")
 
     print()
     print("| aggressor | to xp, fF | to xn, fF |")
     print("|---|---|---|")
     for net in AGGRESSORS:
-        flat_net = name(net)
+        flat_net = flat_name(net, core_ports)
         print(f"| {net} | {wiring(flat_net, 'xp') * 1e15:.2f} | {wiring(flat_net, 'xn') * 1e15:.2f} |")
 
 
