@@ -25,20 +25,18 @@ proc pad {layer x y {half 0.3}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# vias from metal `from` up to metal5 at one point, with pads that meet the area rules
-proc up {from x y} {
-    for {set k $from} {$k < 5} {incr k} {
-        via $k $x $y
-        if {$k >= 2 && $k < 4} {pad m[expr {$k + 1}] $x $y}
-    }
-}
-
-# vias from metal `from` up to metal4
+# vias from metal `from` up to metal4 at one point, with pads that meet the area rules
 proc up4 {from x y} {
     for {set k $from} {$k < 4} {incr k} {
         via $k $x $y
         pad m[expr {$k + 1}] $x $y
     }
+}
+
+# the same on to metal5
+proc up {from x y} {
+    up4 $from $x $y
+    via 4 $x $y
 }
 
 # top-level wiring runs horizontally on metal4 and vertically on metal5; metal5 ends are
