@@ -184,7 +184,7 @@ def _output_load(channel_text):
         words = line.split()
         if words[0].lower().startswith("x") and words[-1] == "bear_band":
             lines.append(line)
-    if not any(line.split()[-1] == "bear_band" for line in lines):
+    if not lines:
         raise BenchError("no bear_band instance in the channel netlist")
     return lines
 
@@ -469,7 +469,6 @@ def main():
     # capacitor values at this corner
     _, array_mims = capacitors(cells["bear_caps"])
     band_fixed, band_mims = band_capacitors(cells)
-    wire_fixed, _ = capacitors({"lines": [line.split() for line in load_lines]})
     sizes = sorted({(w, l) for *_, w, l, _ in array_mims + band_mims})
     run_deck(folder, "mim", mim_deck(header, sizes))
     data = measure.read_wrdata(folder / "mim.txt")
@@ -479,9 +478,8 @@ def main():
         unit_cap[size] = abs(current.imag) / (2 * np.pi * MIDBAND_HZ)
     c_band = sum(unit_cap[(w, l)] * count for one, two, w, l, count in band_mims
                  if {one, two} == {"outp", "vss"})
-    c_load = c_band + ADC_LOAD
-    for table in (band_fixed, wire_fixed):
-        c_load += table.get(("0", "outp"), 0.0) + table.get(("outp", "vss"), 0.0)
+    c_load = c_band + ADC_LOAD + band_fixed.get(("0", "outp"), 0.0) \
+        + band_fixed.get(("outp", "vss"), 0.0)
 
     # blocks
     ota_control = OTA_CONTROL.replace("PAIR_CURRENT", pair_current_line(cells["bear_ota"]))
