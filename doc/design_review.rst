@@ -325,6 +325,12 @@ extraction) and the design runs recorded under ``doc/notes/``.
      - A contacted ring strapped in metal 1 around each input pair, with taps at the row ends,
        and the bias strings moved about 50 um away (the note "bear_ota: layout").
      - DRC and LVS in ``signoff run signoff/bear_core.toml``, and the ring in the layout picture.
+   * - L15
+     - The datasheet gave stale high-pass ranges and a 16 mV common-mode bound, and omitted
+       hp_sel high's mismatch spread below 10 Hz.
+     - Low.
+     - Corrected in place.
+     - ``cmfb_output_cm`` and the high-pass rows; no row runs mismatch at hp_sel high.
    * - B1
      - Three of the sense options for L7 cannot work at ss_cold and 1.4 V (strong-inversion
        diodes, degenerated diodes, pseudo-resistors on a fixed gate line).

@@ -269,7 +269,7 @@ the overload bench are registered without a row, so `signoff run` leaves them ou
 | inp, inn | input | electrode inputs, AC coupled by Cin (about 21 pF) |
 | outp, outn | output | differential output at VDD/2, into an ADC with a 1 pF sampling capacitor |
 | iref | input | 100 nA into the pin, within 80 to 120 nA, from a source with a compliance of at least 0.8 V. The pin sits at 0.48 to 0.60 V |
-| hp_sel | input | CMOS level. Low gives a high-pass corner at or below 1 Hz, high at or above 10 Hz |
+| hp_sel | input | CMOS level. Low gives a high-pass corner at or below 1 Hz, high at or above 10 Hz, at every corner. With mismatch, some samples of the high setting fall below 10 Hz. |
 | settle | input | CMOS level. High shorts the pseudo-resistors and joins outp to outn through bear_settle |
 
 settle must be held high until 5 ms after both the supply and iref have reached their final
