@@ -275,8 +275,8 @@ kept the topology and changed the following for sky130A, the wider supply and th
 | OTA cascodes | none named in section III.A | PMOS 360/8 um and NMOS 340/1.2 um cascodes, gates from vcm_ref through PTAT shifts | The closed loop needs 60 dB of open-loop gain for a gain ratio near 50. The cascode gates follow the output common mode, so every input device keeps 0.12 to 0.16 V of Vds at every corner. |
 | Cin and Cf | capacitors setting the gain by Cin/Cf (section II.A) | cap_mim_m3_1 units of 10 x 10 um (206 fF at tt): 100 for each Cin, 2 for each Cf, in the common-centroid array bear_caps with 84 dummies | MIM is the densest linear capacitor in the kit (about 2 fF/um2). The ratio is set by unit count, so it holds at 50.00 while the unit moves from -12.6 to +13.6 % over the corners, and the Cin/Cf difference between the sides has a sigma of 0.049 % (20 samples). The top plates sit on the OTA inputs and the bottom plates on driven nodes. |
 | Supply | 1.2 V | 1.4 to 1.8 V, 1.6 V nominal | At 1.4 V and 70 C the NMOS pair alone takes 0.39 to 0.44 V of Vgs and the PMOS pair 0.25 to 0.48 V of Vsg over the processes, so the stack with its tail, cascodes and sinks does not fit in 1.2 V. At 1.4 V each half of the stack has 0.7 V. At ss_cold the PMOS half gives the tail 0.15 V, where it still delivers 92 % of its current, and at fs and 70 C the PMOS pair and cascode run at about 4 Ut with 61.4 dB of open-loop gain left. |
-| Pseudo-resistors | subthreshold PMOS pseudo-resistors whose gate voltage (V_res) tunes the high-pass corner (section II.A) | two pfet_01v8_lvt units of 0.42/2 um in series a side, balanced about their middle node, well on the output, with a junction dummy on the input in a well on the other output. The gate line comes from bear_replica, where 100 copies of the unit carry a ladder tap current (391 pA or 3.05 pA) picked by hp_sel | A fixed gate voltage would move the subthreshold resistance exponentially with the threshold and the temperature, so a replica sets the gate line instead of a pin. The balanced pair keeps the resistance even for either sign of the signal, and the dummy cancels the input junction current at 70 C. The corners then stay within 0.135 to 0.185 Hz (low) and 18.9 to 23.7 Hz (high) over the five corners at 100 nA. |
-| CMFB | diode-connected PMOS resistive sensing with NMOS devices setting the output level (section III.A) | two matched 114 MOhm res_xhigh_po resistors from outp and outn to a midpoint, one diode-connected pfet_01v8_lvt sense device on it at 0.56 nA, MIM sense capacitors, a reference arm on vcm_ref (VDD/2 from a matched lvt divider) with a matching resistor, and a PMOS-pair error amplifier driving the OTA's 20 NMOS sink units | Weak-inversion sense diodes on each output follow the higher output, so a held full-scale step pulled the output common mode down by up to 0.2 V. The resistors average linearly and load each output with 8.8 nS. The reference arm cancels the resistor drop and the diode's Vsg, so over the 20 mismatch samples of row cmfb_output_cm (1.4 V, ss_cold and ff_hot) the output common mode stays within 18.85 mV of VDD/2. The sense capacitors give the CM loop 74 deg of phase margin or more. |
+| Pseudo-resistors | subthreshold PMOS pseudo-resistors whose gate voltage (V_res) tunes the high-pass corner (section II.A) | two pfet_01v8_lvt units of 0.42/2 um in series a side, balanced about their middle node, well on the output, with a junction dummy on the input in a well on the other output. The gate line comes from bear_replica, where 100 copies of the unit carry a ladder tap current (391 pA or 3.05 pA) picked by hp_sel | A fixed gate voltage would move the subthreshold resistance exponentially with the threshold and the temperature, so a replica sets the gate line instead of a pin. The balanced pair keeps the resistance even for either sign of the signal, and the dummy cancels the input junction current at 70 C. The corners then stay within 0.135 to 0.185 Hz (low) and 18.9 to 23.7 Hz (high) over the five corners at 100 nA (rows highpass_low and highpass_high, signoff run of 2026-12-25, extracted leaves). |
+| CMFB | diode-connected PMOS resistive sensing with NMOS devices setting the output level (section III.A) | two matched 114 MOhm res_xhigh_po resistors from outp and outn to a midpoint, one diode-connected pfet_01v8_lvt sense device on it at 0.56 nA, MIM sense capacitors, a reference arm on vcm_ref (VDD/2 from a matched lvt divider) with a matching resistor, and a PMOS-pair error amplifier driving the OTA's 20 NMOS sink units | Weak-inversion sense diodes on each output follow the higher output, so a held full-scale step pulled the output common mode down by up to 0.2 V. The resistors average linearly and load each output with 8.8 nS. The reference arm cancels the resistor drop and the diode's Vsg, so over the 20 mismatch samples of row cmfb_output_cm (1.4 V, ss_cold and ff_hot; signoff run of 2026-12-25, extracted leaves) the output common mode stays within 18.85 mV of VDD/2. The sense capacitors give the CM loop 74 deg of phase margin or more. |
 | Bias | not given in section III.A | cascoded mirror from the 100 nA iref pin, unit lines vbp and vbn shared by every block | The channel is untrimmed across 1.4 to 1.8 V, so every bias current follows one pin, and the cascodes hold unit errors within 4.4 % for output voltages from 0.2 to 0.7 V. |
 | Start-up | not given | settle switch (bear_settle) across the pseudo-resistors and the outputs | The low-setting pseudo-resistors take minutes to charge the inputs, and settle brings the channel up within 19 ms at every corner (row startup). |
 
